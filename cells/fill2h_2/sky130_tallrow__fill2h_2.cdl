@@ -1,0 +1,4 @@
+* sky130_tallrow__fill2h_2 : 2-site filler (no devices)
+.SUBCKT sky130_tallrow__fill2h_2 VGND VNB VPB VPWR
+*.PININFO VGND:I VNB:I VPB:I VPWR:I
+.ENDS

@@ -1,0 +1,295 @@
+# checks/lef_check.py -- every LEF pin shape must lie on the layout shape that
+# carries that pin's label (KLayout Python, batch).
+#
+#   klayout -b -r checks/lef_check.py -rd cell=fa28_1 [-rd build=build] [-rd lef=FILE]
+#
+#   cell   cell directory name (fa28_1, tie2h, ...)
+#   build  build directory (default: build); the layout is read from
+#          <build>/cells/<cell>/sky130_tallrow__<cell>.gds (li1, met1, nwell, labels)
+#          and .mag (pwell: Magic keeps it, the GDS has no drawn pwell)
+#   lef    LEF to check (default: lib/lef/sky130_tallrow__<cell>.lef)
+#
+# For each PIN the net is traced from its label(s): the label's polygon on the
+# label's layer, then through mcon (67/44) between li1 and met1.  Every RECT or
+# POLYGON of the pin on li1/met1/nwell/pwell must be covered completely by that
+# net's shapes on the same layer.  OBS shapes on li1/met1 must be covered by
+# some shape of that layer.  Any LEF pin without a label, or on another layer,
+# fails.  One line per cell; exit 1 on failure (each failure names pin, shape,
+# and file).
+import os
+import re
+import sys
+
+import pya
+
+LIB = "sky130_tallrow"
+GDS_LAYERS = {"li1": (67, 20), "met1": (68, 20), "nwell": (64, 20)}
+MCON = (67, 44)
+# GDS text layer -> drawing layer name the label sits on
+TEXT_LAYERS = {
+    (67, 5): "li1", (67, 16): "li1",
+    (68, 5): "met1", (68, 16): "met1",
+    (64, 5): "nwell", (64, 16): "nwell",
+    (64, 59): "pwell", (122, 5): "pwell", (122, 16): "pwell",
+}
+PIN_LAYERS = ("li1", "met1", "nwell", "pwell")
+
+
+class CheckError(Exception):
+    pass
+
+
+def arg(name, default=None):
+    v = globals().get(name)
+    if v is None or v == "":
+        if default is None:
+            raise CheckError("missing -rd %s=..." % name)
+        return default
+    return v
+
+
+def parse_lef(path, macro):
+    """-> (origin (x,y) um, pins {name: [(layer, [pts um])]}, obs [(layer, pts)])"""
+    with open(path) as f:
+        text = f.read()
+    # drop comments, tokenise
+    text = re.sub(r"#[^\n]*", "", text)
+    toks = re.findall(r";|[^\s;]+", text)
+    i = 0
+    n = len(toks)
+    found = False
+    origin = (0.0, 0.0)
+    pins = {}
+    obs = []
+
+    def stmt(j):
+        k = j
+        while k < n and toks[k] != ";":
+            k += 1
+        return toks[j:k], k + 1
+
+    while i < n:
+        if toks[i] == "MACRO" and i + 1 < n and toks[i + 1] == macro:
+            found = True
+            i += 2
+            cur = None      # pin name or "OBS"
+            layer = None
+            while i < n:
+                t = toks[i]
+                if t == "END" and i + 1 < n and toks[i + 1] == macro:
+                    i = n
+                    break
+                if t == "PIN" and cur is None:
+                    cur = toks[i + 1]
+                    pins.setdefault(cur, [])
+                    layer = None
+                    i += 2
+                    continue
+                if t == "OBS" and cur is None:
+                    cur = "OBS"
+                    layer = None
+                    i += 1
+                    continue
+                if t == "PORT":
+                    layer = None
+                    i += 1
+                    continue
+                if t == "END":
+                    # END <pin> closes a pin; bare END closes PORT or OBS
+                    if cur not in (None, "OBS") and i + 1 < n and toks[i + 1] == cur:
+                        cur = None
+                        i += 2
+                        continue
+                    if cur == "OBS":
+                        cur = None
+                    i += 1
+                    continue
+                if t == "ORIGIN" and cur is None:
+                    s, i = stmt(i)
+                    origin = (float(s[1]), float(s[2]))
+                    continue
+                if t == "LAYER" and cur is not None:
+                    s, i = stmt(i)
+                    layer = s[1]
+                    continue
+                if t in ("RECT", "POLYGON") and cur is not None:
+                    s, i = stmt(i)
+                    nums = [x for x in s[1:] if x != "MASK"]
+                    if s[1:2] == ["MASK"]:
+                        nums = nums[1:]
+                    v = [float(x) for x in nums]
+                    if t == "RECT":
+                        if len(v) != 4:
+                            raise CheckError("%s: bad RECT %s" % (path, " ".join(s)))
+                        x1, y1, x2, y2 = v
+                        pts = [(x1, y1), (x1, y2), (x2, y2), (x2, y1)]
+                    else:
+                        pts = list(zip(v[0::2], v[1::2]))
+                    shape = (layer, pts, " ".join(s))
+                    if cur == "OBS":
+                        obs.append(shape)
+                    else:
+                        pins[cur].append(shape)
+                    continue
+                if t in ("CLASS", "FOREIGN", "SIZE", "SYMMETRY", "SITE", "DIRECTION",
+                         "USE", "SHAPE", "LAYER", "RECT", "POLYGON") or t.startswith("ANTENNA"):
+                    _, i = stmt(i)
+                    continue
+                _, i = stmt(i)
+        else:
+            i += 1
+    if not found:
+        raise CheckError("%s: no MACRO %s" % (path, macro))
+    return origin, pins, obs
+
+
+def mag_pwell(path, dbu):
+    """pwell rects of a Magic .mag (top cell only) -> Region in dbu"""
+    reg = pya.Region()
+    scale = None
+    sec = None
+    with open(path) as f:
+        for line in f:
+            line = line.strip()
+            m = re.match(r"magscale (\d+) (\d+)$", line)
+            if m:
+                scale = 0.01 * int(m.group(1)) / int(m.group(2))
+                continue
+            m = re.match(r"<< (\S+) >>$", line)
+            if m:
+                sec = m.group(1)
+                continue
+            if sec == "pwell" and line.startswith("rect "):
+                if scale is None:
+                    scale = 0.01
+                x1, y1, x2, y2 = [int(x) for x in line.split()[1:5]]
+                f_ = scale / dbu
+                reg.insert(pya.Box(round(x1 * f_), round(y1 * f_), round(x2 * f_), round(y2 * f_)))
+            if line.startswith("use "):
+                raise CheckError("%s: has subcells; the check reads flat cells only" % path)
+    return reg.merged()
+
+
+def main():
+    cell_dir = arg("cell")
+    build = arg("build", "build")
+    name = "%s__%s" % (LIB, cell_dir)
+    lef = arg("lef", os.path.join("lib", "lef", name + ".lef"))
+    gds = os.path.join(build, "cells", cell_dir, name + ".gds")
+    mag = os.path.join(build, "cells", cell_dir, name + ".mag")
+    for f, what in ((lef, "LEF"), (gds, "GDS"), (mag, "Magic layout")):
+        if not os.path.isfile(f):
+            raise CheckError("%s: %s not found: %s" % (cell_dir, what, f))
+
+    ly = pya.Layout()
+    ly.read(gds)
+    top = [c for c in ly.top_cells() if c.name == name]
+    if len(top) != 1:
+        raise CheckError("%s: %s has no top cell %s (tops: %s)" % (
+            cell_dir, gds, name, ", ".join(c.name for c in ly.top_cells())))
+    top = top[0]
+    dbu = ly.dbu
+
+    def region(ld):
+        li = ly.find_layer(*ld)
+        if li is None:
+            return pya.Region()
+        return pya.Region(top.begin_shapes_rec(li)).merged()
+
+    layers = {k: region(v) for k, v in GDS_LAYERS.items()}
+    layers["pwell"] = mag_pwell(mag, dbu)
+    mcon = region(MCON)
+
+    # labels: name -> [(layer, Point)]
+    labels = {}
+    for (l, d), lname in TEXT_LAYERS.items():
+        li = ly.find_layer(l, d)
+        if li is None:
+            continue
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            s = it.shape()
+            if s.is_text():
+                t = s.text.transformed(it.trans())
+                labels.setdefault(t.string, []).append((lname, pya.Point(t.x, t.y)))
+            it.next()
+
+    def polys_at(layer, pt):
+        probe = pya.Region(pya.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+        return layers[layer].interacting(probe)
+
+    def net_of(pin):
+        net = {k: pya.Region() for k in PIN_LAYERS}
+        for lname, pt in labels.get(pin, []):
+            net[lname] += polys_at(lname, pt)
+        # li1 <-> met1 through mcon until nothing new
+        while True:
+            before = (net["li1"].count(), net["met1"].count())
+            vias = mcon.interacting(net["li1"]) + mcon.interacting(net["met1"])
+            net["li1"] = (net["li1"] + layers["li1"].interacting(vias)).merged()
+            net["met1"] = (net["met1"] + layers["met1"].interacting(vias)).merged()
+            if (net["li1"].count(), net["met1"].count()) == before:
+                break
+        return net
+
+    origin, pins, obs = parse_lef(lef, name)
+    ox, oy = origin
+
+    def to_region(pts):
+        # layout = LEF - ORIGIN
+        p = [pya.Point(round((x - ox) / dbu), round((y - oy) / dbu)) for x, y in pts]
+        return pya.Region(pya.Polygon(p))
+
+    errors = []
+    nshapes = 0
+    if not pins:
+        errors.append("%s: LEF has no pins (file %s)" % (cell_dir, lef))
+    for pin, shapes in pins.items():
+        if pin not in labels:
+            errors.append("%s: pin %s has no label in the layout %s (file %s)" % (cell_dir, pin, gds, lef))
+            continue
+        if not shapes:
+            errors.append("%s: pin %s has no shapes (file %s)" % (cell_dir, pin, lef))
+            continue
+        net = net_of(pin)
+        for layer, pts, src in shapes:
+            nshapes += 1
+            if layer not in PIN_LAYERS:
+                errors.append("%s: pin %s %s on layer %s, not one of %s (file %s)" % (
+                    cell_dir, pin, src, layer, "/".join(PIN_LAYERS), lef))
+                continue
+            if net[layer].is_empty():
+                errors.append("%s: pin %s %s on %s: no %s shape carries label %s in %s (file %s)" % (
+                    cell_dir, pin, src, layer, layer, pin, gds, lef))
+                continue
+            rest = to_region(pts) - net[layer]
+            if not rest.is_empty():
+                errors.append("%s: pin %s %s on %s is not on the %s shape labelled %s "
+                              "(%.4f um2 uncovered, near %s) (file %s, layout %s)" % (
+                                  cell_dir, pin, src, layer, layer, pin,
+                                  rest.area() * dbu * dbu, rest.bbox().to_dtype(dbu), lef, gds))
+    for layer, pts, src in obs:
+        if layer in ("li1", "met1"):
+            rest = to_region(pts) - layers[layer]
+            if not rest.is_empty():
+                errors.append("%s: OBS %s on %s has no %s shape under it (file %s)" % (
+                    cell_dir, src, layer, layer, lef))
+    if errors:
+        for e in errors:
+            print("FAIL lef-pins " + e)
+        return 1
+    print("PASS lef-pins %s (%d pins, %d pin shapes, %d obs) %s" % (
+        cell_dir, len(pins), nshapes, len(obs), lef))
+    return 0
+
+
+try:
+    rc = main()
+except CheckError as e:
+    print("FAIL lef-pins %s" % e)
+    rc = 1
+except Exception as e:  # parse errors etc.: never a silent pass
+    print("FAIL lef-pins %s: %s: %s" % (globals().get("cell", "?"), type(e).__name__, e))
+    rc = 1
+sys.stdout.flush()
+sys.exit(rc)

@@ -1,0 +1,161 @@
+# checks/sim/common.tcl -- shared procedures of the SPICE benches
+# (func.tcl, compare.tcl).  Sourced, not run.
+
+namespace eval sim {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # one driven code at the DUT pins: code = {A B CIN} as a 3-bit number
+    variable inputs  {A B CIN}
+    variable outputs {SUM COUT}
+    variable power   {VGND VNB VPB VPWR}
+}
+
+proc sim::die {msg} {
+    puts stderr "FAIL $msg"
+    exit 1
+}
+
+proc sim::need_tool {name} {
+    if {[auto_execok $name] eq ""} { sim::die "tool $name not found in PATH" }
+}
+
+proc sim::pdk {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdir $::env(PDK_ROOT)/sky130A]} {
+        sim::die "PDK_ROOT not set or has no sky130A"
+    }
+    return $::env(PDK_ROOT)/sky130A
+}
+
+# corner name -> dict lib vdd temp
+proc sim::corner {c} {
+    switch -- $c {
+        tt { return [dict create lib tt vdd 1.80 temp 25] }
+        ss { return [dict create lib ss vdd 1.60 temp 125] }
+        default { sim::die "unknown corner '$c' (tt|ss)" }
+    }
+}
+
+# Verilog model files and iverilog flags for a cell.  Our cells:
+# cells/<dir>/<cell>.v.  Kit hd cells: the kit's functional model.
+proc sim::model {dir cell} {
+    variable root
+    if {[string match sky130_fd_sc_hd__* $cell]} {
+        set v [sim::pdk]/libs.ref/sky130_fd_sc_hd/verilog
+        return [list [list $v/primitives.v $v/sky130_fd_sc_hd.v] {-DFUNCTIONAL -DUNIT_DELAY=#1}]
+    }
+    return [list [list $root/cells/$dir/$cell.v] {}]
+}
+
+# Simulate the Verilog model in Icarus for all 8 input codes.
+# Returns a dict: code -> {SUM s COUT c}.
+proc sim::expected {cell files flags work} {
+    sim::need_tool iverilog; sim::need_tool vvp
+    foreach f $files { if {![file readable $f]} { sim::die "$cell: Verilog model $f not found" } }
+    file mkdir $work
+    set tb $work/tb_${cell}.v
+    set fh [open $tb w]
+    puts $fh "`timescale 1ns / 1ps"
+    puts $fh "module tb;"
+    puts $fh "  reg A, B, CIN; wire SUM, COUT; integer i;"
+    puts $fh "  $cell dut (.A(A), .B(B), .CIN(CIN), .SUM(SUM), .COUT(COUT));"
+    puts $fh "  initial begin"
+    puts $fh "    for (i = 0; i < 8; i = i + 1) begin"
+    puts $fh "      {A, B, CIN} = i;"
+    puts $fh "      #10 \$display(\"EXP %0d %b %b %b %b %b\", i, A, B, CIN, SUM, COUT);"
+    puts $fh "    end"
+    puts $fh "    \$finish;"
+    puts $fh "  end"
+    puts $fh "endmodule"
+    close $fh
+    set vvpf $work/tb_${cell}.vvp
+    if {[catch {exec iverilog -o $vvpf {*}$flags $tb {*}$files 2>@1} err]} {
+        # iverilog prints warnings on stderr too; only a missing output is fatal
+        if {![file exists $vvpf]} { sim::die "$cell: iverilog failed on $tb: $err" }
+    }
+    if {[catch {exec vvp -n $vvpf} out]} {
+        if {![string match *EXP* $out]} { sim::die "$cell: vvp failed on $vvpf: $out" }
+    }
+    set exp [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^EXP (\d) ([01]) ([01]) ([01]) (\S) (\S)$} $line -> c a b ci s co]} {
+            if {$s ni {0 1} || $co ni {0 1}} {
+                sim::die "$cell: Verilog model gives SUM=$s COUT=$co for code $c (see $tb)"
+            }
+            dict set exp $c [dict create SUM $s COUT $co]
+        }
+    }
+    if {[dict size $exp] != 8} { sim::die "$cell: Verilog model gave [dict size $exp]/8 codes (see $tb)" }
+    return $exp
+}
+
+# Ports of .subckt <cell> in a netlist, in order.
+proc sim::subckt_ports {netlist cell} {
+    if {![file readable $netlist]} { sim::die "$cell: netlist $netlist not readable" }
+    set fh [open $netlist r]; set text [read $fh]; close $fh
+    regsub -all {\n\+} $text { } text
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(\[^\n\]*)$" $text -> plist]} {
+        sim::die "$cell: no .subckt $cell in $netlist"
+    }
+    set ports {}
+    foreach p $plist { if {[string first = $p] < 0} { lappend ports $p } }
+    foreach p [concat $sim::inputs $sim::outputs $sim::power] {
+        if {[lsearch -exact $ports $p] < 0} { sim::die "$cell: port $p missing on .subckt in $netlist" }
+    }
+    return $ports
+}
+
+# Instance line: X<name> with ports connected by name through map (port -> net).
+proc sim::inst {name cell ports map} {
+    set nets {}
+    foreach p $ports {
+        if {![dict exists $map $p]} { sim::die "$cell: no connection for port $p" }
+        lappend nets [dict get $map $p]
+    }
+    return "X$name [join $nets] $cell"
+}
+
+# ngspice settings the sky130 models need (see libs.tech/ngspice/spinit)
+proc sim::spiceinit {dir} {
+    set fh [open $dir/.spiceinit w]
+    puts $fh "set ngbehavior=hsa"
+    puts $fh "set ng_nomodcheck"
+    puts $fh "set num_threads=1"
+    close $fh
+}
+
+# Run ngspice -b on a deck (in the deck's directory); returns the log text.
+proc sim::ngspice {deck log} {
+    sim::need_tool ngspice
+    set dir [file dirname $deck]
+    sim::spiceinit $dir
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b [file tail $deck] > $log 2>@1} err]
+    cd $here
+    set fh [open $log r]; set out [read $fh]; close $fh
+    if {$rc && ![string match *CHILDSTATUS* $::errorCode] } { sim::die "ngspice failed on $deck: $err (log $log)" }
+    if {$rc} { sim::die "ngspice exited non-zero on $deck (log $log)" }
+    # fatal messages only: a .measure that finds no crossing also prints
+    # "Error: measure ...", which the benches handle themselves
+    foreach pat {{*simulation(s) aborted*} {*Timestep too small*} {*Error on line*}
+                 {*unknown subckt*} {*Could not find*} {*cannot open*} {*fatal*}
+                 {*no such vector*} {*doAnalyses*}} {
+        if {[string match -nocase $pat $out]} {
+            foreach l [split $out \n] { if {[string match -nocase $pat $l]} { set first $l; break } }
+            sim::die "ngspice reported '$first' on $deck (log $log)"
+        }
+    }
+    return $out
+}
+
+# .measure results from an ngspice log: dict name -> value ("failed" kept)
+proc sim::measures {out} {
+    set m [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^\s*([a-z_][a-z0-9_]*)\s+=\s+(\S+)} [string tolower $line] -> n v]} {
+            if {[string is double -strict $v] || $v eq "failed"} { dict set m $n $v }
+        }
+    }
+    return $m
+}
+
+proc sim::fmt_t {s} { format %.1f [expr {$s * 1e12}] }

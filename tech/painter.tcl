@@ -1,0 +1,452 @@
+# fulladd-tallrow: Magic Tcl painter.
+#
+# Procedures that paint the double-height frame, transistor strips, contacts,
+# wires and pins.  Every number comes from tech/template.tcl (namespace ::tr).
+# Geometry is DRC-correct by construction from the rule values; bad input
+# (width below the rule minimum, off-grid coordinate, unknown name) raises an
+# error that names the rule.  Following the kit's sky130A.tcl style, each
+# painting procedure `_draw` has a `_check` that validates its arguments.
+#
+# Coordinates are micrometres.  Rows: row 0 is the bottom hd row (VGND at
+# y=0, VPWR at y=row_h); row 1 is its mirror above (VPWR at row_h, VGND at
+# cell_h).  Row-local y values are given for row 0 and mirrored for row 1.
+#
+# Column model: a cell is a sequence of slots s0,s1,... alternating diffusion
+# nodes (even slots, k = slot/2) and gate columns (odd slots, c = (slot-1)/2).
+# Slot i+1 lies node_p/2 right of slot i, plus any extra gap the cell asks for
+# with tr::slots.  Nodes carry li1 contact strips; gates carry poly.
+
+source [file join [file dirname [info script]] template.tcl]
+
+namespace eval tr {
+    variable nodes {}
+    variable devs {}
+    variable slotx {}
+    variable cellname ""
+    variable width 0
+    variable nsites 0
+}
+
+proc tr::fail {msg} { error "tallrow painter: $msg" }
+
+# ---- units ------------------------------------------------------------------
+proc tr::i {v} {
+    # micrometres -> Magic internal units (5 nm with magscale 1 2); must be on grid
+    variable grid
+    set n [expr {round($v / $grid)}]
+    if {abs($n * $grid - $v) > 1e-6} {
+        fail "coordinate $v um is off the [expr {$grid*1000}] nm manufacturing grid"
+    }
+    return $n
+}
+proc tr::snap {v} { variable grid; return [expr {round($v / $grid) * $grid}] }
+proc tr::Y {row y} {
+    variable cell_h
+    if {$row == 0} { return $y }
+    if {$row == 1} { return [expr {$cell_h - $y}] }
+    fail "row must be 0 or 1, got '$row'"
+}
+
+# ---- primitive: a rectangle on a Magic layer --------------------------------
+proc tr::rect_check {layer x1 y1 x2 y2} {
+    foreach v [list $x1 $y1 $x2 $y2] {
+        if {![string is double -strict $v]} { fail "coordinate '$v' is not a number (layer $layer)" }
+        i $v
+    }
+    if {$x2 <= $x1 || $y2 <= $y1} { fail "empty rectangle on $layer: $x1 $y1 $x2 $y2" }
+}
+proc tr::rect_draw {layer x1 y1 x2 y2} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    paint $layer
+}
+proc tr::rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+    rect_check $layer $xa $ya $xb $yb
+    rect_draw $layer $xa $ya $xb $yb
+}
+# rectangle given by centre and size
+proc tr::crect {layer cx cy w h} {
+    rect $layer [snap [expr {$cx - $w/2.0}]] [snap [expr {$cy - $h/2.0}]] \
+                [snap [expr {$cx + $w/2.0}]] [snap [expr {$cy + $h/2.0}]]
+}
+
+# ---- slots --------------------------------------------------------------------
+# tr::slots n ?gaps?  : n slots; gaps is a dict slotindex -> extra space placed
+# before that slot.
+proc tr::slots {n {gaps {}}} {
+    variable slotx; variable node_x0; variable node_p
+    set slotx {}
+    set x $node_x0
+    for {set s 0} {$s < $n} {incr s} {
+        if {[dict exists $gaps $s]} { set x [expr {$x + [dict get $gaps $s]}] }
+        lappend slotx [snap $x]
+        set x [expr {$x + $node_p/2.0}]
+    }
+}
+proc tr::nx {k} {
+    variable slotx
+    set s [expr {2*$k}]
+    if {$k < 0 || $s >= [llength $slotx]} { fail "node $k outside the cell's [llength $slotx] slots" }
+    return [lindex $slotx $s]
+}
+proc tr::gx {c} {
+    variable slotx
+    set s [expr {2*$c+1}]
+    if {$c < 0 || $s >= [llength $slotx]} { fail "gate column $c outside the cell's [llength $slotx] slots" }
+    return [lindex $slotx $s]
+}
+# x of the hd li1 track nearest to x
+proc tr::trackx {x} {
+    variable trk_x0; variable trk_xp
+    return [snap [expr {$trk_x0 + round(($x - $trk_x0)/$trk_xp)*$trk_xp}]]
+}
+proc tr::tracky {y} {
+    variable trk_y0; variable trk_yp
+    return [snap [expr {$trk_y0 + round(($y - $trk_y0)/$trk_yp)*$trk_yp}]]
+}
+
+# ---- frame ------------------------------------------------------------------
+proc tr::frame_check {name nsites} {
+    if {![regexp {^[a-z0-9_]+$} $name]} { fail "bad cell name '$name'" }
+    if {![string is integer -strict $nsites] || $nsites < 1} {
+        fail "cell width must be a whole number of sites (>=1), got '$nsites'"
+    }
+}
+proc tr::frame_draw {name nsites} {
+    variable lib; variable site_w; variable cell_h; variable row_h; variable rail_w
+    variable li_rail_w; variable rail_via_x0; variable nwell_lo; variable mcon; variable nwell_ovh
+    variable cellname; variable width
+    set full ${lib}__$name
+    set cellname $full
+    set width [snap [expr {$nsites * $site_w}]]
+    set ::tr::nsites $nsites
+    load $full -silent
+    select top cell
+    # clear anything a previous run left (scripts always paint from scratch)
+    box values [i -1] [i -1] [i [expr {$width+1}]] [i [expr {$cell_h+1}]]
+    erase
+    set W $width
+    set hr [expr {$rail_w/2.0}]; set hl [expr {$li_rail_w/2.0}]
+    foreach {yc net} [list 0 VGND $row_h VPWR $cell_h VGND] {
+        rect metal1 0 [expr {$yc-$hr}] $W [expr {$yc+$hr}]
+        rect locali 0 [expr {$yc-$hl}] $W [expr {$yc+$hl}]
+        for {set k 0} {$k < $nsites} {incr k} {
+            set x [expr {$rail_via_x0 + $k*$site_w}]
+            crect viali $x $yc $mcon $mcon
+        }
+    }
+    # n-well band across the middle, flush with the cell sides (abuts hd cells)
+    set nwh [expr {$cell_h - $nwell_lo}]
+    rect nwell -$nwell_ovh $nwell_lo [expr {$W + $nwell_ovh}] $nwh
+    # p-well marks (body of the nfets) under each outer half-row
+    rect pwell 0 0 $W [expr {$nwell_lo - 0.0}]
+    rect pwell 0 $nwh $W $cell_h
+    # pins of the frame
+    label_port VGND metal1 [expr {$rail_via_x0}] 0 ground bidirectional 1
+    label_port VGND metal1 [expr {$rail_via_x0}] $cell_h ground bidirectional 1
+    label_port VPWR metal1 [expr {$rail_via_x0}] $row_h power bidirectional 2
+    label_port VPB nwell [expr {$rail_via_x0}] [expr {$row_h+0.5}] power bidirectional 3
+    label_port VNB pwell [expr {$rail_via_x0}] 0.3 ground bidirectional 4
+    label_port VNB pwell [expr {$rail_via_x0}] [expr {$cell_h-0.3}] ground bidirectional 4
+    property FIXED_BBOX "0 0 [i $W] [i $cell_h]"
+    property LEFclass CORE
+    property LEFsite unithddbl
+    property LEFsymmetry "X Y"
+    property MASKHINTS_STDCELL "0 0 [i $W] [i $cell_h]"
+}
+proc tr::frame {name nsites} { frame_check $name $nsites; frame_draw $name $nsites }
+
+# ---- labels / ports -----------------------------------------------------------
+variable tr::portnum 4
+# real implementation (label rect 0.17 x 0.17 centred on x y, on layer)
+proc tr::label_port {net layer x y use dir {num {}}} {
+    variable portnum
+    set h 0.085
+    box values [i [snap [expr {$x-$h}]]] [i [snap [expr {$y-$h}]]] [i [snap [expr {$x+$h}]]] [i [snap [expr {$y+$h}]]]
+    label $net FreeSans 0.2um 0 0 0 c $layer
+    set lab [lindex [setlabel text] end]
+    if {$num eq ""} { incr portnum; set num $portnum }
+    port make $num
+    port use $use
+    port class $dir
+    if {$net eq "VGND" || $net eq "VPWR"} { port shape abutment }
+}
+# signal pin on li1 at the hd track point nearest to x,y (must lie on li1)
+proc tr::pin {net x y dir} {
+    set tx [trackx $x]; set ty [tracky $y]
+    label_port $net locali $tx $ty signal $dir
+}
+
+# ---- transistor strips ----------------------------------------------------------
+# tr::strip row kind first_node spec
+#   row   0|1 ; kind n|p|phvt
+#   spec  list: node ?gate node?...  where gate is {W} or {W L} (um) and node
+#         is a net name ("-" = no contact: shared diffusion only).
+# Returns nothing; records node nets for tr::node_y.
+proc tr::strip_check {row kind first spec} {
+    variable w_min_n; variable w_min_p; variable wn_max; variable wp_max; variable l_min
+    if {$kind ni {n p phvt}} { fail "unknown device kind '$kind' (n|p|phvt)" }
+    if {[llength $spec] % 2 != 1} { fail "strip spec must be node gate node ... (odd length): $spec" }
+    for {set j 1} {$j < [llength $spec]} {incr j 2} {
+        set g [lindex $spec $j]
+        set W [lindex $g 0]; set L [expr {[llength $g] > 1 ? [lindex $g 1] : $l_min}]
+        if {![string is double -strict $W]} { fail "device width '$W' is not a number" }
+        set wmin [expr {$kind eq "n" ? $w_min_n : $w_min_p}]
+        set wmax [expr {$kind eq "n" ? $wn_max : $wp_max}]
+        if {$W < $wmin - 1e-9} { fail "W=$W below rule minimum $wmin for $kind device (model bin minimum)" }
+        if {$W > $wmax + 1e-9} { fail "W=$W above one finger ($wmax) for $kind; fold it into fingers" }
+        if {$L < $l_min - 1e-9} { fail "L=$L below rule minimum $l_min (poly.1a)" }
+        i $W; i $L
+    }
+}
+proc tr::devtype {kind} {
+    switch $kind { n { return nmos } p { return pmos } phvt { return pmoshvt } }
+}
+# y range of a device of width W in a row (row-local, then mirrored)
+proc tr::dev_y {row kind W} {
+    variable nd_bot; variable pd_top
+    if {$kind eq "n"} { set a $nd_bot; set b [expr {$nd_bot + $W}] } \
+    else { set a [expr {$pd_top - $W}]; set b $pd_top }
+    set ya [Y $row $a]; set yb [Y $row $b]
+    return [list [expr {min($ya,$yb)}] [expr {max($ya,$yb)}]]
+}
+proc tr::strip_draw {row kind first spec} {
+    variable poly_w; variable licon; variable licon_gate_sp; variable diff_enc_licon
+    variable poly_endcap; variable l_min; variable li_w; variable li_enc_licon
+    variable nodes; variable devs
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set dc   [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set nn [expr {([llength $spec]+1)/2}]
+    # widths of the devices, per gate index
+    set Ws {}; set Ls {}
+    for {set j 1} {$j < [llength $spec]} {incr j 2} {
+        set g [lindex $spec $j]
+        lappend Ws [lindex $g 0]
+        lappend Ls [expr {[llength $g] > 1 ? [lindex $g 1] : $l_min}]
+    }
+    for {set n 0} {$n < $nn} {incr n} {
+        set k [expr {$first + $n}]
+        set net [lindex $spec [expr {2*$n}]]
+        set x [nx $k]
+        # node diffusion: from the right edge of the left gate to the left edge
+        # of the right gate (or to the contact enclosure at strip ends)
+        set wl [expr {$n > 0 ? [lindex $Ws [expr {$n-1}]] : 1e9}]
+        set wr [expr {$n < $nn-1 ? [lindex $Ws $n] : 1e9}]
+        set W [expr {min($wl,$wr)}]
+        set hc [expr {$licon/2.0 + $diff_enc_licon}]
+        set xl [expr {$n > 0 ? [gx [expr {$k-1}]] + [lindex $Ls [expr {$n-1}]]/2.0 : $x - $hc}]
+        set xr [expr {$n < $nn-1 ? [gx $k] - [lindex $Ls $n]/2.0 : $x + $hc}]
+        lassign [dev_y $row $kind $W] ya yb
+        rect $diff [snap $xl] $ya [snap $xr] $yb
+        dict set nodes $row,[string index $kind 0],$k [list $net $ya $yb]
+        if {$net ne "-"} {
+            # stacked licons, li strip over them
+            set nlc [expr {int(floor(($W - 2*$diff_enc_licon + 0.17) / 0.34 + 1e-9))}]
+            if {$nlc < 1} { fail "node $net at x=$x: diffusion $W too short for a contact (licon.5)" }
+            # licons anchored at the rail side of the diffusion (n: bottom, p: top
+            # in row 0), so the channel stays free for gate contacts
+            set span [expr {($nlc-1)*0.34}]
+            set railside [expr {($kind eq "n") == ($row == 0)}]
+            if {$railside} {
+                set yc0 [expr {$ya + $diff_enc_licon + $licon/2.0}]
+            } else {
+                set yc0 [expr {$yb - $diff_enc_licon - $licon/2.0 - $span}]
+            }
+            for {set m 0} {$m < $nlc} {incr m} {
+                crect $dc $x [snap [expr {$yc0 + $m*0.34}]] $licon $licon
+            }
+            set lya [snap [expr {$yc0 - $licon/2.0 - $li_enc_licon}]]
+            set lyb [snap [expr {$yc0 + $span + $licon/2.0 + $li_enc_licon}]]
+            rect locali [expr {$x - $li_w/2.0}] $lya [expr {$x + $li_w/2.0}] $lyb
+            dict set nodes $row,[string index $kind 0],$k [list $net $ya $yb $lya $lyb]
+        }
+    }
+    # the devices
+    set dt [devtype $kind]
+    for {set j 0} {$j < $nn-1} {incr j} {
+        set c [expr {$first + $j}]
+        set W [lindex $Ws $j]; set L [lindex $Ls $j]
+        lassign [dev_y $row $kind $W] ya yb
+        set x [gx $c]
+        rect $dt [snap [expr {$x - $L/2.0}]] $ya [snap [expr {$x + $L/2.0}]] $yb
+        dict set devs $row,[string index $kind 0],$c [list $ya $yb $L]
+        # poly end caps past the diffusion
+        rect poly [snap [expr {$x - $L/2.0}]] [expr {$ya - $poly_endcap}] [snap [expr {$x + $L/2.0}]] $ya
+        rect poly [snap [expr {$x - $L/2.0}]] $yb [snap [expr {$x + $L/2.0}]] [expr {$yb + $poly_endcap}]
+    }
+}
+proc tr::strip {row kind first spec} {
+    strip_check $row $kind $first $spec
+    strip_draw $row $kind $first $spec
+}
+
+# ---- gate poly and gate contacts ------------------------------------------------
+# vertical poly of gate column c between two absolute y values
+proc tr::gate_poly {c y1 y2 {L {}}} {
+    variable poly_w
+    if {$L eq ""} { set L $poly_w }
+    set x [gx $c]
+    rect poly [snap [expr {$x - $L/2.0}]] $y1 [snap [expr {$x + $L/2.0}]] $y2
+}
+# poly joining the n and p devices of column c in a row (they share a gate)
+proc tr::gate_np {row c} {
+    variable devs
+    foreach k {n p} { if {![dict exists $devs $row,$k,$c]} { fail "column $c of row $row has no $k device" } }
+    lassign [dict get $devs $row,n,$c] na nb
+    lassign [dict get $devs $row,p,$c] pa pb
+    set y1 [expr {min($nb,$pb)}]; set y2 [expr {max($na,$pa)}]
+    if {$row == 0} { gate_poly $c $nb $pa } else { gate_poly $c $pb $na }
+}
+# poly through the middle joining the p devices of column c in both rows
+proc tr::gate_mid {c} {
+    variable devs
+    foreach r {0 1} { if {![dict exists $devs $r,p,$c]} { fail "column $c of row $r has no p device" } }
+    gate_poly $c [lindex [dict get $devs 0,p,$c] 1] [lindex [dict get $devs 1,p,$c] 0]
+}
+# y of a channel level in a row: lo (near n) / hi (near p) / or a number
+proc tr::level {row lev} {
+    variable y_lo; variable y_hi
+    switch -- $lev { lo { set y $y_lo } hi { set y $y_hi } default { set y $lev } }
+    return [Y $row $y]
+}
+# poly contact on gate column c at level; dx shifts the contact off the gate
+# centre.  Paints poly pad, licon (polycont) and the li1 landing (vertical).
+proc tr::gate_contact {row c lev {dx 0}} {
+    variable licon; variable poly_enc_licon_x; variable poly_enc_licon_y; variable li_enc_licon; variable li_w
+    set y [level $row $lev]
+    set x [snap [expr {[gx $c] + $dx}]]
+    crect poly $x $y [expr {$licon + 2*$poly_enc_licon_x}] [expr {$licon + 2*$poly_enc_licon_y}]
+    crect polycont $x $y $licon $licon
+    crect locali $x $y $li_w [expr {$licon + 2*$li_enc_licon}]
+    return [list $x $y]
+}
+# li1 from a point to a gate contact's landing, full landing height (no notches)
+proc tr::li_to_contact {x y cx cy} {
+    variable licon; variable li_enc_licon
+    variable li_w
+    set h [expr {$licon/2.0 + $li_enc_licon}]
+    rect locali [snap [expr {min($x,$cx) - $li_w/2.0}]] [snap [expr {$cy - $h}]] \
+                [snap [expr {max($x,$cx) + $li_w/2.0}]] [snap [expr {$cy + $h}]]
+}
+# ---- wires ------------------------------------------------------------------------
+# li1 wire of width li_w along a path of points (Manhattan)
+proc tr::li_path {pts {w {}}} { path_draw locali $pts [expr {$w eq "" ? $::tr::li_w : $w}] }
+proc tr::m1_path {pts {w {}}} { path_draw metal1 $pts [expr {$w eq "" ? $::tr::m1_w : $w}] }
+proc tr::path_draw {layer pts w} {
+    if {[llength $pts] < 4 || [llength $pts] % 2} { fail "path on $layer needs x y pairs: $pts" }
+    set h [expr {$w/2.0}]
+    foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] {
+        if {$x2 eq ""} break
+        if {$x1 != $x2 && $y1 != $y2} { fail "non-Manhattan segment on $layer: $x1,$y1 -> $x2,$y2" }
+        rect $layer [snap [expr {min($x1,$x2)-$h}]] [snap [expr {min($y1,$y2)-$h}]] \
+                    [snap [expr {max($x1,$x2)+$h}]] [snap [expr {max($y1,$y2)+$h}]]
+    }
+}
+# li1 -> met1 contact with met1 pad (enclosure 0.03 / 0.06 in x)
+proc tr::mcon_at {x y} {
+    variable mcon; variable m1_enc_mcon; variable m1_enc_mcon_end; variable li_w
+    crect viali $x $y $mcon $mcon
+    crect locali $x $y $li_w $li_w
+    crect metal1 $x $y [expr {$mcon + 2*$m1_enc_mcon_end}] [expr {$mcon + 2*$m1_enc_mcon}]
+}
+# met1 pad oriented vertically (enclosure end 0.06 in y)
+proc tr::mcon_v {x y} {
+    variable mcon; variable m1_enc_mcon; variable m1_enc_mcon_end; variable li_w
+    crect viali $x $y $mcon $mcon
+    crect locali $x $y $li_w $li_w
+    crect metal1 $x $y [expr {$mcon + 2*$m1_enc_mcon}] [expr {$mcon + 2*$m1_enc_mcon_end}]
+}
+# li strip of node k (row, kind) extended to y (absolute)
+proc tr::node_li {row kind k y} {
+    variable nodes; variable li_w
+    set kind [string index $kind 0]
+    if {![dict exists $nodes $row,$kind,$k]} { fail "no $kind node $k in row $row" }
+    lassign [dict get $nodes $row,$kind,$k] net ya yb lya lyb
+    if {$lya eq ""} { fail "node $k ($kind, row $row) has no contact" }
+    set x [nx $k]
+    rect locali [expr {$x - $li_w/2.0}] [expr {min($lya,$y)}] [expr {$x + $li_w/2.0}] [expr {max($lyb,$y)}]
+}
+# connect node k to its rail (VGND for n, VPWR for p)
+proc tr::node_rail {row kind k} {
+    variable row_h; variable cell_h
+    set kind [string index $kind 0]
+    if {$kind eq "n"} { set y [expr {$row == 0 ? 0 : $cell_h}] } else { set y $row_h }
+    node_li $row $kind $k $y
+}
+proc tr::node_info {row kind k} {
+    variable nodes
+    return [dict get $nodes $row,$kind,$k]
+}
+
+# li1 through the channel joining the n and p contact strips of node k
+proc tr::node_np {row k} {
+    variable nodes; variable li_w
+    lassign [dict get $nodes $row,n,$k] net ya yb na nb
+    lassign [dict get $nodes $row,p,$k] net ya yb pa pb
+    set x [nx $k]
+    set y1 [expr {min($na,$nb,$pa,$pb)}]; set y2 [expr {max($na,$nb,$pa,$pb)}]
+    rect locali [expr {$x - $li_w/2.0}] $y1 [expr {$x + $li_w/2.0}] $y2
+}
+# y (absolute) of the far-side met1 link track over a node's contact strip
+proc tr::link_y {row kind} {
+    variable nd_bot; variable pd_top; variable diff_enc_licon; variable licon; variable rail_w; variable m1_sp; variable m1_enc_mcon; variable mcon; variable row_h
+    if {$kind eq "n"} {
+        set y [expr {$rail_w/2.0 + $m1_sp + $m1_enc_mcon + $mcon/2.0}]
+    } else {
+        set y [expr {$row_h - $rail_w/2.0 - $m1_sp - $m1_enc_mcon - $mcon/2.0}]
+    }
+    return [Y $row [snap $y]]
+}
+# met1 link between nodes of one kind in a row, over their contact strips
+proc tr::node_link {row kind ks} {
+    set y [link_y $row [string index $kind 0]]
+    set pts {}
+    foreach k $ks { mcon_at [nx $k] $y; lappend pts [nx $k] $y }
+    m1_path [list [lindex $pts 0] $y [lindex $pts end-1] $y] 0.23
+}
+# poly bridge between two gate columns at a level (same net)
+proc tr::poly_bridge {row c1 c2 lev} {
+    variable poly_w
+    set y [level $row $lev]
+    rect poly [snap [expr {[gx $c1] - $poly_w/2.0}]] [snap [expr {$y - $poly_w/2.0}]] \
+              [snap [expr {[gx $c2] + $poly_w/2.0}]] [snap [expr {$y + $poly_w/2.0}]]
+}
+
+# well tap: p+ (kind p, ties the p-well to VGND) or n+ (kind n, ties the
+# n-well to VPWR) diffusion centred on x, row-local y range ya..yb, stacked
+# contacts, li1 strip joined to the rail li1 it overlaps.
+proc tr::tap_check {row kind x ya yb} {
+    variable licon; variable diff_enc_licon
+    if {$kind ni {n p}} { fail "tap kind must be n or p, got '$kind'" }
+    if {$yb - $ya < $licon + 2*$diff_enc_licon - 1e-9} { fail "tap height [expr {$yb-$ya}] too short for one contact (licon.5)" }
+}
+proc tr::tap_draw {row kind x ya yb} {
+    variable licon; variable diff_enc_licon; variable li_w
+    set hw [expr {$licon/2.0 + $diff_enc_licon}]
+    set d  [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    set dc [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    set y1 [Y $row $ya]; set y2 [Y $row $yb]
+    set a [expr {min($y1,$y2)}]; set b [expr {max($y1,$y2)}]
+    rect $d [snap [expr {$x-$hw}]] $a [snap [expr {$x+$hw}]] $b
+    set n [expr {int(floor(($b - $a - 2*$diff_enc_licon + 0.17)/0.34 + 1e-9))}]
+    set span [expr {($n-1)*0.34}]
+    set c0 [expr {($a+$b)/2.0 - $span/2.0}]
+    for {set m 0} {$m < $n} {incr m} { crect $dc $x [snap [expr {$c0 + $m*0.34}]] $licon $licon }
+    rect locali [snap [expr {$x-$li_w/2.0}]] $a [snap [expr {$x+$li_w/2.0}]] $b
+    # join the li1 of the rail this tap serves
+    variable cell_h; variable row_h
+    set yr [expr {$kind eq "n" ? $row_h : ($row == 0 ? 0 : $cell_h)}]
+    rect locali [snap [expr {$x-$li_w/2.0}]] [expr {min($a,$yr)}] [snap [expr {$x+$li_w/2.0}]] [expr {max($b,$yr)}]
+}
+proc tr::tap {row kind x ya yb} { tap_check $row $kind $x $ya $yb; tap_draw $row $kind $x $ya $yb }
+
+# ---- finish -------------------------------------------------------------------------
+proc tr::finish {outdir} {
+    variable cellname
+    file mkdir $outdir
+    select top cell
+    save [file join $outdir $cellname]
+    gds write [file join $outdir $cellname]
+    puts "layout $cellname -> [file join $outdir $cellname].gds"
+}
