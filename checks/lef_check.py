@@ -10,7 +10,9 @@
 #   lef    LEF to check (default: lib/lef/sky130_tallrow__<cell>.lef)
 #
 # For each PIN the net is traced from its label(s): the label's polygon on the
-# label's layer, then through mcon (67/44) between li1 and met1.  Every RECT or
+# label's layer, then through mcon (67/44) between li1 and met1 and through
+# licon (66/44) on n+/p+ taps (65/44 with nsdm 93/44 / psdm 94/20) into the
+# n-well (64/20) / p-well (Magic's pwell, from the .mag).  Every RECT or
 # POLYGON of the pin on li1/met1/nwell/pwell must be covered completely by that
 # net's shapes on the same layer.  OBS shapes on li1/met1 must be covered by
 # some shape of that layer.  Any LEF pin without a label, or on another layer,
@@ -25,6 +27,10 @@ import pya
 LIB = "sky130_tallrow"
 GDS_LAYERS = {"li1": (67, 20), "met1": (68, 20), "nwell": (64, 20)}
 MCON = (67, 44)
+LICON = (66, 44)
+TAP = (65, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
 # GDS text layer -> drawing layer name the label sits on
 TEXT_LAYERS = {
     (67, 5): "li1", (67, 16): "li1",
@@ -199,6 +205,11 @@ def main():
     layers = {k: region(v) for k, v in GDS_LAYERS.items()}
     layers["pwell"] = mag_pwell(mag, dbu)
     mcon = region(MCON)
+    licon = region(LICON)
+    tap = region(TAP)
+    # n+ taps tie n-well, p+ taps tie p-well; kept apart even where they butt
+    ntap = (tap & region(NSDM)).merged()
+    ptap = (tap & region(PSDM)).merged()
 
     # labels: name -> [(layer, Point)]
     labels = {}
@@ -219,16 +230,26 @@ def main():
         return layers[layer].interacting(probe)
 
     def net_of(pin):
-        net = {k: pya.Region() for k in PIN_LAYERS}
+        """shapes of the net carrying label `pin`: li1-mcon-met1, li1-licon-tap-well"""
+        net = {k: pya.Region() for k in PIN_LAYERS + ("ntap", "ptap")}
         for lname, pt in labels.get(pin, []):
             net[lname] += polys_at(lname, pt)
-        # li1 <-> met1 through mcon until nothing new
+        allr = dict(layers, ntap=ntap, ptap=ptap)
         while True:
-            before = (net["li1"].count(), net["met1"].count())
-            vias = mcon.interacting(net["li1"]) + mcon.interacting(net["met1"])
-            net["li1"] = (net["li1"] + layers["li1"].interacting(vias)).merged()
-            net["met1"] = (net["met1"] + layers["met1"].interacting(vias)).merged()
-            if (net["li1"].count(), net["met1"].count()) == before:
+            before = tuple(net[k].count() for k in sorted(net))
+            v = mcon.overlapping(net["li1"]) + mcon.overlapping(net["met1"])
+            net["li1"] += allr["li1"].overlapping(v)
+            net["met1"] += allr["met1"].overlapping(v)
+            c = (licon.overlapping(net["li1"]) + licon.overlapping(net["ntap"])
+                 + licon.overlapping(net["ptap"]))
+            net["li1"] += allr["li1"].overlapping(c)
+            net["ntap"] += ntap.overlapping(c) + ntap.overlapping(net["nwell"])
+            net["ptap"] += ptap.overlapping(c) + ptap.overlapping(net["pwell"])
+            net["nwell"] += allr["nwell"].overlapping(net["ntap"])
+            net["pwell"] += allr["pwell"].overlapping(net["ptap"])
+            for k in net:
+                net[k] = net[k].merged()
+            if tuple(net[k].count() for k in sorted(net)) == before:
                 break
         return net
 

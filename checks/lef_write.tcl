@@ -41,6 +41,19 @@ namespace eval lefw {
         VNB  bidirectional ground default
         VPB  bidirectional power  default
     }
+    # LEF CLASS per cell (the kit's: tapvpwrvgnd CORE WELLTAP, fill CORE SPACER)
+    variable classes [dict create \
+        tap2h    {CORE WELLTAP} \
+        fill2h_1 {CORE SPACER} \
+        fill2h_2 {CORE SPACER} \
+        fill2h_4 {CORE SPACER} \
+    ]
+    # Supply ports that are the same net as another supply in the layout
+    # (the tap ties VPB to VPWR and VNB to VGND).  Magic cannot write two pins
+    # on one net sensibly, so their port flags are dropped in memory before
+    # `lef write` (labels stay; the .mag is not saved).  Their wells then
+    # appear in VPWR/VGND, as in the kit's tapvpwrvgnd_1 LEF.
+    variable merged [dict create tap2h {VPB VNB}]
     variable site     unithddbl
     variable site_w   0.46
     variable cell_h   5.44
@@ -67,8 +80,18 @@ proc lefw::expected {cell} {
     known $cell
     set d [dict create]
     foreach {n dir} [dict get $signals $cell] { dict set d $n [list $dir signal default] }
-    foreach {n c u s} $supplies { dict set d $n [list $c $u $s] }
+    foreach {n c u s} $supplies {
+        if {$n ni [merged_of $cell]} { dict set d $n [list $c $u $s] }
+    }
     return $d
+}
+proc lefw::merged_of {cell} {
+    variable merged
+    expr {[dict exists $merged $cell] ? [dict get $merged $cell] : {}}
+}
+proc lefw::class_of {cell} {
+    variable classes
+    expr {[dict exists $classes $cell] ? [dict get $classes $cell] : "CORE"}
 }
 
 # micrometre string -> integer nanometres (LEF is written with 3 decimals)
@@ -76,7 +99,7 @@ proc lefw::nm {v} { return [expr {round(double($v) * 1000.0)}] }
 
 # ---------------------------------------------------------------------------
 # Normalise Magic's raw LEF text for cell (dir name) -> canonical text.
-# Deterministic: drops comments and trailing blanks; forces CLASS CORE,
+# Deterministic: drops comments and trailing blanks; forces CLASS (class_of),
 # FOREIGN <name>, SYMMETRY X Y, SITE unithddbl; checks ORIGIN 0 0, SIZE
 # (width a whole number of sites, height 5.44) and that every expected pin is
 # there with DIRECTION, USE, at least one shape, SHAPE ABUTMENT on the rails,
@@ -85,6 +108,7 @@ proc lefw::normalise {cell raw} {
     variable site; variable site_w; variable cell_h; variable symmetry
     set name [cellname_of $cell]
     set exp  [expected $cell]
+    set class [class_of $cell]
     set out {}
     set macros 0; set inmacro 0; set pin ""; set seen [dict create]
     set have {}
@@ -98,7 +122,7 @@ proc lefw::normalise {cell raw} {
             lappend out $line; continue
         }
         if {$inmacro && $pin eq ""} {
-            if {[regexp {^CLASS\s} $t]}    { lappend out "  CLASS CORE ;"; lappend have CLASS; continue }
+            if {[regexp {^CLASS\s} $t]}    { lappend out "  CLASS $class ;"; lappend have CLASS; continue }
             if {[regexp {^FOREIGN\s} $t]}  { lappend out "  FOREIGN $name ;"; lappend have FOREIGN; continue }
             if {[regexp {^SYMMETRY\s} $t]} { lappend out "  SYMMETRY $symmetry ;"; lappend have SYMMETRY; continue }
             if {[regexp {^SITE\s} $t]}     { lappend out "  SITE $site ;"; lappend have SITE; continue }
@@ -182,7 +206,9 @@ proc lefw::magic_main {} {
     if {![file readable $mag]} { die "$cell: layout not found: $mag (build the cell first)" }
     file delete -force $lef
 
-    # Load quietly; the rcfile's search path plus the cell's own directory.
+    # Read only: no file lock (the layout build may be writing other cells),
+    # the .mag is never saved.  Search path: rcfile's plus the cell's directory.
+    locking disable
     addpath $dir
     load [file rootname $mag] -silent
     if {[cellname list self] ne $name} { die "$cell: loaded '[cellname list self]' from $mag, expected '$name'" }
@@ -190,9 +216,22 @@ proc lefw::magic_main {} {
     if {[catch {property FIXED_BBOX} bb] || $bb eq ""} {
         die "$cell: $mag has no FIXED_BBOX property (the abutment box 0 0 W H)"
     }
-    property LEFclass CORE
+    property LEFclass [class_of $cell]
     property LEFsite [set ::lefw::site]
     property LEFsymmetry [set ::lefw::symmetry]
+
+    # Drop port flags of supplies merged into another supply (tap2h)
+    set m [merged_of $cell]
+    for {set guard 0} {[llength $m] && $guard < 1000} {incr guard} {
+        set hit -1
+        set f [port first]
+        for {set i $f} {$f ne "" && $i >= 0 && $i <= [port last]} {set i [port $i next]} {
+            if {[port $i name] in $m} { set hit $i; break }
+            if {$i == [port last]} break
+        }
+        if {$hit < 0} break
+        port $hit remove
+    }
 
     # Port labels vs pin table
     set found [dict create]

@@ -6,6 +6,10 @@ set cell $::env(CELL)
 set script [file join $root cells $cell layout.tcl]
 set build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $root build]}]
 if {![file exists $script]} { puts stderr "build_cell: unknown cell '$cell' (no $script)"; quit -noprompt; exit 2 }
+if {[catch {tech name} tn] || $tn ne "sky130A"} {
+    puts stderr "FAIL layout $cell: Magic has no sky130A technology loaded; run magic with -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+    quit -noprompt; exit 2
+}
 units internal
 snap internal
 if {[catch {

@@ -21,6 +21,7 @@ source [file join [file dirname [info script]] template.tcl]
 namespace eval tr {
     variable nodes {}
     variable devs {}
+    variable points {}
     variable slotx {}
     variable cellname ""
     variable width 0
@@ -154,6 +155,17 @@ proc tr::frame_draw {name nsites} {
     property LEFsite unithddbl
     property LEFsymmetry "X Y"
     property MASKHINTS_STDCELL "0 0 [i $W] [i $cell_h]"
+    variable nsdm_band; variable psdm_band
+    lassign $nsdm_band a b
+    set ns [list 0 [i $a] [i $W] [i $b] 0 [i [expr {$cell_h-$b}]] [i $W] [i [expr {$cell_h-$a}]]]
+    lassign $psdm_band a b
+    set ps [list 0 [i $a] [i $W] [i [expr {$cell_h-$a}]]]
+    implants $ns $ps
+}
+# implant mask hints (internal units, lists of x1 y1 x2 y2)
+proc tr::implants {nsdm psdm} {
+    property MASKHINTS_NSDM $nsdm
+    property MASKHINTS_PSDM $psdm
 }
 proc tr::frame {name nsites} { frame_check $name $nsites; frame_draw $name $nsites }
 
@@ -417,19 +429,19 @@ proc tr::poly_bridge {row c1 c2 lev} {
 # n-well to VPWR) diffusion centred on x, row-local y range ya..yb, stacked
 # contacts, li1 strip joined to the rail li1 it overlaps.
 proc tr::tap_check {row kind x ya yb} {
-    variable licon; variable diff_enc_licon
+    variable licon; variable tap_enc_licon
     if {$kind ni {n p}} { fail "tap kind must be n or p, got '$kind'" }
-    if {$yb - $ya < $licon + 2*$diff_enc_licon - 1e-9} { fail "tap height [expr {$yb-$ya}] too short for one contact (licon.5)" }
+    if {$yb - $ya < $licon + 2*$tap_enc_licon - 1e-9} { fail "tap height [expr {$yb-$ya}] too short for one contact (licon.7)" }
 }
 proc tr::tap_draw {row kind x ya yb} {
-    variable licon; variable diff_enc_licon; variable li_w
-    set hw [expr {$licon/2.0 + $diff_enc_licon}]
+    variable licon; variable tap_enc_licon; variable li_w; variable tap_w
+    set hw [expr {$tap_w/2.0}]
     set d  [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
     set dc [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
     set y1 [Y $row $ya]; set y2 [Y $row $yb]
     set a [expr {min($y1,$y2)}]; set b [expr {max($y1,$y2)}]
     rect $d [snap [expr {$x-$hw}]] $a [snap [expr {$x+$hw}]] $b
-    set n [expr {int(floor(($b - $a - 2*$diff_enc_licon + 0.17)/0.34 + 1e-9))}]
+    set n [expr {int(floor(($b - $a - 2*$tap_enc_licon + 0.17)/0.34 + 1e-9))}]
     set span [expr {($n-1)*0.34}]
     set c0 [expr {($a+$b)/2.0 - $span/2.0}]
     for {set m 0} {$m < $n} {incr m} { crect $dc $x [snap [expr {$c0 + $m*0.34}]] $licon $licon }
@@ -441,12 +453,25 @@ proc tr::tap_draw {row kind x ya yb} {
 }
 proc tr::tap {row kind x ya yb} { tap_check $row $kind $x $ya $yb; tap_draw $row $kind $x $ya $yb }
 
+# named points of a layout (for damage tests and documentation), written
+# beside the layout as <cell>.points: "name x y" per line
+proc tr::note {name x y} {
+    variable points
+    lappend points $name $x $y
+}
+
 # ---- finish -------------------------------------------------------------------------
 proc tr::finish {outdir} {
-    variable cellname
+    variable cellname; variable points
     file mkdir $outdir
+    set f [open [file join $outdir $cellname.points] w]
+    foreach {n x y} $points { puts $f "$n $x $y" }
+    close $f
     select top cell
-    save [file join $outdir $cellname]
-    gds write [file join $outdir $cellname]
+    set here [pwd]
+    cd $outdir
+    save $cellname
+    gds write $cellname
+    cd $here
     puts "layout $cellname -> [file join $outdir $cellname].gds"
 }

@@ -16,6 +16,9 @@ namespace eval tr {
     variable rail_via_x0 0.23   ;# mcon on each rail at x0 + k*pitch
     variable nwell_lo   1.305   ;# n-well band (bottom-row coordinates), as hd
     variable nwell_ovh  0.19    ;# n-well past the cell sides, as hd
+    # implant bands, full cell width as in hd, so abutting cells never leave slivers
+    variable nsdm_band  {-0.19 1.015}   ;# bottom-row coordinates; mirrored for the top row
+    variable psdm_band  {1.355 2.72}    ;# joins its mirror across the middle
     # ---- li1 routing tracks (hd) --------------------------------------------
     variable trk_x0     0.23
     variable trk_xp     0.46
@@ -59,6 +62,7 @@ namespace eval tr {
     variable m1_enc_mcon_end 0.06
     variable nwell_enc_pdiff 0.18
     variable nwell_sp_ndiff 0.34
+    variable tap_w      0.17    ;# tap diffusion width (licon.7: 0 enclosure across, 0.12 along)
     variable tap_enc_licon 0.12
     variable pad_gap    0.07    ;# extra slot space beside a gate contact next to a through-channel li1 strip
     variable pad_dx     0.04    ;# gate contact offset away from that strip

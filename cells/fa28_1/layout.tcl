@@ -46,6 +46,7 @@ tr::li_path [list $ax1 $ay $ax2 $ay]
 # COUT inverter and, through the shared poly, the Sum block's CB gate)
 lassign [tr::gate_contact 0 6 lo -$tr::pad_dx] cbx cby
 tr::li_path [list [tr::nx 2] $cby $cbx $cby]
+tr::note cb_gate_contact $cbx $cby      ;# the only contact from CB to poly
 
 # ---- wiring: sum row ------------------------------------------------------------------
 foreach k {1 3 8} { tr::node_rail 1 n $k; tr::node_rail 1 phvt $k }

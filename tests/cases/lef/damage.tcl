@@ -6,7 +6,9 @@
 # 1. the undamaged LEF must pass checks/lef_check.py (otherwise the test says
 #    nothing);  2. a copy with the first RECT of the first signal pin (first pin
 #    of any kind for power-only cells) moved one cell width plus 1 um to the right
-#    must fail, and the failure must name that pin and the damaged file.
+#    must fail, and the failure must name that pin and the damaged file;
+#    3. where two signal pins share a layer, one pin's RECT swapped for the
+#    other's (real metal, wrong net) must fail too.
 # Prints "PASS lef-damage pin-moved-caught" or FAIL lines; exit 1 on FAIL.
 
 proc env_or {k d} { expr {[info exists ::env($k)] && $::env($k) ne "" ? $::env($k) : $d} }
@@ -68,3 +70,37 @@ if {![regexp "pin $pin " $out] || [string first $bad $out] < 0} {
     fail "pin-moved: $cell checker failed but does not name pin $pin and $bad:\n$out"
 }
 puts "PASS lef-damage pin-moved-caught ($cell pin $pin: [string trim $old] -> [string trim $new])"
+
+# 3. (cells with two signal pins on one layer) the first RECT of one signal pin
+#    replaced by a RECT of another signal pin: on real metal, but the wrong net.
+set cur ""; set layer ""; set firsts {}
+for {set i 0} {$i < [llength $lines]} {incr i} {
+    set t [string trim [lindex $lines $i]]
+    if {[regexp {^PIN\s+(\S+)$} $t -> cur]} { set sig 0; continue }
+    if {$cur ne "" && [regexp {^USE\s+SIGNAL} $t]} { set sig 1 }
+    if {$cur ne "" && [regexp {^LAYER\s+(\S+)} $t -> layer]} continue
+    if {$cur ne "" && [regexp {^END\s+(\S+)$} $t -> e] && $e eq $cur} { set cur ""; continue }
+    if {$cur ne "" && $sig && [string match "RECT *" $t] && ![dict exists $firsts $cur]} {
+        dict set firsts $cur [list $i $layer $t]
+    }
+}
+set pair {}
+foreach p1 [dict keys $firsts] {
+    foreach p2 [dict keys $firsts] {
+        if {$p1 ne $p2 && [lindex [dict get $firsts $p1] 1] eq [lindex [dict get $firsts $p2] 1] && ![llength $pair]} {
+            set pair [list $p1 $p2]
+        }
+    }
+}
+if {[llength $pair]} {
+    lassign $pair p1 p2
+    lassign [dict get $firsts $p1] i1 l1 t1
+    set t2 [lindex [dict get $firsts $p2] 2]
+    set bad2 [file join $work $name.pin-other-net.lef]
+    set o [open $bad2 w]
+    puts -nonewline $o [join [lreplace $lines $i1 $i1 "        $t2"] \n]; close $o
+    lassign [run_check $cell $build $bad2] rc out
+    if {!$rc} { fail "pin-on-other-net-not-caught: $cell pin $p1 given $p2's '$t2' passed:\n$out" }
+    if {![regexp "pin $p1 " $out]} { fail "pin-on-other-net: $cell checker failed but does not name pin $p1:\n$out" }
+    puts "PASS lef-damage pin-on-other-net-caught ($cell pin $p1 given $p2's $t2)"
+}
