@@ -17,58 +17,59 @@
 # Magic's Tcl has no [clock]; Magic exits 0 on a script error, so everything runs under catch.
 proc now_ms {} { return [expr {[exec date +%s%N] / 1000000}] }
 set t0 [now_ms]
+proc elapsed {} { return [format "%.1fs" [expr {([now_ms] - $::t0) / 1000.0}]] }
 proc fail {msg} {
-    puts stderr "FAIL arrays: $msg ([elapsed])"
+    if {[info exists ::tmp]} { catch {file delete -force $::tmp} }
+    puts "FAIL arrays: $msg ([elapsed])"
     exit 1
 }
-proc elapsed {} { return [format "%.1fs" [expr {([now_ms] - $::t0) / 1000.0}]] }
 
 proc main {} {
-global env build cells upm site_w cell_h W tmp
-
-if {[catch {tech name} tn] || $tn ne "sky130A"} {
-    fail "technology is not sky130A; run magic with -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-}
-if {![info exists env(BUILD)] || $env(BUILD) eq ""} { fail "env BUILD (build directory) not set" }
-if {![info exists env(CELLS)] || [llength $env(CELLS)] == 0} { fail "env CELLS (list of cell dir names) not set or empty" }
-set build [file normalize $env(BUILD)]
-set cells {}
-foreach c $env(CELLS) { if {[lsearch -exact $cells $c] < 0} { lappend cells $c } }
-
-# ---- units: internal units per micrometre --------------------------------------------------
-box 0um 0um 1um 1um
-set upm [lindex [box values] 2]
-set site_w [expr {round(0.46 * $upm)}]
-set cell_h [expr {round(5.44 * $upm)}]
-
-# ---- validate every input before writing anything ------------------------------------------
-set need $cells
-if {[lsearch -exact $need tap2h] < 0} { lappend need tap2h }
-array set W {}
-foreach c $need {
-    set dir $build/cells/$c
-    set mag $dir/sky130_tallrow__$c.mag
-    if {![file readable $mag]} { fail "cell $c: layout $mag not found" }
-    addpath $dir
-}
-foreach c $need {
-    set top sky130_tallrow__$c
-    if {[catch {load $top -silent} err]} { fail "cell $c: cannot load $top: $err" }
-    if {[cellname list window] ne $top} { fail "cell $c: loading $top gave [cellname list window]" }
-    set fb [property FIXED_BBOX]
-    if {[llength $fb] != 4} {
-        fail "cell $c: no FIXED_BBOX property in $build/cells/$c/$top.mag (the abutment box 0 0 W 5.44um is required)"
+    global env build cells upm site_w cell_h W
+    if {[catch {tech name} tn] || $tn ne "sky130A"} {
+        fail "technology is not sky130A; run magic with -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
     }
-    lassign $fb x0 y0 x1 y1
-    if {$x0 != 0 || $y0 != 0 || $y1 != $cell_h} {
-        fail "cell $c: FIXED_BBOX $fb (internal units) is not 0 0 W $cell_h"
+    if {![info exists env(BUILD)] || $env(BUILD) eq ""} { fail "env BUILD (build directory) not set" }
+    if {![info exists env(CELLS)] || [llength $env(CELLS)] == 0} { fail "env CELLS (list of cell dir names) not set or empty" }
+    set build [file normalize $env(BUILD)]
+    set cells {}
+    foreach c $env(CELLS) {
+        if {![regexp {^[a-z0-9_]+$} $c]} { fail "cell name '$c' must be lower-case letters, digits, _" }
+        if {[lsearch -exact $cells $c] < 0} { lappend cells $c }
     }
-    if {$x1 <= 0 || $x1 % $site_w != 0} {
-        fail "cell $c: width [expr {$x1 / double($upm)}]um is not a whole number of 0.46um sites"
-    }
-    set W($c) $x1
-}
 
+    # ---- units: internal units per micrometre ----
+    box 0um 0um 1um 1um
+    set upm [lindex [box values] 2]
+    set site_w [expr {round(0.46 * $upm)}]
+    set cell_h [expr {round(5.44 * $upm)}]
+
+    # ---- validate every input before writing anything ----
+    set need $cells
+    if {[lsearch -exact $need tap2h] < 0} { lappend need tap2h }
+    foreach c $need {
+        set dir $build/cells/$c
+        set mag $dir/sky130_tallrow__$c.mag
+        if {![file readable $mag]} { fail "cell $c: layout $mag not found" }
+        addpath $dir
+    }
+    foreach c $need {
+        set top sky130_tallrow__$c
+        if {[catch {load $top -silent} err]} { fail "cell $c: cannot load $top: $err" }
+        if {[cellname list window] ne $top} { fail "cell $c: loading $top gave [cellname list window]" }
+        set fb [property FIXED_BBOX]
+        if {[llength $fb] != 4} {
+            fail "cell $c: no FIXED_BBOX property in $build/cells/$c/$top.mag (the abutment box 0 0 W 5.44um is required)"
+        }
+        lassign $fb x0 y0 x1 y1
+        if {$x0 != 0 || $y0 != 0 || $y1 != $cell_h} {
+            fail "cell $c: FIXED_BBOX $fb (internal units, [expr {1.0 / $upm}]um) is not 0 0 W $cell_h"
+        }
+        if {$x1 <= 0 || $x1 % $site_w != 0} {
+            fail "cell $c: width [expr {$x1 / double($upm)}]um is not a whole number of 0.46um sites"
+        }
+        set W($c) $x1
+    }
 }
 
 # ---- placement -----------------------------------------------------------------------------
@@ -118,50 +119,49 @@ proc write_out {name} {
 }
 
 proc build_all {} {
-global env build cells upm site_w cell_h W tmp
-set tmp $build/arrays.tmp
-file delete -force $tmp
-file mkdir $tmp
-foreach c $cells {
-    set name sandwich_$c
-    load $name -silent
-    set x [place tap2h R0 0 0]
-    set x [place $c R0 $x 0]
-    set x [place tap2h R0 $x 0]
-    write_out $name
-    puts "OK arrays $name [format %.2f [expr {$x / double($upm)}]]um wide ([elapsed])"
-}
+    global build cells upm cell_h tmp
+    set tmp $build/arrays.tmp
+    file delete -force $tmp
+    file mkdir $tmp
 
-set name abut_all
-load $name -silent
-set y 0
-set n 0
-set wmax 0
-foreach a $cells {
-    set x 0
-    foreach b $cells {
-        foreach {oa ob} {R0 R0 R0 MY MY R0 MY MY} {
-            set x [place tap2h R0 $x $y]
-            set x [place $a $oa $x $y]
-            set x [place $b $ob $x $y]
-            incr n
-        }
+    foreach c $cells {
+        set name sandwich_$c
+        load $name -silent
+        set x [place tap2h R0 0 0]
+        set x [place $c R0 $x 0]
+        set x [place tap2h R0 $x 0]
+        write_out $name
+        puts "OK arrays $name [format %.2f [expr {$x / double($upm)}]]um wide ([elapsed])"
     }
-    set x [place tap2h R0 $x $y]
-    if {$x > $wmax} { set wmax $x }
-    incr y $cell_h
-}
-write_out $name
-puts "OK arrays abut_all $n segments in [llength $cells] stacked double rows,\
+
+    set name abut_all
+    load $name -silent
+    set y 0
+    set n 0
+    set wmax 0
+    foreach a $cells {
+        set x 0
+        foreach b $cells {
+            foreach {oa ob} {R0 R0 R0 MY MY R0 MY MY} {
+                set x [place tap2h R0 $x $y]
+                set x [place $a $oa $x $y]
+                set x [place $b $ob $x $y]
+                incr n
+            }
+        }
+        set x [place tap2h R0 $x $y]
+        if {$x > $wmax} { set wmax $x }
+        incr y $cell_h
+    }
+    write_out $name
+    puts "OK arrays abut_all $n segments in [llength $cells] stacked double rows,\
  [format %.2f [expr {$wmax / double($upm)}]] x [format %.2f [expr {$y / double($upm)}]]um ([elapsed])"
 
-file delete -force $build/arrays
-file rename $tmp $build/arrays
-puts "PASS arrays [llength $cells] cells -> $build/arrays ([elapsed])"
+    file delete -force $build/arrays
+    file rename $tmp $build/arrays
+    unset tmp
+    puts "PASS arrays [llength $cells] cells -> $build/arrays ([elapsed])"
 }
 
-if {[catch {main; build_all} err]} {
-    if {[info exists tmp]} { catch {file delete -force $tmp} }
-    fail "error: $err"
-}
+if {[catch {main; build_all} err]} { fail "error: $err" }
 quit -noprompt

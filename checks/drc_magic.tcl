@@ -81,6 +81,12 @@ proc main {} {
     select top cell
     drc check
     drc catchup
+    # "drc listall why" reports only errors touching the box, and an error area can lie outside
+    # the cell's bounding box (e.g. a too-narrow shape on the edge): look well beyond it.
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    set m [expr {round(20 * $upm)}]
+    box [expr {$bx0 - $m}]i [expr {$by0 - $m}]i [expr {$bx1 + $m}]i [expr {$by1 + $m}]i
 
     set rules {}
     set total 0

@@ -2,12 +2,13 @@
 # carries that pin's label (KLayout Python, batch).
 #
 #   klayout -b -r checks/lef_check.py -rd cell=fa28_1 [-rd build=build] [-rd lef=FILE]
+#   klayout -b -r checks/lef_check.py -rd cell="tap2h fill2h_1 fa28_1"   (one run, several cells)
 #
-#   cell   cell directory name (fa28_1, tie2h, ...)
+#   cell   cell directory name(s) (fa28_1, tie2h, ...), blank-separated
 #   build  build directory (default: build); the layout is read from
 #          <build>/cells/<cell>/sky130_tallrow__<cell>.gds (li1, met1, nwell, labels)
 #          and .mag (pwell: Magic keeps it, the GDS has no drawn pwell)
-#   lef    LEF to check (default: lib/lef/sky130_tallrow__<cell>.lef)
+#   lef    LEF to check (default: lib/lef/sky130_tallrow__<cell>.lef; one cell only)
 #
 # For each PIN the net is traced from its label(s): the label's polygon on the
 # label's layer, then through mcon (67/44) between li1 and met1 and through
@@ -176,11 +177,10 @@ def mag_pwell(path, dbu):
     return reg.merged()
 
 
-def main():
-    cell_dir = arg("cell")
-    build = arg("build", "build")
+def check_cell(cell_dir, build, lef):
     name = "%s__%s" % (LIB, cell_dir)
-    lef = arg("lef", os.path.join("lib", "lef", name + ".lef"))
+    if lef is None:
+        lef = os.path.join("lib", "lef", name + ".lef")
     gds = os.path.join(build, "cells", cell_dir, name + ".gds")
     mag = os.path.join(build, "cells", cell_dir, name + ".mag")
     for f, what in ((lef, "LEF"), (gds, "GDS"), (mag, "Magic layout")):
@@ -304,13 +304,29 @@ def main():
     return 0
 
 
+def main():
+    cells = arg("cell").split()
+    build = arg("build", "build")
+    lef = globals().get("lef") or None
+    if lef and len(cells) != 1:
+        raise CheckError("-rd lef=... needs exactly one cell")
+    rc = 0
+    for c in cells:
+        try:
+            rc |= check_cell(c, build, lef)
+        except CheckError as e:
+            print("FAIL lef-pins %s" % e)
+            rc = 1
+        except Exception as e:  # parse errors etc.: never a silent pass
+            print("FAIL lef-pins %s: %s: %s" % (c, type(e).__name__, e))
+            rc = 1
+    return rc
+
+
 try:
     rc = main()
 except CheckError as e:
     print("FAIL lef-pins %s" % e)
-    rc = 1
-except Exception as e:  # parse errors etc.: never a silent pass
-    print("FAIL lef-pins %s: %s: %s" % (globals().get("cell", "?"), type(e).__name__, e))
     rc = 1
 sys.stdout.flush()
 sys.exit(rc)

@@ -99,7 +99,8 @@ proc lefw::nm {v} { return [expr {round(double($v) * 1000.0)}] }
 
 # ---------------------------------------------------------------------------
 # Normalise Magic's raw LEF text for cell (dir name) -> canonical text.
-# Deterministic: drops comments and trailing blanks; forces CLASS (class_of),
+# Deterministic: drops comments, trailing blanks and the obsolete
+# NOWIREEXTENSIONATPIN statement; forces CLASS (class_of),
 # FOREIGN <name>, SYMMETRY X Y, SITE unithddbl; checks ORIGIN 0 0, SIZE
 # (width a whole number of sites, height 5.44) and that every expected pin is
 # there with DIRECTION, USE, at least one shape, SHAPE ABUTMENT on the rails,
@@ -116,6 +117,8 @@ proc lefw::normalise {cell raw} {
         set line [string trimright $line]
         if {$line eq "" || [string match "#*" [string trimleft $line]]} continue
         set t [string trim $line]
+        # obsolete since LEF 5.6; readers warn on it
+        if {[regexp {^NOWIREEXTENSIONATPIN\s} $t]} continue
         if {[regexp {^MACRO\s+(\S+)$} $t -> m]} {
             incr macros; set inmacro 1
             if {$m ne $name} { die "$cell: LEF macro is '$m', expected '$name'" }

@@ -74,6 +74,30 @@ if [ ! -s "$report" ] || ! grep -q '^LVS Done' "$out/netgen.log"; then
     exit 2
 fi
 
+# subckt header ports and device count of one netlist: subckt_info <file> -> "ndev port port ..."
+subckt_info() {
+    awk -v t="$top" '
+        function flush() { if (hdr != "" && !done) { done = 1; n = split(hdr, f, /[ \t]+/); out = ""; for (i = 3; i <= n; i++) out = out " " f[i]; print ndev out; exit } }
+        inside && /^\+/ && !body { hdr = hdr " " substr($0, 2); next }
+        inside && tolower($1) ~ /^\.ends/ { flush() }
+        inside && NF && $1 !~ /^\*/ && $1 !~ /^\+/ { body = 1; ndev++ }
+        tolower($1) == ".subckt" && $2 == t { inside = 1; hdr = $0; ndev = 0; body = 0 }
+        END { flush() }' "$1"
+}
+xinfo=$(subckt_info "$spice"); cinfo=$(subckt_info "$cdl")
+[ -n "$xinfo" ] || { echo "FAIL lvs $cell extracted netlist has no subckt $top ($(elapsed)) $spice"; exit 2; }
+xports=$(tr ' ' '\n' <<<"${xinfo#* }" | sed '/^$/d' | sort | tr '\n' ' ')
+cports=$(tr ' ' '\n' <<<"${cinfo#* }" | sed '/^$/d' | sort | tr '\n' ' ')
+
+if [ "${xinfo%% *}" = 0 ] && [ "${cinfo%% *}" = 0 ]; then
+    # netgen does not compare circuits without elements ("Not checked"): compare the port sets
+    echo "lvs.sh: no devices in either netlist; ports layout {$xports} cdl {$cports}" >>"$report"
+    if [ "$xports" = "$cports" ]; then
+        echo "PASS lvs $cell no devices, port sets equal ($(elapsed)) $report"; exit 0
+    fi
+    echo "FAIL lvs $cell no devices, port sets differ: layout {$xports} cdl {$cports} ($(elapsed)) $report"; exit 1
+fi
+
 why=""
 all=$(cat "$report" "$out/netgen.log")
 final=$(grep -A1 '^Final result' "$report" | tr '\n' ' ')
@@ -89,11 +113,8 @@ awk -v t="$top" '
     intop && /^Cell pin lists are equivalent/ {ok=1}
     intop && /^Device classes / {intop=0}
     END {exit ok?0:1}' "$report" || why="$why; top cell pin lists not equivalent"
-# every CDL port must be a port of the extracted cell (netgen may otherwise match a floating pin)
-xhdr=$(awk -v t="$top" 'tolower($1)==".subckt" && $2==t {l=$0; while ((getline n) > 0 && n ~ /^\+/) l=l" "substr(n,2); print l; exit}' "$spice")
-for p in $(awk -v t="$top" 'toupper($1)==".SUBCKT" && $2==t {l=$0; while ((getline n) > 0 && n ~ /^\+/) l=l" "substr(n,2); print l; exit}' "$cdl" | cut -d' ' -f3-); do
-    grep -qw -- "$p" <<<"${xhdr#* * }" || why="$why; port $p is not a labelled port of the layout"
-done
+# the port sets must be equal (netgen may otherwise pair a CDL port with a floating pin)
+[ "$xports" = "$cports" ] || why="$why; port sets differ: layout {$xports} cdl {$cports}"
 
 if [ -z "$why" ]; then
     echo "PASS lvs $cell ($(elapsed)) $report"

@@ -41,6 +41,9 @@ proc main {} {
 
     ext2spice lvs
     ext2spice cthresh infinite
+    # ports shorted inside the cell (e.g. VNB to VGND in a tap) become 0-ohm resistors, which the
+    # CDL must show as well (R<n> VNB VGND 0); otherwise Magic would silently drop one port name
+    ext2spice short resistor
     ext2spice -o $out/$top.spice $top
     if {![file exists $out/$top.spice] || [file size $out/$top.spice] == 0} { bad "ext2spice wrote no $out/$top.spice" }
     puts "EXTRACT OK $out/$top.spice"

@@ -154,19 +154,31 @@ proc tr::frame_draw {name nsites} {
     property LEFclass CORE
     property LEFsite unithddbl
     property LEFsymmetry "X Y"
-    property MASKHINTS_STDCELL "0 0 [i $W] [i $cell_h]"
+    hint STDCELL [list 0 0 $W $cell_h]
     variable nsdm_band; variable psdm_band
     lassign $nsdm_band a b
-    set ns [list 0 [i $a] [i $W] [i $b] 0 [i [expr {$cell_h-$b}]] [i $W] [i [expr {$cell_h-$a}]]]
+    set ns [list 0 $a $W $b 0 [expr {$cell_h-$b}] $W [expr {$cell_h-$a}]]
     lassign $psdm_band a b
-    set ps [list 0 [i $a] [i $W] [i [expr {$cell_h-$a}]]]
+    set ps [list 0 $a $W [expr {$cell_h-$a}]]
     implants $ns $ps
 }
-# implant mask hints (internal units, lists of x1 y1 x2 y2)
-proc tr::implants {nsdm psdm} {
-    property MASKHINTS_NSDM $nsdm
-    property MASKHINTS_PSDM $psdm
+# mask hint rectangles (um, x1 y1 x2 y2 ...), snapped outward to the grid and
+# given to Magic in internal units
+proc tr::hint {layer rects} {
+    variable grid
+    set v {}
+    foreach {x1 y1 x2 y2} $rects {
+        lappend v [expr {int(floor($x1/$grid + 1e-6))}] [expr {int(floor($y1/$grid + 1e-6))}] \
+                  [expr {int(ceil($x2/$grid - 1e-6))}]  [expr {int(ceil($y2/$grid - 1e-6))}]
+    }
+    property MASKHINTS_$layer {*}$v
 }
+# implant mask hints (um rectangles)
+proc tr::implants {nsdm psdm} {
+    hint NSDM $nsdm
+    hint PSDM $psdm
+}
+
 proc tr::frame {name nsites} { frame_check $name $nsites; frame_draw $name $nsites }
 
 # ---- labels / ports -----------------------------------------------------------
