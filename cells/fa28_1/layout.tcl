@@ -53,20 +53,27 @@ foreach k {1 3 8} { tr::node_rail 1 n $k; tr::node_rail 1 phvt $k }
 tr::node_link 1 n    {2 7}           ;# y3 (n side)
 tr::node_link 1 phvt {2 7}           ;# y3 (p side)
 tr::node_np 1 0                      ;# SUM
-tr::node_np 1 6                      ;# SB
+# SB: n and p strips joined in met1 between the y3 links, leaving the hi level
+# free in li1 for B
+set ysn [expr {[tr::link_y 1 n] - 2*($tr::mcon/2.0 + $tr::m1_enc_mcon) - $tr::m1_sp}]
+set ysp [expr {[tr::link_y 1 p] + 2*($tr::mcon/2.0 + $tr::m1_enc_mcon) + $tr::m1_sp}]
+set sbx [tr::nx 6]
+tr::node_li 1 n 6 [expr {$ysn - $tr::mcon/2.0}]
+tr::node_li 1 p 6 [expr {$ysp + $tr::mcon/2.0}]
+tr::mcon_at $sbx $ysn; tr::mcon_at $sbx $ysp
+tr::m1_path [list $sbx $ysn $sbx $ysp]
 # CIN: contacts on columns 1 and 3, li1 run on the lo level
 lassign [tr::gate_contact 1 1 lo] cx1 cy
 lassign [tr::gate_contact 1 3 lo] cx2 cy
 tr::li_path [list $cx1 $cy $cx2 $cy]
-# B: contacts on columns 4 and 7 (hi level), joined in met1 over the SB strip
+# B: contacts on columns 4 and 7 (hi level), joined in li1 along their n-side
+# edge, clear of the SB met1 stub below
 lassign [tr::gate_contact 1 4 hi] bx1 by
 lassign [tr::gate_contact 1 7 hi] bx2 by
-tr::mcon_at $bx1 $by; tr::mcon_at $bx2 $by
-tr::m1_path [list $bx1 $by $bx2 $by]
+set byr [expr {$by + $tr::li_enc_licon}]
+tr::li_path [list $bx1 $byr $bx2 $byr]
 # SB: met1 from its strip along the lo level, up to the inverter contact (column 0, hi)
 lassign [tr::gate_contact 1 0 hi $tr::pad_dx] sx sy
-set sbx [tr::nx 6]
-tr::mcon_at $sbx $cy
 tr::mcon_v $sx $sy
 tr::m1_path [list $sbx $cy $sx $cy $sx $sy]
 
