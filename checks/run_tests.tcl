@@ -1,0 +1,126 @@
+# checks/run_tests.tcl -- the sign-off harness: every check on every cell.
+#
+#   tclsh checks/run_tests.tcl ?-only REGEXP?      (make test calls this)
+#
+# Runs each step as a shell command, prints one line per cell and check:
+#   PASS <check> <cell> (<seconds>s) <detail>
+#   FAIL <check> <cell> (<seconds>s) <detail>   followed by the tail of its log
+# and closes with "N passed, N failed".  A damage test passes only when its
+# check FAILS on the damaged copy.  Logs: build/logs/<check>.<cell>.log
+# Exit status: 0 when nothing failed, 1 otherwise.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set only {}
+if {[set i [lsearch $argv -only]] >= 0} { set only [lindex $argv [expr {$i+1}]] }
+
+source [file join $root tech cells.tcl]   ;# ::tr::cells, ::tr::cell_class
+set build [file join $root build]
+file mkdir [file join $build logs]
+set magic "magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc"
+
+set npass 0; set nfail 0; set failed {}
+
+proc now {} { return [clock milliseconds] }
+
+# step check cell command ?expect?   expect: pass (exit 0) | fail (exit != 0)
+proc step {check cell cmd {expect pass}} {
+    global build npass nfail failed only
+    if {$only ne "" && ![regexp -- $only "$check $cell"]} return
+    set log [file join $build logs $check.$cell.log]
+    set t0 [now]
+    set rc [catch {exec bash -c "$cmd" >& $log} err]
+    set dt [format %.1f [expr {([now] - $t0)/1000.0}]]
+    # detail: the last PASS/FAIL/OK line the command printed, if any
+    set f [open $log]; set out [read $f]; close $f
+    set detail ""
+    foreach line [split $out \n] {
+        if {[regexp {^\s*(PASS|FAIL|OK|RESULT)\M} $line]} { set detail [string trim $line] }
+    }
+    set ok [expr {$expect eq "pass" ? $rc == 0 : $rc != 0}]
+    if {$expect eq "fail"} {
+        set detail [expr {$ok ? "damage caught: $detail" : "DAMAGE NOT CAUGHT: $detail"}]
+    }
+    if {$ok} {
+        incr npass
+        puts "PASS $check $cell (${dt}s) $detail"
+    } else {
+        incr nfail
+        lappend failed "$check $cell"
+        puts "FAIL $check $cell (${dt}s) $detail  -- log: $log"
+        foreach line [lrange [split [string trimright $out] \n] end-11 end] { puts "    | $line" }
+    }
+    flush stdout
+}
+
+set cells $::tr::cells
+set M $magic
+
+# ---- build ---------------------------------------------------------------------------
+foreach c $cells {
+    step layout $c "CELL=$c BUILD=$build $M tech/build_cell.tcl </dev/null && test -s $build/cells/$c/sky130_tallrow__$c.gds"
+}
+step arrays all "BUILD=$build CELLS='$cells' $M checks/arrays.tcl </dev/null"
+
+# ---- DRC: each cell between two taps, then the abutment array -----------------------------
+foreach c [concat $cells abut_all] {
+    set t [expr {$c eq "abut_all" ? "abut_all" : "sandwich_$c"}]
+    step drc-magic $c "LAYOUT=$build/arrays/$t.mag $M checks/drc_magic.tcl </dev/null"
+    step drc-klayout $c "bash checks/drc_klayout.sh $build/arrays/$t.gds $t"
+}
+
+# ---- LVS ------------------------------------------------------------------------------------------
+foreach c $cells { step lvs $c "BUILD=$build bash checks/lvs.sh $c" }
+
+# ---- extraction with parasitic R and C, then function / DC tests ----------------------------------
+foreach c $cells {
+    set name sky130_tallrow__$c
+    set ports [::tr::cell_ports $c]
+    step extract-rc $c "CELL=$name LAYOUT=$build/cells/$c/$name.mag OUT=$build/cells/$c/rc PORTS='$ports' $M checks/extract_rc.tcl </dev/null && test -s $build/cells/$c/rc/$name.rc.spice"
+    switch [::tr::cell_class $c] {
+        adder {
+            foreach corner {tt ss} {
+                step func-$corner $c "tclsh checks/sim/func.tcl $c $corner $build/cells/$c/rc/$name.rc.spice"
+            }
+        }
+        default {
+            foreach corner {tt ss} {
+                step dc-$corner $c "tclsh checks/dc_tests.tcl $c $corner $build/cells/$c/rc/$name.rc.spice"
+            }
+        }
+    }
+}
+
+# ---- LEF: regenerate, compare with the committed copy, pins on their shapes ---------------------
+foreach c $cells { step lef-write $c "CELL=$c BUILD=$build $M checks/lef_write.tcl </dev/null" }
+step lef-equal all "tclsh checks/lef_write.tcl check $cells"
+step lef-pins all "klayout -b -r checks/lef_check.py -rd cell='$cells'"
+
+# ---- Verilog models ------------------------------------------------------------------------------
+step verilog all "bash tests/cases/verilog/run.sh"
+
+# ---- not a copy of any kit cell -----------------------------------------------------------------
+foreach c $cells {
+    set name sky130_tallrow__$c
+    step kit-xor $c "klayout -b -r checks/kit_xor.py -rd gds=$build/cells/$c/$name.gds -rd top=$name -rd report=$build/cells/$c/kit_xor.txt"
+}
+
+# ---- the checks can fail: self-tests and damage tests ----------------------------------------------
+step selftest xor "bash tests/cases/xor/selftest.sh"
+step selftest harness "bash tests/cases/harness_selftest.sh"
+set dmg $build/damage
+set fa sky130_tallrow__fa28_1
+step damage spacing-made "rm -rf $dmg/spacing && SRC=$build/cells/fa28_1/$fa.mag OUT=$dmg/spacing KIND=spacing $M tests/cases/damage/damage.tcl </dev/null && test -s $dmg/spacing/$fa.gds"
+step damage-drc-magic spacing "LAYOUT=$dmg/spacing/$fa.mag TOP=$fa $M checks/drc_magic.tcl </dev/null" fail
+step damage-drc-klayout spacing "bash checks/drc_klayout.sh $dmg/spacing/$fa.gds $fa" fail
+step damage cb-contact-made "rm -rf $dmg/cb && SRC=$build/cells/fa28_1/$fa.mag OUT=$dmg/cb KIND=cb_contact $M tests/cases/damage/damage.tcl </dev/null && test -s $dmg/cb/$fa.mag"
+step damage-lvs cb-contact "mkdir -p $dmg/cb/cells/fa28_1 && cp $dmg/cb/$fa.mag $dmg/cb/cells/fa28_1/ && BUILD=$dmg/cb bash checks/lvs.sh fa28_1" fail
+foreach c {fa28_1 tie2h} { step damage-lef-pin $c "CELL=$c tclsh tests/cases/lef/damage.tcl" }
+
+# ---- figures: fa28_1 beside the kit's fa_1 -------------------------------------------------------
+step compare fa28_1 "tclsh checks/sim/compare.tcl"
+
+puts ""
+if {$nfail} { puts "failed: [join $failed {; }]" }
+puts "$npass passed, $nfail failed"
+exit [expr {$nfail > 0}]
