@@ -19,3 +19,4 @@ proc tr::cell_check {c} {
 proc tr::cell_class {c} { cell_check $c; return [lindex [dict get $::tr::cellinfo $c] 0] }
 proc tr::cell_ports {c} { cell_check $c; return [lindex [dict get $::tr::cellinfo $c] 1] }
 if {[info exists argv] && [lsearch $argv -list] >= 0} { puts $::tr::cells }
+if {[info exists argv] && [set i [lsearch $argv -ports]] >= 0} { puts [tr::cell_ports [lindex $argv [expr {$i+1}]]] }

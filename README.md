@@ -1,0 +1,47 @@
+# fulladd-tallrow — `sky130_tallrow`
+
+A double-height arithmetic and scan-register standard-cell library for SKY130
+(sky130A) that drops into `sky130_fd_sc_hd` rows: SITE `unithddbl` (0.46 x 5.44 um),
+VGND on both outer met1 rails, VPWR on the shared middle rail, one n-well band
+across the middle, signal pins on li1 on the hd tracks.
+
+## Two commands
+
+    make          # set up, then build every cell and view (GDS, LEF, RC netlists) into build/
+    make test     # set up, build, and run every check; ends with "N passed, N failed"
+
+Both do their own setup (`tools/setup.sh`): they check that magic, netgen,
+klayout, ngspice, iverilog, yosys and the kit under `$PDK_ROOT` (default
+`/opt/pdk`) are present and install missing Debian packages by name.  CI runs
+`bash .ci/run`, which calls `make test`.
+
+Plain stages: `make layout | arrays | drc | lvs | extract | sim | lef | xor | compare`,
+and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout change.
+
+## Cells (so far)
+
+| cell | what |
+|---|---|
+| `sky130_tallrow__tap2h` | well tap: n-well to VPWR, both p-wells to VGND |
+| `sky130_tallrow__fill2h_1/2/4` | fillers, 1/2/4 sites |
+| `sky130_tallrow__tie2h` | tie-high (HI) and tie-low (LO) |
+| `sky130_tallrow__fa28_1` | 28-transistor mirror full adder, Sum stage uses CO-bar; minimum-size (MS) point |
+
+## Layout of the repository
+
+- `tech/template.tcl` — every technology number once (frame, tracks, rules).
+- `tech/painter.tcl` — Magic Tcl procedures: frame, transistor strips, gate contacts, wires, pins.
+- `tech/cells.tcl` — the cell table (class, port order).
+- `cells/<cell>/` — `layout.tcl` (Magic Tcl), hand CDL, Verilog model.
+- `lib/lef/` — committed LEF, regenerated and compared by the harness.
+- `checks/` — sign-off harness: Magic DRC, kit KLayout deck, netgen LVS, RC extraction,
+  ngspice function / DC tests, LEF writer and pin check, XOR against every kit cell,
+  `run_tests.tcl` (the test runner), `sim/compare.tcl` (fa28_1 beside the kit's fa_1).
+- `tests/cases/` — our damage and self-test inputs.
+- `docs/template.md` — the template on one page.
+- `build/` — everything built (ignored).
+
+## Notes
+
+- The kit's tclspice is not packaged here; benches drive `ngspice -b` from Tcl.
+- Models: `libs.tech/combined/sky130.lib.spice` (loads several times faster than the ngspice one).
