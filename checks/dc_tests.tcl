@@ -1,6 +1,6 @@
 # checks/dc_tests.tcl -- stated DC tests for the cells with no logic function.
 #
-#   tclsh checks/dc_tests.tcl <cell> <corner tt|ss> <rc-netlist.spice>
+#   tclsh checks/dc_tests.tcl <cell> <corner tt|ss> <rc-netlist.spice | - for tap/fill>
 #
 # tie2h  (ngspice on the RC-extracted netlist, models from
 #         libs.tech/combined/sky130.lib.spice):
@@ -27,7 +27,7 @@ if {[llength $argv] != 3} { bad "usage: tclsh checks/dc_tests.tcl <cell> <tt|ss>
 lassign $argv cell corner net
 if {[catch {tr::cell_class $cell} class]} { bad $class }
 if {$corner ni {tt ss}} { bad "unknown corner '$corner' (tt|ss)" }
-if {![file readable $net]} { bad "netlist $net not found" }
+if {$class eq "tie" && ![file readable $net]} { bad "netlist $net not found" }
 set name sky130_tallrow__$cell
 array set VDD {tt 1.80 ss 1.60}
 array set TEMP {tt 25 ss 125}

@@ -76,17 +76,24 @@ foreach c $cells { step lvs $c "BUILD=$build bash checks/lvs.sh $c" }
 foreach c $cells {
     set name sky130_tallrow__$c
     set ports [::tr::cell_ports $c]
-    step extract-rc $c "CELL=$name LAYOUT=$build/cells/$c/$name.mag OUT=$build/cells/$c/rc PORTS='$ports' $M checks/extract_rc.tcl </dev/null && test -s $build/cells/$c/rc/$name.rc.spice"
-    switch [::tr::cell_class $c] {
+    set class [::tr::cell_class $c]
+    if {$class in {adder tie}} {
+        step extract-rc $c "CELL=$name LAYOUT=$build/cells/$c/$name.mag OUT=$build/cells/$c/rc PORTS='$ports' $M checks/extract_rc.tcl </dev/null && test -s $build/cells/$c/rc/$name.rc.spice"
+    }
+    switch $class {
         adder {
             foreach corner {tt ss} {
                 step func-$corner $c "tclsh checks/sim/func.tcl $c $corner $build/cells/$c/rc/$name.rc.spice"
             }
         }
-        default {
+        tie {
             foreach corner {tt ss} {
                 step dc-$corner $c "tclsh checks/dc_tests.tcl $c $corner $build/cells/$c/rc/$name.rc.spice"
             }
+        }
+        default {
+            # tap and fill: structural DC tests (no devices, so one corner says it all)
+            step dc $c "tclsh checks/dc_tests.tcl $c tt -"
         }
     }
 }
@@ -100,7 +107,9 @@ step lef-pins all "klayout -b -r checks/lef_check.py -rd cell='$cells'"
 step verilog all "bash tests/cases/verilog/run.sh"
 
 # ---- not a copy of any kit cell -----------------------------------------------------------------
+# (fill cells hold only the template's rails and wells: no diffusion or poly to compare)
 foreach c $cells {
+    if {[::tr::cell_class $c] eq "fill"} continue
     set name sky130_tallrow__$c
     step kit-xor $c "klayout -b -r checks/kit_xor.py -rd gds=$build/cells/$c/$name.gds -rd top=$name -rd report=$build/cells/$c/kit_xor.txt"
 }

@@ -159,3 +159,33 @@ proc sim::measures {out} {
 }
 
 proc sim::fmt_t {s} { format %.1f [expr {$s * 1e12}] }
+
+# SPICE number with scale suffix -> double
+proc sim::num {s} {
+    set s [string tolower $s]
+    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?} $s -> v suf]} { return "" }
+    set mul [dict create "" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+    return [expr {$v * [dict get $mul $suf]}]
+}
+
+# The sky130 model files set ".option scale=1.0u": device w/l in netlists are
+# in micrometres (0.42, or 420000u as the kit writes).  Catch the usual
+# mistake (w=0.42u -> 0.42 pm) before it turns into a puzzling FAIL.
+proc sim::check_geometry {netlist cell} {
+    set fh [open $netlist r]; set text [read $fh]; close $fh
+    regsub -all {\n\+} $text { } text
+    set in 0 ; set n 0
+    foreach l [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} break
+        if {!$in || ![regexp -nocase {^[xm]\S*\s.*sky130_fd_pr__[np]fet} $l]} continue
+        incr n
+        foreach {all k v} [regexp -all -inline -nocase {\m([wl])\s*=\s*(\S+)} $l] {
+            set x [sim::num $v]
+            if {$x eq "" || $x < 0.1 || $x > 1000} {
+                sim::die "$cell: device geometry '$all' in $netlist is not in micrometres (sky130 models use .option scale=1u: write w=0.42, not w=0.42u)"
+            }
+        }
+    }
+    if {$n == 0} { sim::die "$cell: no sky130_fd_pr__nfet/pfet devices in .subckt $cell of $netlist" }
+}

@@ -71,7 +71,11 @@ set rnet [extract $rcell $kitd/gds/sky130_fd_sc_hd.gds $rcd/ref]
 # ---- area ------------------------------------------------------------------------
 proc lef_size {lef cell} {
     set fh [open $lef r]; set t [read $fh]; close $fh
-    if {[regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $t -> w h]} { return [list $w $h] }
+    if {![regexp -indices -line "^\\s*MACRO\\s+$cell\\s*$" $t at]} { return {} }
+    set t [string range $t [lindex $at 1] end]
+    set e [string first "\nEND $cell" $t]
+    if {$e > 0} { set t [string range $t 0 $e] }
+    if {[regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $t -> w h]} { return [list $w $h] }
     return {}
 }
 proc mag_size {mag} {
@@ -144,7 +148,7 @@ set vh [expr {$vdd / 2.0}]
 
 proc renamed {net cell new} {
     set fh [open $net r]; set t [read $fh]; close $fh
-    set n [regsub -all -line -nocase "^(\\.subckt\\s+)$cell(\\s)" $t "\\1$new\\2" t]
+    set n [regsub -all -line -nocase "^(\\.subckt\\s+)${cell}(\\s)" $t "\\1$new\\2" t]
     if {$n != 1} { sim::die "compare: .subckt $cell not found once in $net" }
     set f $::work/$new.spice
     set fh [open $f w]; puts -nonewline $fh $t; close $fh
@@ -196,7 +200,7 @@ foreach {d c f s} $duts {
     puts $fh "Cl_sum_$d sum_$d 0 4f"
     puts $fh "Cl_cout_$d cout_$d 0 4f"
 }
-puts $fh ".tran 10p $tend"
+puts $fh ".tran 20p $tend"
 # measurements
 set plan {}   ;# list of {k from to}
 for {set k 1} {$k <= $ntr} {incr k} {

@@ -37,6 +37,7 @@ file mkdir $work
 lassign [sim::model $dir $cell] vfiles vflags
 set exp   [sim::expected $cell $vfiles $vflags $work]
 set ports [sim::subckt_ports $netlist $cell]
+sim::check_geometry $netlist $cell
 
 # ---- deck ------------------------------------------------------------------
 set tcode 5e-9 ; set tedge 100e-12 ; set tsamp 10e-12
@@ -66,7 +67,7 @@ foreach {i pin} {2 A 1 B 0 CIN} {
 puts $fh [sim::inst dut $cell $ports $map]
 puts $fh "Csum sum 0 4f"
 puts $fh "Ccout cout 0 4f"
-puts $fh ".tran 10p [expr {8 * $tcode}]"
+puts $fh ".tran 20p [expr {8 * $tcode}]"
 for {set k 0} {$k < 8} {incr k} {
     set ts [expr {($k + 1) * $tcode - $tsamp}]
     puts $fh ".measure tran sum_$k FIND v(sum) AT=$ts"

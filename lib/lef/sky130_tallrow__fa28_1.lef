@@ -68,12 +68,11 @@ MACRO sky130_tallrow__fa28_1
     USE SIGNAL ;
     ANTENNAGATEAREA 0.504000 ;
     PORT
-      LAYER met1 ;
-        RECT 2.345 3.980 2.635 4.025 ;
-        RECT 3.795 3.980 4.085 4.025 ;
-        RECT 2.345 3.840 4.085 3.980 ;
-        RECT 2.345 3.795 2.635 3.840 ;
-        RECT 3.795 3.795 4.085 3.840 ;
+      LAYER li1 ;
+        RECT 2.405 3.905 4.025 4.075 ;
+        RECT 2.405 3.825 2.615 3.905 ;
+        RECT 2.405 3.745 2.575 3.825 ;
+        RECT 3.855 3.745 4.025 3.905 ;
     END
   END B
   PIN CIN
@@ -116,17 +115,14 @@ MACRO sky130_tallrow__fa28_1
         RECT 0.725 4.855 0.895 5.355 ;
         RECT 1.185 4.855 1.355 5.185 ;
         RECT 1.715 4.855 1.885 5.355 ;
+        RECT 3.095 4.490 3.265 5.185 ;
+        RECT 3.625 4.855 3.795 5.185 ;
+        RECT 4.085 4.855 4.255 5.355 ;
         RECT 0.535 3.745 0.705 4.075 ;
-        RECT 2.405 3.995 2.575 4.075 ;
-        RECT 2.405 3.825 2.615 3.995 ;
-        RECT 2.405 3.745 2.575 3.825 ;
         RECT 0.725 2.805 0.895 3.305 ;
         RECT 1.185 2.975 1.355 3.305 ;
         RECT 1.715 2.805 1.885 3.305 ;
-        RECT 3.095 2.975 3.265 5.185 ;
-        RECT 3.625 4.855 3.795 5.185 ;
-        RECT 4.085 4.855 4.255 5.355 ;
-        RECT 3.855 3.745 4.025 4.075 ;
+        RECT 3.095 2.975 3.265 3.670 ;
         RECT 3.625 2.975 3.795 3.305 ;
         RECT 4.085 2.805 4.255 3.305 ;
         RECT 0.000 2.635 4.600 2.805 ;
@@ -146,11 +142,13 @@ MACRO sky130_tallrow__fa28_1
         RECT 0.000 -0.085 4.600 0.085 ;
       LAYER met1 ;
         RECT 1.125 4.830 3.855 5.060 ;
-        RECT 3.035 4.520 3.325 4.565 ;
-        RECT 0.550 4.380 3.325 4.520 ;
+        RECT 3.035 4.520 3.325 4.690 ;
+        RECT 0.550 4.460 3.325 4.520 ;
+        RECT 0.550 4.380 3.250 4.460 ;
         RECT 0.550 4.055 0.690 4.380 ;
-        RECT 3.035 4.335 3.325 4.380 ;
         RECT 0.505 3.765 0.735 4.055 ;
+        RECT 3.110 3.700 3.250 4.380 ;
+        RECT 3.035 3.470 3.325 3.700 ;
         RECT 1.125 3.100 3.855 3.330 ;
         RECT 0.665 2.110 2.865 2.340 ;
         RECT 0.665 0.380 2.865 0.610 ;
