@@ -59,6 +59,12 @@ proc main {} {
     if {[cellname list window] ne $top && [file rootname [cellname list window]] ne [file rootname $layout]} {
         fail_input "loaded [cellname list window], expected $top"
     }
+    # every subcell must have been read (Magic only warns and checks an empty stand-in)
+    select top cell
+    expand
+    foreach c [cellname list allcells] {
+        if {[lsearch [cellname list flags $c] not-found] >= 0} { fail_input "subcell $c of $top could not be read" }
+    }
     select top cell
     set bb [box values]
     if {[lindex $bb 0] == [lindex $bb 2] || [lindex $bb 1] == [lindex $bb 3]} {

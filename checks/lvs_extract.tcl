@@ -26,6 +26,12 @@ proc main {} {
     cd $out
     load $top -silent
     if {[cellname list window] ne $top} { bad "could not load $top from $layout" }
+    # every subcell must have been read (Magic only warns and checks an empty stand-in)
+    select top cell
+    expand
+    foreach c [cellname list allcells] {
+        if {[lsearch [cellname list flags $c] not-found] >= 0} { bad "subcell $c of $top could not be read" }
+    }
     select top cell
     set bb [box values]
     if {[lindex $bb 0] == [lindex $bb 2]} { bad "$top is empty" }

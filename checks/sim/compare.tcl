@@ -195,6 +195,7 @@ foreach {d c f s} $duts {
             [dict create A ${p}_s Y ${p}_$d VGND vgnd VNB vgnd VPB vdrv_$d VPWR vdrv_$d]]
     }
     set ports [sim::subckt_ports $f $s]
+    sim::check_geometry $f $s
     puts $fh [sim::inst $s $s $ports [dict create A a_$d B b_$d CIN cin_$d SUM sum_$d COUT cout_$d \
         VGND vgnd VNB vgnd VPB vdd_$d VPWR vdd_$d]]
     puts $fh "Cl_sum_$d sum_$d 0 4f"

@@ -69,6 +69,18 @@ expect $c "$ST/logs/$c.log" 1 '^  [0-9]+ x m1\.x:' && ok $c
 c=drc_magic_missing_layout
 run "$ST/logs/$c.log" env LAYOUT="$D/no_such.mag" magic -dnull -noconsole -rcfile "$RC" checks/drc_magic.tcl
 expect $c "$ST/logs/$c.log" 2 '^FAIL drc-magic .*not found' && ok $c
+c=drc_magic_missing_subcell
+cat >"$D/uses_missing.mag" <<'MAG'
+magic
+tech sky130A
+timestamp 0
+use no_such_subcell  no_such_subcell_0 /no/such/dir
+transform 1 0 0 0 1 0
+box 0 0 100 100
+<< end >>
+MAG
+run "$ST/logs/$c.log" env LAYOUT="$D/uses_missing.mag" magic -dnull -noconsole -rcfile "$RC" checks/drc_magic.tcl
+expect $c "$ST/logs/$c.log" 2 '^FAIL drc-magic .*no_such_subcell.*could not be read' && ok $c
 c=drc_klayout_wrong_top
 run "$ST/logs/$c.log" checks/drc_klayout.sh "$D/clean.gds" no_such_cell "$D/wrong_top.lyrdb"
 expect $c "$ST/logs/$c.log" 2 '^FAIL drc-klayout no_such_cell bad input' && ok $c
