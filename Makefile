@@ -5,13 +5,14 @@
 #
 # Plain stages: setup layout arrays drc lvs extract sim lef lef-update xor compare
 SHELL  := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 BUILD  := build
 CELLS  := $(shell tclsh tech/cells.tcl -list)
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TECH   := tech/template.tcl tech/painter.tcl tech/build_cell.tcl tech/cells.tcl
 GDS    := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/sky130_tallrow__$(c).gds)
 LEFS   := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/sky130_tallrow__$(c).lef)
-RC     := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/rc/sky130_tallrow__$(c).rc.spice)
+RC     := $(foreach c,$(shell tclsh tech/cells.tcl -withdevices),$(BUILD)/cells/$(c)/rc/sky130_tallrow__$(c).rc.spice)
 
 .PHONY: all setup layout arrays drc lvs extract sim lef lef-update xor compare test clean
 .DELETE_ON_ERROR:
@@ -23,14 +24,26 @@ setup:
 
 # ---- layout: one Magic Tcl script per cell -------------------------------------------------
 layout: $(GDS)
-$(BUILD)/cells/%/sky130_tallrow__%.gds: cells/%/layout.tcl $(TECH)
-	@echo "layout $*"
-	@CELL=$* BUILD=$(BUILD) $(MAGIC) tech/build_cell.tcl </dev/null > $(BUILD)/layout.$*.log 2>&1 || { cat $(BUILD)/layout.$*.log | grep -E "FAIL|rror" ; exit 1; }
-	@test -s $@ || { echo "FAIL layout $*: no $@ (see $(BUILD)/layout.$*.log)"; exit 1; }
-
 $(GDS): | $(BUILD)
 $(BUILD):
 	@mkdir -p $(BUILD)
+
+# per-cell rules (a pattern rule cannot repeat the stem in the file name)
+define cell_rules
+$(BUILD)/cells/$(1)/sky130_tallrow__$(1).gds: cells/$(1)/layout.tcl $(TECH)
+	@echo "layout $(1)"
+	@CELL=$(1) BUILD=$(BUILD) $(MAGIC) tech/build_cell.tcl </dev/null > $(BUILD)/layout.$(1).log 2>&1 || { grep -E "FAIL|rror" $(BUILD)/layout.$(1).log; exit 1; }
+	@test -s $$@ || { echo "FAIL layout $(1): no $$@ (see $(BUILD)/layout.$(1).log)"; exit 1; }
+$(BUILD)/cells/$(1)/rc/sky130_tallrow__$(1).rc.spice: $(BUILD)/cells/$(1)/sky130_tallrow__$(1).gds checks/extract_rc.tcl
+	@echo "extract-rc $(1)"
+	@CELL=sky130_tallrow__$(1) LAYOUT=$(BUILD)/cells/$(1)/sky130_tallrow__$(1).mag OUT=$(BUILD)/cells/$(1)/rc \
+	  PORTS="$$$$(tclsh tech/cells.tcl -ports $(1))" $(MAGIC) checks/extract_rc.tcl </dev/null > $(BUILD)/extract.$(1).log 2>&1 \
+	  || { tail -5 $(BUILD)/extract.$(1).log; exit 1; }
+$(BUILD)/cells/$(1)/sky130_tallrow__$(1).lef: $(BUILD)/cells/$(1)/sky130_tallrow__$(1).gds checks/lef_write.tcl
+	@echo "lef $(1)"
+	@CELL=$(1) BUILD=$(BUILD) $(MAGIC) checks/lef_write.tcl </dev/null > $(BUILD)/lef.$(1).log 2>&1 || { tail -5 $(BUILD)/lef.$(1).log; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
 arrays: layout
 	@BUILD=$(BUILD) CELLS="$(CELLS)" $(MAGIC) checks/arrays.tcl </dev/null | grep -E "^(PASS|FAIL)"
@@ -42,19 +55,11 @@ lvs: layout
 	@tclsh checks/run_tests.tcl -only '^lvs '
 
 extract: $(RC)
-$(BUILD)/cells/%/rc/sky130_tallrow__%.rc.spice: $(BUILD)/cells/%/sky130_tallrow__%.gds
-	@echo "extract-rc $*"
-	@CELL=sky130_tallrow__$* LAYOUT=$(BUILD)/cells/$*/sky130_tallrow__$*.mag OUT=$(BUILD)/cells/$*/rc \
-	  PORTS="$$(tclsh tech/cells.tcl -ports $*)" $(MAGIC) checks/extract_rc.tcl </dev/null > $(BUILD)/extract.$*.log 2>&1 \
-	  || { tail -5 $(BUILD)/extract.$*.log; exit 1; }
 
 sim: extract
 	@tclsh checks/run_tests.tcl -only '^(func|dc)-'
 
 lef: $(LEFS)
-$(BUILD)/cells/%/sky130_tallrow__%.lef: $(BUILD)/cells/%/sky130_tallrow__%.gds checks/lef_write.tcl
-	@echo "lef $*"
-	@CELL=$* BUILD=$(BUILD) $(MAGIC) checks/lef_write.tcl </dev/null > $(BUILD)/lef.$*.log 2>&1 || { tail -5 $(BUILD)/lef.$*.log; exit 1; }
 
 # copy regenerated LEFs over the committed ones (review the diff before committing)
 lef-update: lef

@@ -11,8 +11,9 @@
 #         unpowered solution that only the supply ramp rules out.)
 # tap2h  the extracted netlist (made without parasitics from the layout) must
 #         merge the n-well (label VPB) into VPWR and both p-wells (label VNB)
-#         into VGND: its .subckt carries exactly VGND and VPWR.  As a control,
-#         the same extraction of fill2h_1 must keep VPB and VNB apart.
+#         into VGND: one node each (Magic's .ext 'equiv' of the two labels) and
+#         a .subckt with exactly VGND and VPWR.  As a control, the same
+#         extraction of fill2h_1 must keep VPB and VNB apart.
 # fill2h_* continuity: in the GDS, met1 and li1 of every rail (y = 0, 2.72,
 #         5.44) and the n-well band run from the left cell edge to the right
 #         one without a break, and the RC netlist carries VGND and VPWR.
@@ -109,14 +110,22 @@ meas tran vlo find v(lo) at=600n
                 puts "FAIL dc-$corner $cell extraction of $c failed: see $d/x.log"; exit 1
             }
             set P($c) [subckt_ports $d/x.spice sky130_tallrow__$c]
-            set f [open $d/x.log]; set L($c) [read $f]; close $f
+            # Magic writes 'equiv "A" "B"' when two labels name one node
+            set E($c) {}
+            foreach ext [glob -nocomplain $d/*.ext] {
+                set f [open $ext]
+                foreach line [split [read $f] \n] {
+                    if {[regexp {^equiv "([^"]+)" "([^"]+)"} $line -> a b]} { lappend E($c) [lsort [list $a $b]] }
+                }
+                close $f
+            }
         }
         if {$class eq "tap"} {
-            set tiedn [regexp {Ports "VPB" and "VPWR" are electrically shorted} $L($cell)]
-            set tiedp [regexp {Ports "VNB" and "VGND" are electrically shorted} $L($cell)]
-            check "n-well tied to VPWR, p-wells to VGND" [expr {[llength $P($cell)] == 2 && $tiedn && $tiedp}] "two supply nets, Magic: VPB-VPWR shorted $tiedn, VNB-VGND shorted $tiedp (ports named $P($cell))"
-            check "control: fill2h_1 keeps the wells apart" [expr {"VPB" in $P(fill2h_1) && "VNB" in $P(fill2h_1)}] "fill2h_1 ports: $P(fill2h_1)"
-            set summary "wells tied: ports $P($cell)"
+            set tiedn [expr {[lsort {VPB VPWR}] in $E($cell)}]
+            set tiedp [expr {[lsort {VGND VNB}] in $E($cell)}]
+            check "n-well tied to VPWR, p-wells to VGND" [expr {[llength $P($cell)] == 2 && $tiedn && $tiedp}] "ports $P($cell); one node VPB=VPWR: $tiedn, VNB=VGND: $tiedp"
+            check "control: fill2h_1 keeps the wells apart" [expr {"VPB" in $P(fill2h_1) && "VNB" in $P(fill2h_1) && [llength $E(fill2h_1)] == 0}] "fill2h_1 ports: $P(fill2h_1), equivalences: $E(fill2h_1)"
+            set summary "n-well = VPWR, p-wells = VGND (ports $P($cell))"
         } else {
             check "supplies present" [expr {"VGND" in $P($cell) && "VPWR" in $P($cell)}] "ports $P($cell)"
             # geometric continuity in the GDS (KLayout)

@@ -38,7 +38,7 @@ file delete -force $work
 file mkdir $work
 cd $work
 set final [file join $out ${cell}.rc.spice]
-set tmp   [file join $work ${cell}.rc.spice]
+set tmp   [file join $work ${cell}.rc.spice.tmp]
 file delete -force $final
 
 switch -- [string tolower [file extension $layout]] {
@@ -61,8 +61,14 @@ switch -- [string tolower [file extension $layout]] {
     default { die "$cell: layout must be .mag or .gds: $layout" }
 }
 if {[cellname list self] ne $cell} { die "$cell: loaded [cellname list self] instead" }
+# extresist wants one flat cell, and Magic's flatten drops port status
+# from labels: refuse hierarchy rather than extract something half right.
+set xcell $cell
+if {[llength [cellname list children $cell]]} {
+    die "$cell: layout has subcells ([cellname list children $cell]); flatten it before RC extraction"
+}
+# extresist silently produces no resistors without a selected top cell
 select top cell
-expand
 
 # Full R+C extraction flow.  extresist works from the .sim/.nodes files that
 # ext2sim writes (labels on keeps port names on the nodes).
@@ -81,7 +87,7 @@ if {![file exists $tmp]} { die "$cell: ext2spice wrote no $tmp" }
 # Check the result: one .subckt named CELL carrying every port, devices present.
 set fh [open $tmp r]; set text [read $fh]; close $fh
 set lines [split $text \n]
-set h [lsearch -regexp $lines "^\\.subckt\\s+${cell}(\\s|\$)"]
+set h [lsearch -regexp $lines "^\\.subckt\\s+${xcell}(\\s|\$)"]
 if {$h < 0} { die "$cell: no .subckt $cell in $tmp" }
 set e $h
 while {$e + 1 < [llength $lines] && [string match +* [lindex $lines [expr {$e + 1}]]]} { incr e }

@@ -36,10 +36,15 @@ cdl=$cellsrc/$cell/$top.cdl
 [ -s "$mag" ] || bad "layout $mag not found (build the cell first)"
 [ -s "$cdl" ] || bad "netlist $cdl not found"
 
-# CDL sanity: the subcircuit, its body/supply ports, full kit model names on X devices
+# CDL sanity: the subcircuit, its supply (and body) ports, full kit model names on X devices
 hdr=$(awk -v t="$top" 'toupper($1)==".SUBCKT" && $2==t {print; exit}' "$cdl")
 [ -n "$hdr" ] || bad "$cdl has no '.SUBCKT $top'"
-for p in VGND VNB VPB VPWR; do
+# supplies always; body ports whenever the cell has transistors (a tap/fill ties or lacks them,
+# as the kit's tapvpwrvgnd_1 whose CDL has only VGND VPWR)
+need="VGND VPWR"
+awk -v t="$top" 'toupper($1)==".SUBCKT" && $2==t {inside=1; next} inside && toupper($1) ~ /^\.ENDS/ {exit}
+    inside && toupper($1) ~ /^X/ && $0 ~ /sky130_fd_pr__[np]fet/ {f=1} END {exit !f}' "$cdl" && need="$need VNB VPB"
+for p in $need; do
     grep -qw -- "$p" <<<"${hdr#* * }" || bad "$cdl: .SUBCKT $top lacks port $p"
 done
 if grep -qiE '^[[:space:]]*M' "$cdl"; then

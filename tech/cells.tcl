@@ -20,3 +20,6 @@ proc tr::cell_class {c} { cell_check $c; return [lindex [dict get $::tr::cellinf
 proc tr::cell_ports {c} { cell_check $c; return [lindex [dict get $::tr::cellinfo $c] 1] }
 if {[info exists argv] && [lsearch $argv -list] >= 0} { puts $::tr::cells }
 if {[info exists argv] && [set i [lsearch $argv -ports]] >= 0} { puts [tr::cell_ports [lindex $argv [expr {$i+1}]]] }
+if {[info exists argv] && [lsearch $argv -withdevices] >= 0} {
+    set l {}; foreach c $::tr::cells { if {[tr::cell_class $c] ni {tap fill}} { lappend l $c } }; puts $l
+}

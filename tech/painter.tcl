@@ -114,7 +114,7 @@ proc tr::frame_check {name nsites} {
         fail "cell width must be a whole number of sites (>=1), got '$nsites'"
     }
 }
-proc tr::frame_draw {name nsites} {
+proc tr::frame_draw {name nsites {wellports 1}} {
     variable lib; variable site_w; variable cell_h; variable row_h; variable rail_w
     variable li_rail_w; variable rail_via_x0; variable nwell_lo; variable mcon; variable nwell_ovh
     variable cellname; variable width
@@ -147,9 +147,18 @@ proc tr::frame_draw {name nsites} {
     label_port VGND metal1 [expr {$rail_via_x0}] 0 ground bidirectional 1
     label_port VGND metal1 [expr {$rail_via_x0}] $cell_h ground bidirectional 1
     label_port VPWR metal1 [expr {$rail_via_x0}] $row_h power bidirectional 2
-    label_port VPB nwell [expr {$rail_via_x0}] [expr {$row_h+0.5}] power bidirectional 3
-    label_port VNB pwell [expr {$rail_via_x0}] 0.3 ground bidirectional 4
-    label_port VNB pwell [expr {$rail_via_x0}] [expr {$cell_h-0.3}] ground bidirectional 4
+    if {$wellports} {
+        label_port VPB nwell [expr {$rail_via_x0}] [expr {$row_h+0.5}] power bidirectional 3
+        label_port VNB pwell [expr {$rail_via_x0}] 0.3 ground bidirectional 4
+        label_port VNB pwell [expr {$rail_via_x0}] [expr {$cell_h-0.3}] ground bidirectional 4
+    } else {
+        # a tap ties the wells to the rails inside the cell: plain labels, as the kit's taps
+        foreach {n l y} [list VPB nwell [expr {$row_h+0.5}] VNB pwell 0.3 VNB pwell [expr {$cell_h-0.3}]] {
+            set h 0.085
+            box values [i [snap [expr {$rail_via_x0-$h}]]] [i [snap [expr {$y-$h}]]] [i [snap [expr {$rail_via_x0+$h}]]] [i [snap [expr {$y+$h}]]]
+            label $n FreeSans 0.2um 0 0 0 c $l
+        }
+    }
     property FIXED_BBOX "0 0 [i $W] [i $cell_h]"
     property LEFclass CORE
     property LEFsite unithddbl
@@ -179,7 +188,7 @@ proc tr::implants {nsdm psdm} {
     hint PSDM $psdm
 }
 
-proc tr::frame {name nsites} { frame_check $name $nsites; frame_draw $name $nsites }
+proc tr::frame {name nsites {wellports 1}} { frame_check $name $nsites; frame_draw $name $nsites $wellports }
 
 # ---- labels / ports -----------------------------------------------------------
 variable tr::portnum 4

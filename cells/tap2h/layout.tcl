@@ -1,7 +1,7 @@
 # sky130_tallrow__tap2h: well tap for a double row.  The n-well band is tied to
 # VPWR by one n+ tap under the middle rail; each p-well (bottom and top half)
 # is tied to VGND by a p+ tap beside its outer rail.
-tr::frame tap2h 1
+tr::frame tap2h 1 0   ;# wells tied inside: VPB/VNB are labels, not ports
 set x  [expr {$tr::site_w / 2.0}]
 set H  $tr::cell_h
 # p+ taps (row-local y 0.315 .. 0.82) and the n+ tap across the middle

@@ -68,6 +68,7 @@ foreach c $cases {
     set t [clock milliseconds]
     set rc [catch {exec tclsh {*}[lrange $c 2 end] 2>@1} msg]
     set got [expr {$rc ? "fail" : "pass"}]
+    regsub {\n?child process exited abnormally$} $msg {} msg
     set last [lindex [split [string trim $msg] \n] end]
     set dt [format %.1f [expr {([clock milliseconds] - $t) / 1000.0}]]
     if {$got eq $want} {
