@@ -6,7 +6,7 @@
 #   PASS <check> <cell> (<seconds>s) <detail>
 #   FAIL <check> <cell> (<seconds>s) <detail>   followed by the tail of its log
 # and closes with "N passed, N failed".  A damage test passes only when its
-# check FAILS on the damaged copy.  Logs: build/logs/<check>.<cell>.log
+# check FAILS (exit 1, not a tool or input error) on the damaged copy.  Logs: build/logs/<check>.<cell>.log
 # Exit status: 0 when nothing failed, 1 otherwise.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -29,7 +29,9 @@ proc step {check cell cmd {expect pass}} {
     if {$only ne "" && ![regexp -- $only "$check $cell"]} return
     set log [file join $build logs $check.$cell.log]
     set t0 [now]
-    set rc [catch {exec bash -c "$cmd" >& $log} err]
+    set rc [catch {exec bash -c "$cmd" >& $log} err opts]
+    set code [expr {$rc ? 2 : 0}]
+    if {$rc && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} { set code [lindex [dict get $opts -errorcode] 2] }
     set dt [format %.1f [expr {([now] - $t0)/1000.0}]]
     # detail: the last PASS/FAIL/OK line the command printed, if any
     set f [open $log]; set out [read $f]; close $f
@@ -37,7 +39,8 @@ proc step {check cell cmd {expect pass}} {
     foreach line [split $out \n] {
         if {[regexp {^\s*(PASS|FAIL|OK|RESULT)\M} $line]} { set detail [string trim $line] }
     }
-    set ok [expr {$expect eq "pass" ? $rc == 0 : $rc != 0}]
+    # a damage test passes only when the check ran and failed (exit 1), not on bad input (exit 2)
+    set ok [expr {$expect eq "pass" ? $code == 0 : $code == 1}]
     if {$expect eq "fail"} {
         set detail [expr {$ok ? "damage caught: $detail" : "DAMAGE NOT CAUGHT: $detail"}]
     }
@@ -117,6 +120,7 @@ foreach c $cells {
 # ---- the checks can fail: self-tests and damage tests ----------------------------------------------
 step selftest xor "bash tests/cases/xor/selftest.sh"
 step selftest harness "bash tests/cases/harness_selftest.sh"
+step selftest sim "tclsh checks/sim/selftest.tcl"
 set dmg $build/damage
 set fa sky130_tallrow__fa28_1
 step damage spacing-made "rm -rf $dmg/spacing && SRC=$build/cells/fa28_1/$fa.mag OUT=$dmg/spacing KIND=spacing $M tests/cases/damage/damage.tcl </dev/null && test -s $dmg/spacing/$fa.gds"

@@ -7,7 +7,7 @@
 #   -layout PATH        our layout (.mag or .gds); default build/cells/<dir>/<cell>.mag
 #   -netlist PATH       our extracted netlist; skips our extraction
 #   -lef PATH           LEF giving our SIZE; default: lib/*.lef holding the
-#                       MACRO, else FIXED_BBOX of the .mag layout
+#                       MACRO (lib/*.lef, lib/lef/*.lef), else FIXED_BBOX of the .mag layout
 #   -ref NAME           kit reference cell (default sky130_fd_sc_hd__fa_1)
 #   -report PATH        default reports/<dir>_vs_<ref short name>.md
 # Both cells are extracted with checks/extract_rc.tcl (kit cell from the kit
@@ -51,6 +51,8 @@ set rcd  $sim::root/build/sim/rc
 file delete -force $work
 file mkdir $work $rcd
 
+if {$olef ne "" && ![file readable $olef]} { sim::die "compare: LEF $olef not found" }
+
 # ---- extraction --------------------------------------------------------------
 proc extract {cell layout out} {
     sim::need_tool magic
@@ -84,7 +86,7 @@ proc mag_size {mag} {
     if {[regexp {magscale\s+(\d+)\s+(\d+)} $t -> n d]} { set s [expr {double($n) / $d}] }
     if {[regexp {string FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $t -> x0 y0 x1 y1]} {
         # sky130A: 1 lambda = 0.01 um
-        return [list [expr {($x1 - $x0) * $s * 0.01}] [expr {($y1 - $y0) * $s * 0.01}]]
+        return [list [format %.3f [expr {($x1 - $x0) * $s * 0.01}]] [format %.3f [expr {($y1 - $y0) * $s * 0.01}]]]
     }
     return {}
 }
@@ -93,7 +95,7 @@ if {$olef ne ""} {
     if {![file readable $olef]} { sim::die "compare: LEF $olef not found" }
     set osize [lef_size $olef $ocell]; set osrc $olef
 } else {
-    foreach lef [concat [glob -nocomplain $sim::root/lib/*.lef] [list $kitd/lef/sky130_fd_sc_hd.lef]] {
+    foreach lef [concat [glob -nocomplain $sim::root/lib/*.lef $sim::root/lib/lef/*.lef] [list $kitd/lef/sky130_fd_sc_hd.lef]] {
         if {[string match sky130_fd_sc_hd__* $ocell] != [string match */sky130_fd_sc_hd.lef $lef]} continue
         set osize [lef_size $lef $ocell]
         if {[llength $osize]} { set osrc $lef; break }
