@@ -22,6 +22,7 @@ namespace eval tr {
     variable nodes {}
     variable devs {}
     variable points {}
+    variable rowlev {}
     variable slotx {}
     variable cellname ""
     variable width 0
@@ -205,6 +206,13 @@ proc tr::label_port {net layer x y use dir {num {}}} {
     port class $dir
     if {$net eq "VGND" || $net eq "VPWR"} { port shape abutment }
 }
+# signal pin: li1 from the point x,y (on the pin's li1) to the nearest hd track
+# point, labelled there
+proc tr::pin_to {net x y dir} {
+    set tx [trackx $x]; set ty [tracky $y]
+    if {abs($tx - $x) > 1e-9 || abs($ty - $y) > 1e-9} { li_path [list $x $y $tx $y $tx $ty] }
+    label_port $net locali $tx $ty signal $dir
+}
 # signal pin on li1 at the hd track point nearest to x,y (must lie on li1)
 proc tr::pin {net x y dir} {
     set tx [trackx $x]; set ty [tracky $y]
@@ -218,7 +226,7 @@ proc tr::pin {net x y dir} {
 #         is a net name ("-" = no contact: shared diffusion only).
 # Returns nothing; records node nets for tr::node_y.
 proc tr::strip_check {row kind first spec} {
-    variable w_min_n; variable w_min_p; variable wn_max; variable wp_max; variable l_min
+    variable w_min_n; variable w_min_p; variable l_min
     if {$kind ni {n p phvt}} { fail "unknown device kind '$kind' (n|p|phvt)" }
     if {[llength $spec] % 2 != 1} { fail "strip spec must be node gate node ... (odd length): $spec" }
     for {set j 1} {$j < [llength $spec]} {incr j 2} {
@@ -226,9 +234,9 @@ proc tr::strip_check {row kind first spec} {
         set W [lindex $g 0]; set L [expr {[llength $g] > 1 ? [lindex $g 1] : $l_min}]
         if {![string is double -strict $W]} { fail "device width '$W' is not a number" }
         set wmin [expr {$kind eq "n" ? $w_min_n : $w_min_p}]
-        set wmax [expr {$kind eq "n" ? $wn_max : $wp_max}]
+        set wmax [row_wmax $row [string index $kind 0]]
         if {$W < $wmin - 1e-9} { fail "W=$W below rule minimum $wmin for $kind device (model bin minimum)" }
-        if {$W > $wmax + 1e-9} { fail "W=$W above one finger ($wmax) for $kind; fold it into fingers" }
+        if {$W > $wmax + 1e-9} { fail "W=$W above one finger ($wmax um) for $kind in row $row with its contact levels (licon.14 to the gate contacts); fold it into fingers" }
         if {$L < $l_min - 1e-9} { fail "L=$L below rule minimum $l_min (poly.1a)" }
         i $W; i $L
     }
@@ -272,10 +280,28 @@ proc tr::strip_draw {row kind first spec} {
         set xr [expr {$n < $nn-1 ? [gx $k] - [lindex $Ls $n]/2.0 : $x + $hc}]
         lassign [dev_y $row $kind $W] ya yb
         rect $diff [snap $xl] $ya [snap $xr] $yb
+        # between devices of different width the node also reaches the wider
+        # one's full width, keeping poly.4 (0.075) from the narrower gate
+        if {$n > 0 && $n < $nn-1 && abs($wl - $wr) > 1e-9} {
+            set Wmax [expr {max($wl,$wr)}]
+            lassign [dev_y $row $kind $Wmax] ya2 yb2
+            if {$wl < $wr} { set xa [expr {$xl + $::tr::poly_diff_sp}]; set xb $xr } else { set xa $xl; set xb [expr {$xr - $::tr::poly_diff_sp}] }
+            if {$xb - $xa < 0.25 - 1e-9} { fail "node $net at x=$x: devices of width $wl and $wr meet here; the wider one needs 0.25 um of diffusion past its gate (poly.7) and the narrower 0.075 um from it (poly.4): add [snap [expr {0.25 - ($xb - $xa)}]] um of slot gap here" }
+            rect $diff [snap $xa] $ya2 [snap $xb] $yb2
+        }
         dict set nodes $row,[string index $kind 0],$k [list $net $ya $yb]
         if {$net ne "-"} {
             # stacked licons, li strip over them
             set nlc [expr {int(floor(($W - 2*$diff_enc_licon + 0.17) / 0.34 + 1e-9))}]
+            # keep the li1 strip 0.17 from the gate-contact landings of the channel
+            lassign [row_levels_get $row] yl yh
+            set k1 [string index $kind 0]
+            if {$k1 eq "n"} {
+                set room [expr {($yl - ($licon/2.0 + $li_enc_licon) - 0.17) - ($::tr::nd_bot + $diff_enc_licon) - $li_enc_licon}]
+            } else {
+                set room [expr {(($::tr::pd_top - $diff_enc_licon) - ($yh + $licon/2.0 + $li_enc_licon + 0.17)) - $li_enc_licon}]
+            }
+            set nlc [expr {min($nlc, int(floor(($room - $licon)/0.34 + 1e-9)) + 1)}]
             if {$nlc < 1} { fail "node $net at x=$x: diffusion $W too short for a contact (licon.5)" }
             # licons anchored at the rail side of the diffusion (n: bottom, p: top
             # in row 0), so the channel stays free for gate contacts
@@ -339,9 +365,42 @@ proc tr::gate_mid {c} {
 }
 # y of a channel level in a row: lo (near n) / hi (near p) / or a number
 proc tr::level {row lev} {
-    variable y_lo; variable y_hi
-    switch -- $lev { lo { set y $y_lo } hi { set y $y_hi } default { set y $lev } }
+    lassign [row_levels_get $row] yl yh
+    switch -- $lev { lo { set y $yl } hi { set y $yh } default { set y $lev } }
     return [Y $row $y]
+}
+# ---- channel contact levels of a row (row-local y of the licon centres) ----------
+proc tr::row_levels_get {row} {
+    variable rowlev; variable y_lo; variable y_hi
+    if {[dict exists $rowlev $row]} { return [dict get $rowlev $row] }
+    return [list $y_lo $y_hi]
+}
+proc tr::row_levels_check {row yl yh} {
+    variable licon; variable poly_enc_licon_y; variable poly_sp
+    i $yl; i $yh
+    set need [expr {$licon + 2*$poly_enc_licon_y + $poly_sp}]
+    if {$yh - $yl < $need - 1e-9} { fail "row $row: contact levels $yl/$yh closer than $need um (poly.2 between gate contacts)" }
+}
+proc tr::row_levels {row yl yh} { row_levels_check $row $yl $yh; dict set ::tr::rowlev $row [list $yl $yh] }
+# widest single finger a row can hold with its levels
+proc tr::row_wmax {row kind} {
+    variable nd_bot; variable pd_top; variable licon; variable pc_diff_sp
+    lassign [row_levels_get $row] yl yh
+    if {$kind eq "n"} { return [snap [expr {$yl - $licon/2.0 - $pc_diff_sp - $nd_bot}]] }
+    return [snap [expr {$pd_top - $yh - $licon/2.0 - $::tr::pc_pdiff_sp}]]
+}
+# choose the levels of a row for its widest n and p fingers: lo as close to the n
+# diffusion as the rules allow (never below the template's y_lo), hi 0.54 above
+proc tr::fit_levels {row wn wp} {
+    variable nd_bot; variable pd_top; variable licon; variable pc_diff_sp; variable y_lo
+    variable poly_enc_licon_y; variable poly_sp
+    set yl [snap [expr {max($y_lo, $nd_bot + $wn + $pc_diff_sp + $licon/2.0)}]]
+    set yh [snap [expr {$yl + $licon + 2*$poly_enc_licon_y + $poly_sp}]]
+    if {$pd_top - $wp < $yh + $licon/2.0 + $::tr::pc_pdiff_sp - 1e-9} {
+        fail "row $row cannot hold n $wn um and p $wp um in one finger each (n + p <= [snap [expr {$pd_top - $nd_bot - $licon - $pc_diff_sp - $::tr::pc_pdiff_sp - ($licon + 2*$poly_enc_licon_y + $poly_sp)}]] um)"
+    }
+    row_levels $row $yl $yh
+    return [list $yl $yh]
 }
 # poly contact on gate column c at level; dx shifts the contact off the gate
 # centre.  Paints poly pad, licon (polycont) and the li1 landing (vertical).

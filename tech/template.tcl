@@ -27,10 +27,8 @@ namespace eval tr {
     # ---- device rows (bottom-row coordinates; the top row is the mirror) -----
     variable nd_bot     0.275   ;# n diffusion bottom edge
     variable pd_top     2.445   ;# p diffusion top edge
-    variable y_lo       0.99    ;# channel contact level near n diffusion (licon centre)
-    variable y_hi       1.53    ;# channel contact level near p diffusion (licon centre), on an hd track
-    variable wn_max     0.44    ;# widest single n finger with the levels above
-    variable wp_max     0.64    ;# widest single p finger
+    variable y_lo       0.97    ;# lowest channel contact level, near n diffusion (licon centre); rows may raise it
+    variable y_hi       1.51    ;# channel contact level near p diffusion (licon centre) = y_lo + 0.54
     variable node_x0    0.28    ;# first diffusion node centre from cell left edge (diff 0.135 from the edge)
     variable node_p     0.46    ;# node pitch (gate pitch)
     # ---- design rules -------------------------------------------------------
@@ -50,7 +48,8 @@ namespace eval tr {
     variable licon_gate_sp 0.055
     variable poly_enc_licon_x 0.05
     variable poly_enc_licon_y 0.08
-    variable pc_diff_sp 0.19
+    variable pc_diff_sp 0.19    ;# licon.14: poly contact to n diffusion
+    variable pc_pdiff_sp 0.235  ;# licon.9 + psdm.5a: poly contact to p diffusion
     variable li_w       0.17
     variable li_sp      0.17
     variable li_enc_licon 0.08  ;# on one pair of opposite sides
@@ -66,6 +65,7 @@ namespace eval tr {
     variable tap_enc_licon 0.12
     variable pad_gap    0.07    ;# extra slot space beside a gate contact next to a through-channel li1 strip
     variable pad_dx     0.04    ;# gate contact offset away from that strip
+    variable step_gap   0.02    ;# extra slot space at a node where devices of two widths meet (poly.7 with poly.4)
 }
 if {[info exists argv] && [lsearch $argv -dump] >= 0} {
     foreach v [lsort [info vars ::tr::*]] { puts "[namespace tail $v] [set $v]" }

@@ -56,11 +56,12 @@ MACRO sky130_tallrow__fa28_1
     ANTENNAGATEAREA 0.504000 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.615 1.695 1.695 ;
-        RECT 2.865 1.615 3.035 1.695 ;
-        RECT 1.525 1.445 3.035 1.615 ;
-        RECT 1.525 1.365 1.695 1.445 ;
-        RECT 2.865 1.365 3.035 1.445 ;
+        RECT 1.545 1.595 1.715 1.675 ;
+        RECT 2.445 1.595 2.615 1.615 ;
+        RECT 2.885 1.595 3.055 1.675 ;
+        RECT 1.545 1.425 3.055 1.595 ;
+        RECT 1.545 1.345 1.715 1.425 ;
+        RECT 2.885 1.345 3.055 1.425 ;
     END
   END A
   PIN B
@@ -69,10 +70,10 @@ MACRO sky130_tallrow__fa28_1
     ANTENNAGATEAREA 0.504000 ;
     PORT
       LAYER li1 ;
-        RECT 2.405 3.905 4.025 4.075 ;
-        RECT 2.405 3.825 2.615 3.905 ;
-        RECT 2.405 3.745 2.575 3.825 ;
-        RECT 3.855 3.745 4.025 3.905 ;
+        RECT 2.425 3.925 4.065 4.095 ;
+        RECT 2.425 3.845 2.615 3.925 ;
+        RECT 2.425 3.765 2.595 3.845 ;
+        RECT 3.895 3.765 4.065 3.925 ;
     END
   END B
   PIN CIN
@@ -81,12 +82,12 @@ MACRO sky130_tallrow__fa28_1
     ANTENNAGATEAREA 0.378000 ;
     PORT
       LAYER li1 ;
-        RECT 0.955 4.535 1.125 4.615 ;
-        RECT 1.525 4.535 1.695 4.675 ;
-        RECT 1.945 4.535 2.115 4.615 ;
-        RECT 0.955 4.365 2.115 4.535 ;
-        RECT 0.955 4.285 1.125 4.365 ;
-        RECT 1.945 4.285 2.115 4.365 ;
+        RECT 0.975 4.555 1.145 4.635 ;
+        RECT 1.525 4.555 1.695 4.675 ;
+        RECT 1.965 4.555 2.135 4.635 ;
+        RECT 0.975 4.385 2.135 4.555 ;
+        RECT 0.975 4.305 1.145 4.385 ;
+        RECT 1.965 4.305 2.135 4.385 ;
     END
   END CIN
   PIN SUM
@@ -104,54 +105,54 @@ MACRO sky130_tallrow__fa28_1
     ANTENNADIFFAREA 0.310800 ;
     PORT
       LAYER li1 ;
-        RECT 3.625 1.275 3.795 2.465 ;
-        RECT 3.625 1.105 3.995 1.275 ;
-        RECT 3.625 0.255 3.795 1.105 ;
+        RECT 3.665 1.275 3.835 2.465 ;
+        RECT 3.665 1.105 3.995 1.275 ;
+        RECT 3.665 0.255 3.835 1.105 ;
     END
   END COUT
   OBS
       LAYER li1 ;
         RECT 0.000 5.355 4.600 5.525 ;
-        RECT 0.725 4.855 0.895 5.355 ;
-        RECT 1.185 4.855 1.355 5.185 ;
-        RECT 1.715 4.855 1.885 5.355 ;
-        RECT 3.095 4.490 3.265 5.185 ;
-        RECT 3.625 4.855 3.795 5.185 ;
-        RECT 4.085 4.855 4.255 5.355 ;
-        RECT 0.535 3.745 0.705 4.075 ;
-        RECT 0.725 2.805 0.895 3.305 ;
-        RECT 1.185 2.975 1.355 3.305 ;
-        RECT 1.715 2.805 1.885 3.305 ;
-        RECT 3.095 2.975 3.265 3.670 ;
-        RECT 3.625 2.975 3.795 3.305 ;
-        RECT 4.085 2.805 4.255 3.305 ;
+        RECT 0.745 4.855 0.915 5.355 ;
+        RECT 1.205 4.855 1.375 5.185 ;
+        RECT 1.735 4.855 1.905 5.355 ;
+        RECT 3.135 4.490 3.305 5.185 ;
+        RECT 3.665 4.855 3.835 5.185 ;
+        RECT 4.125 4.855 4.295 5.355 ;
+        RECT 0.535 3.765 0.705 4.095 ;
+        RECT 0.745 2.805 0.915 3.305 ;
+        RECT 1.205 2.975 1.375 3.305 ;
+        RECT 1.735 2.805 1.905 3.305 ;
+        RECT 3.135 2.975 3.305 3.670 ;
+        RECT 3.665 2.975 3.835 3.305 ;
+        RECT 4.125 2.805 4.295 3.305 ;
         RECT 0.000 2.635 4.600 2.805 ;
-        RECT 0.725 2.135 0.895 2.465 ;
-        RECT 1.185 1.075 1.355 2.465 ;
-        RECT 2.175 2.135 2.345 2.635 ;
-        RECT 2.635 2.135 2.805 2.465 ;
-        RECT 3.095 2.135 3.265 2.635 ;
-        RECT 3.285 1.075 3.455 1.155 ;
-        RECT 1.185 0.905 3.455 1.075 ;
-        RECT 0.725 0.255 0.895 0.585 ;
-        RECT 1.185 0.255 1.355 0.905 ;
-        RECT 3.285 0.825 3.455 0.905 ;
-        RECT 2.175 0.085 2.345 0.585 ;
-        RECT 2.635 0.255 2.805 0.585 ;
-        RECT 3.095 0.085 3.265 0.585 ;
+        RECT 0.745 2.135 0.915 2.465 ;
+        RECT 1.205 1.055 1.375 2.465 ;
+        RECT 2.195 2.135 2.365 2.635 ;
+        RECT 2.655 2.135 2.825 2.465 ;
+        RECT 3.135 2.135 3.305 2.635 ;
+        RECT 3.325 1.055 3.495 1.135 ;
+        RECT 1.205 0.885 3.495 1.055 ;
+        RECT 0.745 0.255 0.915 0.585 ;
+        RECT 1.205 0.255 1.375 0.885 ;
+        RECT 3.325 0.805 3.495 0.885 ;
+        RECT 2.195 0.085 2.365 0.585 ;
+        RECT 2.655 0.255 2.825 0.585 ;
+        RECT 3.135 0.085 3.305 0.585 ;
         RECT 0.000 -0.085 4.600 0.085 ;
       LAYER met1 ;
-        RECT 1.125 4.830 3.855 5.060 ;
-        RECT 3.035 4.520 3.325 4.690 ;
-        RECT 0.550 4.460 3.325 4.520 ;
-        RECT 0.550 4.380 3.250 4.460 ;
-        RECT 0.550 4.055 0.690 4.380 ;
-        RECT 0.505 3.765 0.735 4.055 ;
-        RECT 3.110 3.700 3.250 4.380 ;
-        RECT 3.035 3.470 3.325 3.700 ;
-        RECT 1.125 3.100 3.855 3.330 ;
-        RECT 0.665 2.110 2.865 2.340 ;
-        RECT 0.665 0.380 2.865 0.610 ;
+        RECT 1.145 4.830 3.895 5.060 ;
+        RECT 3.075 4.540 3.365 4.690 ;
+        RECT 0.550 4.460 3.365 4.540 ;
+        RECT 0.550 4.400 3.290 4.460 ;
+        RECT 0.550 4.075 0.690 4.400 ;
+        RECT 0.505 3.785 0.735 4.075 ;
+        RECT 3.150 3.700 3.290 4.400 ;
+        RECT 3.075 3.470 3.365 3.700 ;
+        RECT 1.145 3.100 3.895 3.330 ;
+        RECT 0.685 2.110 2.885 2.340 ;
+        RECT 0.685 0.380 2.885 0.610 ;
   END
 END sky130_tallrow__fa28_1
 END LIBRARY

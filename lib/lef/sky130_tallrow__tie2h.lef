@@ -57,8 +57,8 @@ MACRO sky130_tallrow__tie2h
     ANTENNADIFFAREA 0.155400 ;
     PORT
       LAYER li1 ;
-        RECT 0.195 1.155 0.365 2.465 ;
-        RECT 0.195 0.825 0.625 1.155 ;
+        RECT 0.195 1.135 0.365 2.465 ;
+        RECT 0.195 0.805 0.625 1.135 ;
     END
   END HI
   PIN LO
@@ -68,8 +68,8 @@ MACRO sky130_tallrow__tie2h
     ANTENNADIFFAREA 0.155400 ;
     PORT
       LAYER li1 ;
-        RECT 0.535 1.365 0.965 1.695 ;
-        RECT 0.795 0.935 0.965 1.365 ;
+        RECT 0.535 1.345 0.965 1.675 ;
+        RECT 0.795 0.935 0.965 1.345 ;
         RECT 0.795 0.765 1.235 0.935 ;
         RECT 0.795 0.255 0.965 0.765 ;
     END

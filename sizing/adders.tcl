@@ -1,0 +1,151 @@
+# sizing/adders.tcl -- per-adder descriptions for the sizing loop.  Sourced.
+#
+# One entry per adder:
+#   cdl      schematic generator script (tclsh), defines proc <cdlproc>
+#   cdlproc  proc: <cdlproc> <name> <widths>  -> CDL text with .SUBCKT sky130_tallrow__<name>
+#   gen      layout generator name for tech/build_gen.tcl (GEN=<gen>, gen/<gen>.tcl)
+#   vars     width names, in the order the generators take them
+#   bounds   proc name <gen>_bounds looked up in gen/<gen>.tcl and the cdl script;
+#            if absent, default_bounds {lo hi} for every width
+#   style    logic style label (CMOS / CPL) for the plot and the report
+# A new adder plugs in by adding an entry here.
+
+namespace eval adders {
+    variable db [dict create]
+    dict set db fa28 [dict create \
+        cdl gen/fa28_cdl.tcl cdlproc fa28_cdl gen fa28 \
+        vars {Wn_carry Wp_carry Wn_sum Wp_sum Wn_inv Wp_inv} \
+        bounds fa28_bounds default_bounds {0.42 3.0} \
+        style CMOS title "fa28 (28T mirror CMOS)"]
+    dict set db facpl [dict create \
+        cdl gen/facpl_cdl.tcl cdlproc facpl_cdl gen facpl \
+        vars {Wm Wpu Win Wip} \
+        bounds facpl_bounds default_bounds {0.42 3.0} \
+        style CPL title "facpl (CPL)"]
+}
+
+proc adders::names {} { variable db; dict keys $db }
+
+# Adder description, with the files checked and the bounds resolved:
+# adds keys n (number of widths), lo, hi (lists), bounds_src.
+proc adders::get {name} {
+    variable db
+    if {![dict exists $db $name]} { sim::die "sizing: unknown adder '$name' (known: [dict keys $db])" }
+    set a [dict get $db $name]
+    dict set a name $name
+    set root $sim::root
+    foreach k {cdl} {
+        set f [file join $root [dict get $a $k]]
+        if {![file readable $f]} { sim::die "sizing: adder $name: schematic generator [dict get $a $k] not found" }
+    }
+    set g [file join $root gen [dict get $a gen].tcl]
+    if {![file readable $g]} { sim::die "sizing: adder $name: layout generator gen/[dict get $a gen].tcl not found" }
+    set n [llength [dict get $a vars]]
+    dict set a n $n
+    lassign [adders::bounds $a] lo hi src
+    dict set a lo $lo ; dict set a hi $hi ; dict set a bounds_src $src
+    return $a
+}
+
+# Text of "proc NAME ..." in file f ("" when absent): the proc and its body,
+# found by brace matching (info complete), so the rest of a Magic generator
+# script is never run.
+proc adders::proc_text {f pname} {
+    set fh [open $f r]; set t [read $fh]; close $fh
+    if {![regexp -indices -line "^\\s*proc\\s+(::)?$pname\\s" $t at]} { return "" }
+    set s [lindex $at 0]
+    set lines [split [string range $t $s end] \n]
+    set acc ""
+    foreach l $lines {
+        append acc $l\n
+        if {[info complete $acc]} { return $acc }
+    }
+    sim::die "sizing: proc $pname in $f is not complete Tcl"
+}
+
+# Child interpreter holding the adder's schematic generator (sourced once).
+proc adders::gen_interp {a} {
+    variable interps
+    set name [dict get $a name]
+    if {[info exists interps($name)]} { return $interps($name) }
+    set i [interp create]
+    set rc [catch {
+        $i eval [list set argv {}]
+        $i eval [list set argv0 sizing]
+        $i eval [list source [file join $sim::root [dict get $a cdl]]]
+    } err]
+    if {$rc} { interp delete $i; sim::die "sizing: $name: sourcing [dict get $a cdl] failed: $err" }
+    set interps($name) $i
+    return $i
+}
+
+# -> {lo-list hi-list source}
+proc adders::bounds {a} {
+    set root $sim::root
+    set n [dict get $a n]
+    set pname [dict get $a bounds]
+    set i [adders::gen_interp $a]
+    set src ""
+    if {[llength [$i eval [list info procs $pname]]]} {
+        set src "$pname (via [dict get $a cdl])"
+    } else {
+        set txt [adders::proc_text [file join $root gen [dict get $a gen].tcl] $pname]
+        if {$txt ne ""} {
+            if {[catch { $i eval [list source [file join $root tech template.tcl]]; $i eval $txt } err]} {
+                sim::die "sizing: [dict get $a name]: $pname from gen/[dict get $a gen].tcl: $err"
+            }
+            set src "$pname in gen/[dict get $a gen].tcl"
+        }
+    }
+    if {$src ne ""} {
+        if {[catch {$i eval [list $pname]} b]} { sim::die "sizing: [dict get $a name]: $pname failed: $b" }
+        # accepted forms: {lo hi} for all widths, or one {lo hi} pair per width
+        if {[llength $b] == 2 && [string is double -strict [lindex $b 0]] && [string is double -strict [lindex $b 1]]} {
+            set b [lrepeat $n $b]
+        }
+        if {[llength $b] != $n} { sim::die "sizing: [dict get $a name]: $pname returned '$b': need {lo hi} or $n pairs" }
+        set lo {} ; set hi {}
+        foreach p $b {
+            lassign $p l h
+            if {![string is double -strict $l] || ![string is double -strict $h] || $l <= 0 || $h < $l} {
+                sim::die "sizing: [dict get $a name]: $pname returned bad pair '$p'"
+            }
+            lappend lo $l ; lappend hi $h
+        }
+        return [list $lo $hi $src]
+    }
+    lassign [dict get $a default_bounds] l h
+    return [list [lrepeat $n $l] [lrepeat $n $h] "default \[$l, $h\] ($pname not defined yet)"]
+}
+
+# CDL text of the adder at widths w, subckt sky130_tallrow__<cell>.
+# Returns {1 text} or {0 reason} (the generator refuses the point).
+proc adders::cdl {a cell w} {
+    set i [adders::gen_interp $a]
+    if {[catch {$i eval [list [dict get $a cdlproc] $cell $w]} txt]} { return [list 0 $txt] }
+    return [list 1 $txt]
+}
+
+# Parameterised form of a CDL text: every device width w=<v> becomes
+# w={szd<j>} (a global .param of the deck).  Returns {template params} where
+# template is the netlist with the parameter names (its topology: devices,
+# fingers, nets) and params a dict szd<j> -> value.  Two candidates with the
+# same template differ only by .param values (alterparam + reset); a new
+# template (the generator folded a device differently) needs a new deck.
+proc adders::parametrise {txt} {
+    set out {} ; set params [dict create] ; set j 0
+    foreach l [split $txt \n] {
+        # comments carry the widths too: left out, so the template is the topology
+        if {[string match {\**} $l]} continue
+        if {![string match {.*} $l]} {
+            while {[regexp -nocase -indices {\mw\s*=\s*([0-9.]+(?:e[-+]?\d+)?)\M} $l all v]} {
+                incr j
+                dict set params szd$j [string range $l {*}$v]
+                set l "[string range $l 0 [lindex $all 0]-1]w=\{szd$j\}[string range $l [lindex $all 1]+1 end]"
+            }
+        }
+        lappend out $l
+    }
+    if {$j == 0} { sim::die "sizing: schematic has no w=<value> device widths" }
+    return [list [join $out \n] $params]
+}
