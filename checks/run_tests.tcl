@@ -24,7 +24,7 @@ set npass 0; set nfail 0; set failed {}
 proc now {} { return [clock milliseconds] }
 
 # step check cell command ?expect?   expect: pass (exit 0) | fail (exit != 0)
-proc step {check cell cmd {expect pass}} {
+proc step {check cell cmd {expect pass} {show {}}} {
     global build npass nfail failed only
     if {$only ne "" && ![regexp -- $only "$check $cell"]} return
     set log [file join $build logs $check.$cell.log]
@@ -47,6 +47,8 @@ proc step {check cell cmd {expect pass}} {
     if {$ok} {
         incr npass
         puts "PASS $check $cell (${dt}s) $detail"
+        # figures a check prints (lines matching the show pattern) go to the summary too
+        if {$show ne ""} { foreach line [split $out \n] { if {[regexp -- $show $line]} { puts "    $line" } } }
     } else {
         incr nfail
         lappend failed "$check $cell"
@@ -131,7 +133,7 @@ step damage-lvs cb-contact "mkdir -p $dmg/cb/cells/fa28_1 && cp $dmg/cb/$fa.mag 
 foreach c {fa28_1 tie2h} { step damage-lef-pin $c "CELL=$c tclsh tests/cases/lef/damage.tcl" }
 
 # ---- figures: fa28_1 beside the kit's fa_1 -------------------------------------------------------
-step compare fa28_1 "tclsh checks/sim/compare.tcl"
+step compare fa28_1 "tclsh checks/sim/compare.tcl" pass {^(metric|worst|energy|input|area) }
 
 puts ""
 if {$nfail} { puts "failed: [join $failed {; }]" }
