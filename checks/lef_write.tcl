@@ -24,16 +24,11 @@ namespace eval lefw {
     variable here [file dirname [file normalize [info script]]]
     variable lib sky130_tallrow
 
-    # Signal pins of each cell, in port order: name direction.  Supply pins are
-    # the same for every cell (below).  A cell not in this table is an error.
-    variable signals [dict create \
-        tap2h    {} \
-        fill2h_1 {} \
-        fill2h_2 {} \
-        fill2h_4 {} \
-        tie2h    {HI output LO output} \
-        fa28_1   {A input B input CIN input SUM output COUT output} \
-    ]
+    # Signal pins of each cell, in port order (name direction), from the
+    # library's cell table tech/cells.tcl.  A cell not in the table is an error.
+    uplevel #0 [list source [file join $here .. tech cells.tcl]]
+    variable signals [dict create]
+    foreach c $::tr::cells { dict set signals $c [::tr::cell_signals $c] }
     # name  class  use  shape
     variable supplies {
         VGND bidirectional ground abutment
@@ -42,12 +37,10 @@ namespace eval lefw {
         VPB  bidirectional power  default
     }
     # LEF CLASS per cell (the kit's: tapvpwrvgnd CORE WELLTAP, fill CORE SPACER)
-    variable classes [dict create \
-        tap2h    {CORE WELLTAP} \
-        fill2h_1 {CORE SPACER} \
-        fill2h_2 {CORE SPACER} \
-        fill2h_4 {CORE SPACER} \
-    ]
+    variable classes [dict create]
+    foreach c $::tr::cells {
+        switch [::tr::cell_class $c] { tap { dict set classes $c {CORE WELLTAP} } fill { dict set classes $c {CORE SPACER} } }
+    }
     # Supply ports that are the same net as another supply in the layout
     # (the tap ties VPB to VPWR and VNB to VGND).  Magic cannot write two pins
     # on one net sensibly, so their port flags are dropped in memory before

@@ -82,11 +82,11 @@ foreach c $cells {
     set name sky130_tallrow__$c
     set ports [::tr::cell_ports $c]
     set class [::tr::cell_class $c]
-    if {$class in {adder tie}} {
+    if {$class in {adder comb tie}} {
         step extract-rc $c "CELL=$name LAYOUT=$build/cells/$c/$name.mag OUT=$build/cells/$c/rc PORTS='$ports' $M checks/extract_rc.tcl </dev/null && test -s $build/cells/$c/rc/$name.rc.spice"
     }
     switch $class {
-        adder {
+        adder - comb {
             foreach corner {tt ss} {
                 step func-$corner $c "tclsh checks/sim/func.tcl $c $corner $build/cells/$c/rc/$name.rc.spice"
             }

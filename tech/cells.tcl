@@ -1,15 +1,19 @@
-# The library's cells: one line each, read by the Makefile (tclsh tech/cells.tcl -list),
-# the harness and the view writers.
-#   name       class     subckt port order (as the kit: inputs, supplies, outputs)
+# The library's cells: one line each, the single source for the Makefile
+# (tclsh tech/cells.tcl -list), the harness, the LEF writer and the benches.
+#   name  {class  {subckt ports in the kit's order: inputs, supplies, outputs}  {outputs}}
+# classes: tap, fill, tie, adder (3-input full adder), comb (other combinational), seq
 namespace eval tr {
     variable cellinfo {
-        tap2h      {tap     {VGND VPWR}}
-        fill2h_1   {fill    {VGND VNB VPB VPWR}}
-        fill2h_2   {fill    {VGND VNB VPB VPWR}}
-        fill2h_4   {fill    {VGND VNB VPB VPWR}}
-        tie2h      {tie     {VGND VNB VPB VPWR HI LO}}
-        fa28_1     {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}}
+        tap2h      {tap     {VGND VPWR}                              {}}
+        fill2h_1   {fill    {VGND VNB VPB VPWR}                      {}}
+        fill2h_2   {fill    {VGND VNB VPB VPWR}                      {}}
+        fill2h_4   {fill    {VGND VNB VPB VPWR}                      {}}
+        tie2h      {tie     {VGND VNB VPB VPWR HI LO}                {HI LO}}
+        fa28_1     {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
+        ha_1       {comb    {A B VGND VNB VPB VPWR COUT SUM}         {COUT SUM}}
+        ha_2       {comb    {A B VGND VNB VPB VPWR COUT SUM}         {COUT SUM}}
     }
+    variable supplies {VGND VNB VPB VPWR}
     variable cells [dict keys $cellinfo]
 }
 proc tr::cell_check {c} {
@@ -18,6 +22,17 @@ proc tr::cell_check {c} {
 }
 proc tr::cell_class {c} { cell_check $c; return [lindex [dict get $::tr::cellinfo $c] 0] }
 proc tr::cell_ports {c} { cell_check $c; return [lindex [dict get $::tr::cellinfo $c] 1] }
+# signal pins in port order with their direction: name input|output ...
+proc tr::cell_signals {c} {
+    cell_check $c
+    lassign [dict get $::tr::cellinfo $c] class ports outs
+    set l {}
+    foreach p $ports {
+        if {$p in $::tr::supplies} continue
+        lappend l $p [expr {$p in $outs ? "output" : "input"}]
+    }
+    return $l
+}
 if {[info exists argv] && [lsearch $argv -list] >= 0} { puts $::tr::cells }
 if {[info exists argv] && [set i [lsearch $argv -ports]] >= 0} { puts [tr::cell_ports [lindex $argv [expr {$i+1}]]] }
 if {[info exists argv] && [lsearch $argv -withdevices] >= 0} {

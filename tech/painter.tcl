@@ -555,3 +555,26 @@ proc tr::finish {outdir} {
     cd $here
     puts "layout $cellname -> [file join $outdir $cellname].gds"
 }
+
+# ---- appended for the half adders (gen/ha.tcl) ------------------------------------------
+# signal pin labelled on the part of the 0.17 um box around the hd track point
+# tx,ty that lies inside the li1 rectangle x1 y1 x2 y2 (the shape the caller
+# drew there); the track point itself must lie inside that rectangle
+proc tr::pin_in {net tx ty x1 y1 x2 y2 dir} {
+    if {$tx < $x1 - 1e-9 || $tx > $x2 + 1e-9 || $ty < $y1 - 1e-9 || $ty > $y2 + 1e-9} {
+        fail "pin $net: track point $tx,$ty is outside its li1 shape $x1 $y1 $x2 $y2"
+    }
+    if {abs([trackx $tx] - $tx) > 1e-9 || abs([tracky $ty] - $ty) > 1e-9} {
+        fail "pin $net: $tx,$ty is not an hd li1 track point"
+    }
+    variable portnum
+    set h 0.085
+    set a [expr {max($x1, $tx-$h)}]; set b [expr {max($y1, $ty-$h)}]
+    set c [expr {min($x2, $tx+$h)}]; set d [expr {min($y2, $ty+$h)}]
+    box values [i [snap $a]] [i [snap $b]] [i [snap $c]] [i [snap $d]]
+    label $net FreeSans 0.2um 0 0 0 c locali
+    incr portnum
+    port make $portnum
+    port use signal
+    port class $dir
+}

@@ -45,22 +45,27 @@ proc sim::model {dir cell} {
     return [list [list $root/cells/$dir/$cell.v] {}]
 }
 
-# Simulate the Verilog model in Icarus for all 8 input codes.
-# Returns a dict: code -> {SUM s COUT c}.
+# Simulate the Verilog model in Icarus for all 2^n codes of the inputs
+# ($sim::inputs, first = most significant bit).  Returns a dict:
+# code -> {<output> value ...}.
 proc sim::expected {cell files flags work} {
     sim::need_tool iverilog; sim::need_tool vvp
     foreach f $files { if {![file readable $f]} { sim::die "$cell: Verilog model $f not found" } }
     file mkdir $work
+    set ins $sim::inputs; set outs $sim::outputs
+    set n [llength $ins]; set ncode [expr {1 << $n}]
     set tb $work/tb_${cell}.v
     set fh [open $tb w]
     puts $fh "`timescale 1ns / 1ps"
     puts $fh "module tb;"
-    puts $fh "  reg A, B, CIN; wire SUM, COUT; integer i;"
-    puts $fh "  $cell dut (.A(A), .B(B), .CIN(CIN), .SUM(SUM), .COUT(COUT));"
+    puts $fh "  reg [join $ins {, }]; wire [join $outs {, }]; integer i;"
+    set conn {}
+    foreach p [concat $ins $outs] { lappend conn ".$p\($p\)" }
+    puts $fh "  $cell dut ([string map {\\ {}} [join $conn {, }]]);"
     puts $fh "  initial begin"
-    puts $fh "    for (i = 0; i < 8; i = i + 1) begin"
-    puts $fh "      {A, B, CIN} = i;"
-    puts $fh "      #10 \$display(\"EXP %0d %b %b %b %b %b\", i, A, B, CIN, SUM, COUT);"
+    puts $fh "    for (i = 0; i < $ncode; i = i + 1) begin"
+    puts $fh "      {[join $ins {, }]} = i;"
+    puts $fh "      #10 \$display(\"EXP %0d[string repeat { %b} [llength $outs]]\", i, [join $outs {, }]);"
     puts $fh "    end"
     puts $fh "    \$finish;"
     puts $fh "  end"
@@ -76,14 +81,16 @@ proc sim::expected {cell files flags work} {
     }
     set exp [dict create]
     foreach line [split $out \n] {
-        if {[regexp {^EXP (\d) ([01]) ([01]) ([01]) (\S) (\S)$} $line -> c a b ci s co]} {
-            if {$s ni {0 1} || $co ni {0 1}} {
-                sim::die "$cell: Verilog model gives SUM=$s COUT=$co for code $c (see $tb)"
+        if {[regexp {^EXP (\d+)((?: \S)+)$} $line -> c vals]} {
+            set d [dict create]
+            foreach o $outs v $vals {
+                if {$v ni {0 1}} { sim::die "$cell: Verilog model gives $o=$v for code $c (see $tb)" }
+                dict set d $o $v
             }
-            dict set exp $c [dict create SUM $s COUT $co]
+            dict set exp $c $d
         }
     }
-    if {[dict size $exp] != 8} { sim::die "$cell: Verilog model gave [dict size $exp]/8 codes (see $tb)" }
+    if {[dict size $exp] != $ncode} { sim::die "$cell: Verilog model gave [dict size $exp]/$ncode codes (see $tb)" }
     return $exp
 }
 

@@ -34,6 +34,14 @@ set work    $sim::root/build/sim/func/${cell}_$corner
 file delete -force $work
 file mkdir $work
 
+# pins: our cells from the library's cell table; kit cells are full adders (A B CIN / SUM COUT)
+if {[string match sky130_tallrow__* $cell]} {
+    source [file join $sim::root tech cells.tcl]
+    if {[catch {tr::cell_signals $dir} sig]} { sim::die $sig }
+    set sim::inputs {}; set sim::outputs {}
+    foreach {p d} $sig { if {$d eq "input"} { lappend sim::inputs $p } else { lappend sim::outputs $p } }
+}
+set ncode [expr {1 << [llength $sim::inputs]}]
 lassign [sim::model $dir $cell] vfiles vflags
 set exp   [sim::expected $cell $vfiles $vflags $work]
 set ports [sim::subckt_ports $netlist $cell]
@@ -50,13 +58,17 @@ puts $fh ".temp [dict get $cn temp]"
 puts $fh ".option temp=[dict get $cn temp] tnom=25"
 puts $fh "VDD vpwr 0 $vdd"
 puts $fh "VSS vgnd 0 0"
-set map [dict create VPWR vpwr VPB vpwr VGND vgnd VNB vgnd SUM sum COUT cout A a B b CIN cin]
-foreach {i pin} {2 A 1 B 0 CIN} {
+set map [dict create VPWR vpwr VPB vpwr VGND vgnd VNB vgnd]
+foreach p [concat $sim::inputs $sim::outputs] { dict set map $p [string tolower $p] }
+set nin [llength $sim::inputs]
+for {set idx 0} {$idx < $nin} {incr idx} {
+    set pin [lindex $sim::inputs $idx]
+    set i [expr {$nin - 1 - $idx}]       ;# bit of the code (first input = MSB)
     # PWL: level of bit i of code k during [k*tcode, (k+1)*tcode)
     set pts {}
     set prev [expr {(0 >> $i) & 1}]
     lappend pts 0 [expr {$prev * $vdd}]
-    for {set k 1} {$k < 8} {incr k} {
+    for {set k 1} {$k < $ncode} {incr k} {
         set b [expr {($k >> $i) & 1}]
         set t [expr {$k * $tcode}]
         lappend pts $t [expr {$prev * $vdd}] [expr {$t + $tedge}] [expr {$b * $vdd}]
@@ -65,28 +77,28 @@ foreach {i pin} {2 A 1 B 0 CIN} {
     puts $fh "V$pin [string tolower $pin] 0 PWL([join $pts])"
 }
 puts $fh [sim::inst dut $cell $ports $map]
-puts $fh "Csum sum 0 4f"
-puts $fh "Ccout cout 0 4f"
-puts $fh ".tran 20p [expr {8 * $tcode}]"
-for {set k 0} {$k < 8} {incr k} {
+foreach o $sim::outputs { puts $fh "C[string tolower $o] [string tolower $o] 0 4f" }
+puts $fh ".tran 20p [expr {$ncode * $tcode}]"
+for {set k 0} {$k < $ncode} {incr k} {
     set ts [expr {($k + 1) * $tcode - $tsamp}]
-    puts $fh ".measure tran sum_$k FIND v(sum) AT=$ts"
-    puts $fh ".measure tran cout_$k FIND v(cout) AT=$ts"
+    foreach o $sim::outputs { puts $fh ".measure tran [string tolower $o]_$k FIND v([string tolower $o]) AT=$ts" }
 }
 puts $fh ".end"
 close $fh
 
-# ---- run and judge ---------------------------------------------------------
 set log $work/func_${cell}_$corner.log
 set meas [sim::measures [sim::ngspice $deck $log]]
 set vhi [expr {0.9 * $vdd}] ; set vlo [expr {0.1 * $vdd}]
 set nok 0 ; set fails {}
-for {set k 0} {$k < 8} {incr k} {
+for {set k 0} {$k < $ncode} {incr k} {
     set good 1
-    foreach o {SUM COUT} {
+    foreach o $sim::outputs {
         set n [string tolower $o]_$k
         set e [dict get $exp $k $o]
-        set code [format "A=%d B=%d CIN=%d" [expr {($k>>2)&1}] [expr {($k>>1)&1}] [expr {$k&1}]]
+        set code {}
+        set code {}
+        for {set idx 0} {$idx < $nin} {incr idx} { lappend code "[lindex $sim::inputs $idx]=[expr {($k >> ($nin-1-$idx)) & 1}]" }
+        set code [join $code " "]
         if {![dict exists $meas $n] || [dict get $meas $n] eq "failed"} {
             lappend fails "FAIL func $cell $corner code $k ($code) $o: no sample (deck $deck, log $log)"
             set good 0; continue
@@ -103,7 +115,7 @@ for {set k 0} {$k < 8} {incr k} {
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 foreach f $fails { puts $f }
 if {[llength $fails]} {
-    puts "FAIL func $cell $corner $nok/8 codes (${dt} s)"
+    puts "FAIL func $cell $corner $nok/$ncode codes (${dt} s)"
     exit 1
 }
-puts "PASS func $cell $corner 8/8 codes (${dt} s)"
+puts "PASS func $cell $corner $ncode/$ncode codes (${dt} s)"

@@ -1,0 +1,129 @@
+/**
+ * sky130_tallrow__ha_1 -- half adder, double height (SITE unithddbl),
+ * 14-transistor static CMOS, drive 1.  Ports as sky130_fd_sc_hd__ha_1.
+ *
+ *   COUT = A & B
+ *   SUM  = A ^ B
+ *
+ * The gates follow the transistor circuit: NAND2 (cout_n), OAI21 using
+ * cout_n (sum_n = A xnor B), output inverters.
+ * With USE_POWER_PINS the outputs are X unless VPWR = 1 and VGND = 0
+ * (as the kit's udp_pwrgood_pp$PG does).  Path delays are zero here;
+ * real delays come from the Liberty/SDF.
+ */
+
+`ifndef SKY130_TALLROW__HA_1_V
+`define SKY130_TALLROW__HA_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`ifdef USE_POWER_PINS
+/*********************************************************/
+
+`celldefine
+module sky130_tallrow__ha_1 (
+    COUT,
+    SUM ,
+    A   ,
+    B   ,
+    VPWR,
+    VGND,
+    VPB ,
+    VNB
+);
+
+    // Module ports
+    output COUT;
+    output SUM ;
+    input  A   ;
+    input  B   ;
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+
+    // Local signals
+    wire cout_n, ab_or, sum_and, sum_n;
+    wire cout_i, sum_i, pwrgood;
+
+    // NAND2: cout_n = !(A&B)
+    nand nand0 (cout_n , A, B          );
+    // OAI21: sum_n = !(cout_n&(A|B))
+    or   or0   (ab_or  , A, B          );
+    and  and0  (sum_and, cout_n, ab_or );
+    not  inv0  (sum_n  , sum_and       );
+    // output inverters
+    not  inv1  (cout_i , cout_n        );
+    not  inv2  (sum_i  , sum_n         );
+    // supply check
+    assign pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign COUT = pwrgood ? cout_i : 1'bx;
+    assign SUM  = pwrgood ? sum_i  : 1'bx;
+
+    specify
+        (A +=> COUT) = (0:0:0, 0:0:0);
+        (B +=> COUT) = (0:0:0, 0:0:0);
+        if ((!B)) (A +=> SUM) = (0:0:0, 0:0:0);
+        if ((B))  (A -=> SUM) = (0:0:0, 0:0:0);
+        if ((!A)) (B +=> SUM) = (0:0:0, 0:0:0);
+        if ((A))  (B -=> SUM) = (0:0:0, 0:0:0);
+    endspecify
+
+endmodule
+`endcelldefine
+
+/*********************************************************/
+`else // If not USE_POWER_PINS
+/*********************************************************/
+
+`celldefine
+module sky130_tallrow__ha_1 (
+    COUT,
+    SUM ,
+    A   ,
+    B
+);
+
+    // Module ports
+    output COUT;
+    output SUM ;
+    input  A   ;
+    input  B   ;
+
+    // Voltage supply signals
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+
+    // Local signals
+    wire cout_n, ab_or, sum_and, sum_n;
+
+    // NAND2: cout_n = !(A&B)
+    nand nand0 (cout_n , A, B          );
+    // OAI21: sum_n = !(cout_n&(A|B))
+    or   or0   (ab_or  , A, B          );
+    and  and0  (sum_and, cout_n, ab_or );
+    not  inv0  (sum_n  , sum_and       );
+    // output inverters
+    not  inv1  (COUT   , cout_n        );
+    not  inv2  (SUM    , sum_n         );
+
+    specify
+        (A +=> COUT) = (0:0:0, 0:0:0);
+        (B +=> COUT) = (0:0:0, 0:0:0);
+        if ((!B)) (A +=> SUM) = (0:0:0, 0:0:0);
+        if ((B))  (A -=> SUM) = (0:0:0, 0:0:0);
+        if ((!A)) (B +=> SUM) = (0:0:0, 0:0:0);
+        if ((A))  (B -=> SUM) = (0:0:0, 0:0:0);
+    endspecify
+
+endmodule
+`endcelldefine
+
+/*********************************************************/
+`endif // If not USE_POWER_PINS
+
+`default_nettype wire
+`endif  // SKY130_TALLROW__HA_1_V
