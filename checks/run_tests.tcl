@@ -134,6 +134,8 @@ foreach c {fa28_1 tie2h} { step damage-lef-pin $c "CELL=$c tclsh tests/cases/lef
 
 # ---- figures: fa28_1 beside the kit's fa_1 -------------------------------------------------------
 step compare fa28_1 "tclsh checks/sim/compare.tcl" pass {^(metric|worst|energy|input|area) }
+step compare fa28_2 "tclsh checks/sim/compare.tcl fa28_2 -ref sky130_fd_sc_hd__fa_2" pass {^(metric|worst|energy|input|area) }
+step compare fa28_4 "tclsh checks/sim/compare.tcl fa28_4 -ref sky130_fd_sc_hd__fa_4" pass {^(metric|worst|energy|input|area) }
 
 puts ""
 if {$nfail} { puts "failed: [join $failed {; }]" }

@@ -10,6 +10,8 @@ namespace eval tr {
         fill2h_4   {fill    {VGND VNB VPB VPWR}                      {}}
         tie2h      {tie     {VGND VNB VPB VPWR HI LO}                {HI LO}}
         fa28_1     {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
+        fa28_2     {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
+        fa28_4     {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
         ha_1       {comb    {A B VGND VNB VPB VPWR COUT SUM}         {COUT SUM}}
         ha_2       {comb    {A B VGND VNB VPB VPWR COUT SUM}         {COUT SUM}}
     }
