@@ -158,9 +158,11 @@ tr::pin_to A [tr::trackx [expr {($ax1+$ax2)/2.0}]] $ay input
 set bt [tr::trackx [expr {$bx1 + 0.2}]]
 tr::li_path [list $bx1 $by $bt $by]
 tr::pin B    $bt $by input
-# CIN pin: li1 stub from the lo run up to the next track
+# CIN pin: li1 stub from the lo run toward the middle, to the track nearest the
+# hi level, where met1 above it is free for the router's via (the SB strap runs
+# over the lo run itself)
 set ct [tr::trackx [expr {($cx1+$cx2)/2.0}]]
-set cty [expr {[tr::tracky $cy] > $cy ? [tr::tracky $cy] : [tr::tracky [expr {$cy + 0.34}]]}]
+set cty [tr::tracky [tr::level 1 hi]]
 tr::li_path [list $ct $cy $ct $cty]
 tr::pin CIN  $ct $cty input
 tr::pin SUM  [tr::nx [K 0]] [tr::Y 1 1.19] output

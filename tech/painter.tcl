@@ -23,6 +23,7 @@ namespace eval tr {
     variable devs {}
     variable points {}
     variable rowlev {}
+    variable has_plain_p 0
     variable slotx {}
     variable cellname ""
     variable width 0
@@ -323,6 +324,7 @@ proc tr::strip_draw {row kind first spec} {
     }
     # the devices
     set dt [devtype $kind]
+    if {$kind eq "p"} { set ::tr::has_plain_p 1 }
     for {set j 0} {$j < $nn-1} {incr j} {
         set c [expr {$first + $j}]
         set W [lindex $Ws $j]; set L [lindex $Ls $j]
@@ -542,7 +544,14 @@ proc tr::note {name x y} {
 
 # ---- finish -------------------------------------------------------------------------
 proc tr::finish {outdir} {
-    variable cellname; variable points
+    variable cellname; variable points; variable has_plain_p
+    # hvtp band across the cell (as hd, so hd neighbours' hvtp meets ours edge
+    # to edge); cells with plain pfet_01v8 keep hvtp to their hvt devices only
+    if {!$has_plain_p} {
+        variable hvtp_band; variable width; variable cell_h
+        lassign $hvtp_band a b
+        hint HVTP [list 0 $a $width [expr {$cell_h - $a}]]
+    }
     file mkdir $outdir
     set f [open [file join $outdir $cellname.points] w]
     foreach {n x y} $points { puts $f "$n $x $y" }
@@ -577,4 +586,217 @@ proc tr::pin_in {net tx ty x1 y1 x2 y2 dir} {
     port make $portnum
     port use signal
     port class $dir
+}
+
+# ---- appended for the scan flops (cells/sdff_*, sdffr_1, sedff_1, edff_1) ----------------
+# A channel grid for dense cells.  Positions p along a row: even p is diffusion
+# node k = p/2 (x = tr::nx k), odd p is gate column c = (p-1)/2 (x = tr::gx c).
+# Levels (row-local y): L 0.53 and U 2.19 (met1 over an mcon on the n / p node
+# strip), lo / hi (the row's gate-contact levels, li1 or met1), H2 1.85 (met1
+# only).  The middle rail band (y = row_h) carries li1 under the VPWR met1
+# rail; a signal there cuts the rail li1 (tr::band_cut) and p nodes it
+# overruns reach VPWR through met1 (tr::vpwr_stub).
+variable tr::lev_L 0.53
+variable tr::lev_U 2.19
+variable tr::lev_H2 1.85
+proc tr::ax {p} {
+    if {![string is integer -strict $p] || $p < 0} { fail "position '$p' must be a non-negative integer" }
+    if {$p % 2 == 0} { return [nx [expr {$p/2}]] }
+    return [gx [expr {($p-1)/2}]]
+}
+# absolute y of a level in a row
+proc tr::ly {row lev} {
+    variable lev_L; variable lev_U; variable lev_H2
+    switch -- $lev {
+        L  { return [Y $row $lev_L] }
+        U  { return [Y $row $lev_U] }
+        H2 { return [Y $row $lev_H2] }
+        lo - hi { return [level $row $lev] }
+        default { fail "unknown level '$lev' (L lo hi H2 U)" }
+    }
+}
+proc tr::yspan {ya yb h} {
+    return [list [snap [expr {min($ya,$yb) - $h}]] [snap [expr {max($ya,$yb) + $h}]]]
+}
+# li1 run along a level between two positions, as tall as a gate-contact landing
+# (0.33) so that it meets landings and node strips without notches
+proc tr::li_run {row lev p1 p2} {
+    variable li_w; variable licon; variable li_enc_licon
+    set h [expr {$li_w/2.0}]
+    set v [expr {$licon/2.0 + $li_enc_licon}]
+    set y [ly $row $lev]
+    set xa [expr {min([ax $p1],[ax $p2]) - $h}]; set xb [expr {max([ax $p1],[ax $p2]) + $h}]
+    rect locali [snap $xa] [snap [expr {$y-$v}]] [snap $xb] [snap [expr {$y+$v}]]
+}
+# li1 rise at a position between two levels
+proc tr::li_rise {row p la lb} {
+    variable li_w
+    set h [expr {$li_w/2.0}]
+    set x [ax $p]
+    lassign [yspan [ly $row $la] [ly $row $lb] $h] ya yb
+    rect locali [snap [expr {$x-$h}]] $ya [snap [expr {$x+$h}]] $yb
+}
+# met1 run / rise.  Runs on the via levels are as tall as an mcon pad (0.23) so they
+# meet pads without notches; H2 runs and rises are 0.14 lines
+proc tr::m1_run {row lev p1 p2} {
+    variable m1_w; variable mcon; variable m1_enc_mcon
+    set h [expr {$lev eq "H2" ? $m1_w/2.0 : $mcon/2.0 + $m1_enc_mcon}]
+    set y [ly $row $lev]
+    set xa [expr {min([ax $p1],[ax $p2]) - $h}]; set xb [expr {max([ax $p1],[ax $p2]) + $h}]
+    rect metal1 [snap $xa] [snap [expr {$y-$h}]] [snap $xb] [snap [expr {$y+$h}]]
+}
+proc tr::m1_rise {row p la lb} {
+    variable m1_w
+    set h [expr {$m1_w/2.0}]
+    set x [ax $p]
+    lassign [yspan [ly $row $la] [ly $row $lb] $h] ya yb
+    rect metal1 [snap [expr {$x-$h}]] $ya [snap [expr {$x+$h}]] $yb
+}
+# li1 -> met1 contact at a position/level; orient h (pad 0.29 wide) or v (0.29 tall)
+proc tr::via {row lev p {orient h}} {
+    set x [ax $p]; set y [ly $row $lev]
+    if {$orient eq "h"} { mcon_at $x $y } elseif {$orient eq "v"} { mcon_v $x $y } else { fail "via orientation '$orient' (h|v)" }
+}
+# node taps.  n node k of a row: lo (strip raised to the lo level) or L (mcon on
+# the strip); p node: hi (strip lowered to the hi level), U (mcon), band (strip
+# to the middle rail band)
+proc tr::ntap {row k lev {orient h}} {
+    variable li_w; variable licon
+    set h [expr {$li_w/2.0}]
+    switch -- $lev {
+        lo { node_li $row n $k [expr {[ly $row lo] + ($row == 0 ? $h : -$h)}] }
+        L  { node_li $row n $k [expr {[ly $row L] + ($row == 0 ? $licon/2.0 : -$licon/2.0)}]
+             via $row L [expr {2*$k}] $orient }
+        default { fail "n tap level '$lev' (lo|L)" }
+    }
+}
+proc tr::ptap {row k lev {orient h}} {
+    variable li_w; variable licon; variable row_h
+    set h [expr {$li_w/2.0}]
+    switch -- $lev {
+        hi   { node_li $row p $k [expr {[ly $row hi] - ($row == 0 ? $h : -$h)}] }
+        U    { node_li $row p $k [expr {[ly $row U] - ($row == 0 ? $licon/2.0 : -$licon/2.0)}]
+               via $row U [expr {2*$k}] $orient }
+        band { node_li $row p $k $row_h }
+        default { fail "p tap level '$lev' (hi|U|band)" }
+    }
+}
+# li1 along the middle rail band between two positions
+proc tr::band_run {p1 p2} {
+    variable li_w; variable row_h
+    set h [expr {$li_w/2.0}]
+    set xa [expr {min([ax $p1],[ax $p2]) - $h}]; set xb [expr {max([ax $p1],[ax $p2]) + $h}]
+    rect locali [snap $xa] [snap [expr {$row_h-$h}]] [snap $xb] [snap [expr {$row_h+$h}]]
+}
+# li1 from the band through an uncontacted p node (or a diffusion-free gap) of a
+# row down to that row's hi level
+proc tr::band_pass {row p} {
+    variable li_w; variable row_h
+    set h [expr {$li_w/2.0}]
+    set x [ax $p]
+    set yh [expr {[ly $row hi] - ($row == 0 ? $h : -$h)}]
+    rect locali [snap [expr {$x-$h}]] [snap [expr {min($yh,$row_h)}]] [snap [expr {$x+$h}]] [snap [expr {max($yh,$row_h)}]]
+}
+# remove the rail li1 (and its mcons) over x1..x2 (um) so signals can use the band
+proc tr::band_cut {x1 x2} {
+    variable li_rail_w; variable row_h; variable rail_via_x0; variable site_w; variable mcon; variable nsites
+    variable width; variable li_sp; variable li_w
+    set h [expr {$li_rail_w/2.0}]
+    # no rail sliver narrower than a wire at the cell sides
+    if {$x1 < $li_sp + $li_w} { set x1 0 }
+    if {$x2 > $width - $li_sp - $li_w} { set x2 $width }
+    box values [i [snap $x1]] [i [snap [expr {$row_h-$h}]]] [i [snap $x2]] [i [snap [expr {$row_h+$h}]]]
+    erase locali
+    for {set k 0} {$k < $nsites} {incr k} {
+        set xm [expr {$rail_via_x0 + $k*$site_w}]
+        if {$xm + $mcon/2.0 > $x1 - 0.17 - 1e-9 && $xm - $mcon/2.0 < $x2 + 0.17 + 1e-9} {
+            box values [i [snap [expr {$xm-$mcon/2.0}]]] [i [snap [expr {$row_h-$mcon/2.0}]]] \
+                       [i [snap [expr {$xm+$mcon/2.0}]]] [i [snap [expr {$row_h+$mcon/2.0}]]]
+            erase viali
+        }
+    }
+    # erasing the contacts opened the met1 rail: close it again
+    variable rail_w
+    rect metal1 0 [expr {$row_h - $rail_w/2.0}] $width [expr {$row_h + $rail_w/2.0}]
+}
+# p node to the VPWR met1 rail through an mcon at the U level
+proc tr::vpwr_stub {row k} {
+    variable row_h; variable rail_w; variable m1_enc_mcon; variable mcon
+    ptap $row $k U h
+    set x [nx $k]; set y [ly $row U]
+    set hw [expr {$mcon/2.0 + $m1_enc_mcon}]
+    set r [expr {$row == 0 ? $row_h - $rail_w/2.0 : $row_h + $rail_w/2.0}]
+    rect metal1 [snap [expr {$x-$hw}]] [snap [expr {min($y,$r)}]] [snap [expr {$x+$hw}]] [snap [expr {max($y,$r)}]]
+}
+# poly of gate column c in a row between two row-local y values (0.15 wide)
+proc tr::poly_v {row c ya yb {dx 0}} {
+    variable poly_w
+    set x [expr {[gx $c] + $dx}]
+    set a [Y $row $ya]; set b [Y $row $yb]
+    rect poly [snap [expr {$x-$poly_w/2.0}]] [snap [expr {min($a,$b)}]] [snap [expr {$x+$poly_w/2.0}]] [snap [expr {max($a,$b)}]]
+}
+# horizontal poly bar at row-local y between the gate columns c1 and c2
+proc tr::poly_h {row y c1 c2} {
+    variable poly_w
+    set h [expr {$poly_w/2.0}]
+    set yy [Y $row $y]
+    set xa [expr {min([gx $c1],[gx $c2]) - $h}]; set xb [expr {max([gx $c1],[gx $c2]) + $h}]
+    rect poly [snap $xa] [snap [expr {$yy-$h}]] [snap $xb] [snap [expr {$yy+$h}]]
+}
+# row-local y of a device edge toward the channel: n top / p bottom (bottom-row coordinates)
+proc tr::dev_edge {row kind c} {
+    variable devs
+    set k [string index $kind 0]
+    if {![dict exists $devs $row,$k,$c]} { fail "column $c of row $row has no $k device" }
+    lassign [dict get $devs $row,$k,$c] ya yb
+    # absolute ya..yb -> row-local channel-side edge
+    if {$row == 0} { return [expr {$k eq "n" ? $yb : $ya}] }
+    return [expr {$k eq "n" ? $::tr::cell_h - $ya : $::tr::cell_h - $yb}]
+}
+# poly from a device's channel-side edge to row-local y (the gate of one device only)
+proc tr::poly_gate {row kind c y {dx 0}} {
+    poly_v $row $c [dev_edge $row $kind $c] $y $dx
+}
+# vertical poly through the middle band at gate column c, from row 0's p device
+# to row-local y of row 1 (a break in row 1: the gate continues into row 1's channel)
+proc tr::poly_feed {c y1} {
+    poly_v 0 $c [dev_edge 0 p $c] [expr {$::tr::cell_h - $y1}]
+}
+# a contacted diffusion node k (no device of its own) whose diffusion runs to the
+# next node k+1 (a gateless stretch of a strip that starts at k+1 with node "-")
+proc tr::diff_node {row kind k net W} {
+    variable licon; variable diff_enc_licon; variable li_w; variable li_enc_licon; variable nodes
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set dc   [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set k1 [string index $kind 0]
+    set hc [expr {$licon/2.0 + $diff_enc_licon}]
+    lassign [dev_y $row $k1 $W] ya yb
+    rect $diff [snap [expr {[nx $k] - $hc}]] $ya [nx [expr {$k+1}]] $yb
+    # one licon at the rail side, as tr::strip does for a 0.42 um device
+    set railside [expr {($k1 eq "n") == ($row == 0)}]
+    set yc [expr {$railside ? $ya + $diff_enc_licon + $licon/2.0 : $yb - $diff_enc_licon - $licon/2.0}]
+    crect $dc [nx $k] [snap $yc] $licon $licon
+    set lya [snap [expr {$yc - $licon/2.0 - $li_enc_licon}]]; set lyb [snap [expr {$yc + $licon/2.0 + $li_enc_licon}]]
+    rect locali [expr {[nx $k] - $li_w/2.0}] $lya [expr {[nx $k] + $li_w/2.0}] $lyb
+    dict set nodes $row,$k1,$k [list $net $ya $yb $lya $lyb]
+}
+# diffusion bridge joining node k1 to node k2 (a gateless stretch, no contact)
+proc tr::diff_bridge {row kind k1 k2 W} {
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    lassign [dev_y $row [string index $kind 0] $W] ya yb
+    rect $diff [nx $k1] $ya [nx $k2] $yb
+}
+# fill between neighbouring positions p, p+1 of one net from level a to level b
+# (met1 of two rises, or li1 of two lo-hi rises), so they merge without a notch
+proc tr::m1_fill {row p la lb} {
+    variable m1_w
+    set h [expr {$m1_w/2.0}]
+    lassign [yspan [ly $row $la] [ly $row $lb] $h] ya yb
+    rect metal1 [snap [ax $p]] $ya [snap [ax [expr {$p+1}]]] $yb
+}
+proc tr::li_fill {row p} {
+    variable li_w
+    set h [expr {$li_w/2.0}]
+    lassign [yspan [ly $row lo] [ly $row hi] $h] ya yb
+    rect locali [snap [ax $p]] $ya [snap [ax [expr {$p+1}]]] $yb
 }

@@ -19,6 +19,7 @@ namespace eval tr {
     # implant bands, full cell width as in hd, so abutting cells never leave slivers
     variable nsdm_band  {-0.19 1.015}   ;# bottom-row coordinates; mirrored for the top row
     variable psdm_band  {1.355 2.72}    ;# joins its mirror across the middle
+    variable hvtp_band  {1.25 2.72}     ;# as hd, full width, in every cell without plain pfet_01v8
     # ---- li1 routing tracks (hd) --------------------------------------------
     variable trk_x0     0.23
     variable trk_xp     0.46

@@ -3,10 +3,10 @@
 # machine keeps them, and install what is missing from Debian packages by name.
 # Prints one line; exits non-zero naming what is missing.
 set -u
-# Debian packages the project itself needs (none beyond the machine's tools yet;
-# tclsh comes from tcl)
+# Debian packages the project itself needs: tcl (tclsh), gnuplot-nox (plots)
 need_deb=()
 command -v tclsh >/dev/null 2>&1 || need_deb+=(tcl)
+command -v gnuplot >/dev/null 2>&1 || need_deb+=(gnuplot-nox)   # sizing plots
 if [ ${#need_deb[@]} -gt 0 ]; then
   echo "setup: installing Debian packages: ${need_deb[*]}"
   (apt-get update -qq && apt-get install -y -qq "${need_deb[@]}") >/dev/null 2>&1 || { echo "FAIL setup: apt-get install ${need_deb[*]} failed"; exit 1; }

@@ -1,6 +1,6 @@
 /**
  * sky130_tallrow__fa28_4 -- full adder, double height (SITE unithddbl),
- * 28-transistor mirror adder, drive 1.  Ports as sky130_fd_sc_hd__fa_1.
+ * 28-transistor mirror adder, drive 4.  Ports as sky130_fd_sc_hd__fa_1.
  *
  *   COUT = majority(A, B, CIN)
  *   SUM  = A ^ B ^ CIN
@@ -12,8 +12,8 @@
  * real delays come from the Liberty/SDF.
  */
 
-`ifndef SKY130_TALLROW__FA28_1_V
-`define SKY130_TALLROW__FA28_1_V
+`ifndef SKY130_TALLROW__FA28_4_V
+`define SKY130_TALLROW__FA28_4_V
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -138,4 +138,4 @@ endmodule
 `endif // If not USE_POWER_PINS
 
 `default_nettype wire
-`endif  // SKY130_TALLROW__FA28_1_V
+`endif  // SKY130_TALLROW__FA28_4_V

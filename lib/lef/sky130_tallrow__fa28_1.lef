@@ -83,10 +83,10 @@ MACRO sky130_tallrow__fa28_1
     PORT
       LAYER li1 ;
         RECT 0.975 4.555 1.145 4.635 ;
-        RECT 1.525 4.555 1.695 4.675 ;
         RECT 1.965 4.555 2.135 4.635 ;
         RECT 0.975 4.385 2.135 4.555 ;
         RECT 0.975 4.305 1.145 4.385 ;
+        RECT 1.525 3.825 1.695 4.385 ;
         RECT 1.965 4.305 2.135 4.385 ;
     END
   END CIN

@@ -83,10 +83,10 @@ MACRO sky130_tallrow__fa28_2
     PORT
       LAYER li1 ;
         RECT 1.895 4.555 2.065 4.635 ;
-        RECT 2.445 4.555 2.615 4.675 ;
         RECT 2.885 4.555 3.055 4.635 ;
         RECT 1.895 4.385 3.055 4.555 ;
         RECT 1.895 4.305 2.065 4.385 ;
+        RECT 2.445 3.825 2.615 4.385 ;
         RECT 2.885 4.305 3.055 4.385 ;
     END
   END CIN

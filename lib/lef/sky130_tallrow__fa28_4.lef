@@ -83,10 +83,10 @@ MACRO sky130_tallrow__fa28_4
     PORT
       LAYER li1 ;
         RECT 2.815 4.555 2.985 4.635 ;
-        RECT 3.365 4.555 3.535 4.675 ;
         RECT 3.805 4.555 3.975 4.635 ;
         RECT 2.815 4.385 3.975 4.555 ;
         RECT 2.815 4.305 2.985 4.385 ;
+        RECT 3.365 3.825 3.535 4.385 ;
         RECT 3.805 4.305 3.975 4.385 ;
     END
   END CIN
