@@ -14,7 +14,7 @@ GDS    := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/sky130_tallrow__$(c).gds)
 LEFS   := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/sky130_tallrow__$(c).lef)
 RC     := $(foreach c,$(shell tclsh tech/cells.tcl -withdevices),$(BUILD)/cells/$(c)/rc/sky130_tallrow__$(c).rc.spice)
 
-.PHONY: all setup layout arrays drc lvs extract sim lef lef-update xor compare test clean
+.PHONY: all setup layout arrays drc lvs extract sim lef lef-update xor compare sizing test clean
 .DELETE_ON_ERROR:
 
 all: setup layout lef extract
@@ -70,6 +70,13 @@ xor: layout
 
 compare: extract
 	@tclsh checks/sim/compare.tcl
+
+# optimal power-delay curves of the adders (pre- and post-layout) -> reports/sizing*
+sizing: setup layout
+	@tclsh sizing/run.tcl -adder all -mode full
+
+# the proof block (issue 6): block/block.mk
+include block/block.mk
 
 test: setup
 	@tclsh checks/run_tests.tcl
