@@ -99,7 +99,20 @@ proc adders::bounds {a} {
     }
     if {$src ne ""} {
         if {[catch {$i eval [list $pname]} b]} { sim::die "sizing: [dict get $a name]: $pname failed: $b" }
-        # accepted forms: {lo hi} for all widths, or one {lo hi} pair per width
+        # accepted forms: {lo hi} for all widths, one {lo hi} pair per width, or a
+        # dict  var -> {min <lo> max <hi> ...}  keyed by the width names
+        set vars [dict get $a vars]
+        if {[llength $b] == 2 * $n && [lsort [dict keys $b]] eq [lsort $vars]} {
+            set pairs {}
+            foreach v $vars {
+                set e [dict get $b $v]
+                if {[catch {list [dict get $e min] [dict get $e max]} pr]} {
+                    sim::die "sizing: [dict get $a name]: $pname entry for $v has no min/max: '$e'"
+                }
+                lappend pairs $pr
+            }
+            set b $pairs
+        }
         if {[llength $b] == 2 && [string is double -strict [lindex $b 0]] && [string is double -strict [lindex $b 1]]} {
             set b [lrepeat $n $b]
         }
@@ -118,6 +131,20 @@ proc adders::bounds {a} {
     return [list [lrepeat $n $l] [lrepeat $n $h] "default \[$l, $h\] ($pname not defined yet)"]
 }
 
+# The generator's own projection onto buildable widths, if it has one:
+# proc <gen>_snap {var W} -> nearest realisable W (e.g. out of a finger gap).
+# Returns the widths unchanged otherwise.
+proc adders::project {a w} {
+    set i [adders::gen_interp $a]
+    set pn [dict get $a gen]_snap
+    if {![llength [$i eval [list info procs $pn]]] || [llength [$i eval [list info args $pn]]] != 2} { return $w }
+    set out {}
+    foreach v [dict get $a vars] x $w {
+        if {[catch {$i eval [list $pn $v $x]} y] || ![string is double -strict $y]} { lappend out $x } else { lappend out [format %.3f $y] }
+    }
+    return $out
+}
+
 # CDL text of the adder at widths w, subckt sky130_tallrow__<cell>.
 # Returns {1 text} or {0 reason} (the generator refuses the point).
 proc adders::cdl {a cell w} {
@@ -126,26 +153,48 @@ proc adders::cdl {a cell w} {
     return [list 1 $txt]
 }
 
-# Parameterised form of a CDL text: every device width w=<v> becomes
-# w={szd<j>} (a global .param of the deck).  Returns {template params} where
-# template is the netlist with the parameter names (its topology: devices,
-# fingers, nets) and params a dict szd<j> -> value.  Two candidates with the
-# same template differ only by .param values (alterparam + reset); a new
-# template (the generator folded a device differently) needs a new deck.
+# Parameterised form of a CDL text.  Parallel identical devices (same nets,
+# model and parameters: the fingers of a folded device) are merged into one
+# instance with m=<count> (electrically the same in ngspice), then every
+# device width becomes w={szd<j>} and every multiplier m={szm<j>} (global
+# .params of the deck).  Returns {template params}: template is the netlist
+# with the parameter names (its topology), params a dict name -> value.  Two
+# candidates with the same template differ only by .param values (alterparam
+# + reset); a new template needs a new deck.
 proc adders::parametrise {txt} {
-    set out {} ; set params [dict create] ; set j 0
-    foreach l [split $txt \n] {
+    set lines {}
+    foreach l [split [regsub -all {\n\+} $txt { }] \n] {
         # comments carry the widths too: left out, so the template is the topology
-        if {[string match {\**} $l]} continue
-        if {![string match {.*} $l]} {
-            while {[regexp -nocase -indices {\mw\s*=\s*([0-9.]+(?:e[-+]?\d+)?)\M} $l all v]} {
-                incr j
-                dict set params szd$j [string range $l {*}$v]
-                set l "[string range $l 0 [lindex $all 0]-1]w=\{szd$j\}[string range $l [lindex $all 1]+1 end]"
-            }
-        }
-        lappend out $l
+        if {[string match {\**} $l] || [string trim $l] eq ""} continue
+        lappend lines $l
     }
-    if {$j == 0} { sim::die "sizing: schematic has no w=<value> device widths" }
+    # merge parallel identical X devices (4 terminals + model + params)
+    set order {} ; array set cnt {} ; array set first {}
+    foreach l $lines {
+        if {[regexp -nocase {^(x\S*)\s+(\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__\S+)\s*(.*)$} $l -> nm body prm]
+            && ![regexp -nocase {\mm\s*=} $prm]} {
+            set k "$body|[string tolower [regsub -all {\s+} [string trim $prm] { }]]"
+            if {[info exists cnt($k)]} { incr cnt($k); continue }
+            set cnt($k) 1 ; set first($k) [list $nm $body $prm]
+            lappend order [list dev $k]
+        } else {
+            lappend order [list line $l]
+        }
+    }
+    set out {} ; set params [dict create] ; set j 0
+    foreach o $order {
+        lassign $o kind v
+        if {$kind eq "line"} { lappend out $v ; continue }
+        lassign $first($v) nm body prm
+        incr j
+        if {![regexp -nocase -indices {\mw\s*=\s*([0-9.]+(?:e[-+]?\d+)?)(?=\s|$)} $prm all wv]} {
+            sim::die "sizing: device $nm has no numeric w=<value> in the schematic"
+        }
+        dict set params szd$j [string range $prm {*}$wv]
+        set prm "[string range $prm 0 [lindex $all 0]-1]w=\{szd$j\}[string range $prm [lindex $all 1]+1 end]"
+        dict set params szm$j $cnt($v)
+        lappend out "$nm $body $prm m=\{szm$j\}"
+    }
+    if {$j == 0} { sim::die "sizing: schematic has no sky130_fd_pr devices" }
     return [list [join $out \n] $params]
 }

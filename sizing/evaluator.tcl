@@ -26,6 +26,7 @@ proc ev::setup {a work jobs} {
     set ev::work $work
     file mkdir $work
     set cache [dict create] ; set templates [dict create] ; set loaded [dict create]
+    set ev::nevals 0 ; set ev::nrefused 0
     set ids {}
     for {set k 0} {$k < $jobs} {incr k} {
         set id [dict get $a name]_pre_w$k
@@ -72,6 +73,12 @@ proc ev::cmds {id key} {
     return $c
 }
 
+# worker id has the deck of job key loaded already?
+proc ev::prefers {id key} {
+    variable loaded ; variable pending
+    expr {[dict exists $loaded $id] && [dict get $loaded $id] == [lindex [dict get $pending $key] 0]}
+}
+
 # Evaluate a list of width lists; returns list of result dicts (ok, why,
 # delay, prms, energy, ...).  Cached by snapped widths.
 proc ev::eval_many {wl} {
@@ -95,7 +102,9 @@ proc ev::eval_many {wl} {
         lappend jobs $key @ev::cmds
     }
     if {[llength $jobs]} {
+        set sp::prefer ev::prefers
         set res [sp::batch $ids $jobs]
+        set sp::prefer ""
         dict for {key out} $res {
             incr nevals
             foreach pat {{*Error on line*} {*unknown subckt*} {*Could not find*} {*cannot open*} {*fatal*} {*Timestep too small*} {*simulation(s) aborted*}} {

@@ -13,6 +13,7 @@ namespace eval sp {
     variable nruns 0     ;# tran analyses run (all processes)
     variable procs {}    ;# id -> dict
     variable timeout_ms 600000
+    variable prefer ""   ;# optional job-to-worker preference (see sp::batch)
 }
 
 # Start one process in directory dir, stderr to log; source deck (may be "").
@@ -27,7 +28,8 @@ proc sp::start {id dir deck log} {
     cd $here
     if {$rc} { sim::die "sizing: cannot start ngspice for $id: $ch" }
     fconfigure $ch -buffering line -blocking 0 -translation lf
-    dict set procs $id [dict create ch $ch dir $dir log $log buf {} done 0 busy 0 out {} cb {}]
+    dict set procs $id [dict create ch $ch dir $dir log $log done 0]
+    set ::sp::busy($id) 0 ; set ::sp::out($id) {} ; set ::sp::cb($id) {}
     fileevent $ch readable [list sp::readable $id]
     if {$deck ne ""} { sp::load $id $deck }
     return $id
@@ -38,20 +40,20 @@ proc sp::readable {id} {
     set ch [dict get $procs $id ch]
     while {[gets $ch line] >= 0} {
         if {[string match "@@SZDONE *" $line]} {
-            set out [dict get $procs $id out]
-            set cb  [dict get $procs $id cb]
-            dict set procs $id out {}
-            dict set procs $id busy 0
-            dict set procs $id cb {}
+            set out $::sp::out($id)
+            set cb  $::sp::cb($id)
+            set ::sp::out($id) {}
+            set ::sp::busy($id) 0
+            set ::sp::cb($id) {}
             if {$cb ne ""} { {*}$cb $id $out }
             return
         }
-        dict append procs $id out $line\n
+        append ::sp::out($id) $line\n
     }
     if {[eof $ch]} {
         fileevent $ch readable {}
         set log [dict get $procs $id log]
-        set tail [string range [dict get $procs $id out] end-600 end]
+        set tail [string range $::sp::out($id) end-600 end]
         sim::die "sizing: ngspice process $id ended unexpectedly (stderr log $log); last output:\n$tail"
     }
 }
@@ -59,11 +61,11 @@ proc sp::readable {id} {
 # Send commands (list of lines); cb is called as {*}cb id output.
 proc sp::submit {id cmds cb} {
     variable procs ; variable seq ; variable nruns
-    if {[dict get $procs $id busy]} { error "sp::submit: $id busy" }
+    if {$::sp::busy($id)} { error "sp::submit: $id busy" }
     incr seq
-    dict set procs $id busy 1
-    dict set procs $id cb $cb
-    dict set procs $id out {}
+    set ::sp::busy($id) 1
+    set ::sp::cb($id) $cb
+    set ::sp::out($id) {}
     foreach c $cmds { if {[string match "tran *" $c]} { incr nruns } }
     set ch [dict get $procs $id ch]
     puts $ch [join $cmds \n]
@@ -112,8 +114,15 @@ proc sp::batch {ids jobs} {
     if {$::sp::_left == 0} { return {} }
     proc ::sp::_next {id} {
         if {![llength $::sp::_queue]} return
-        set key [lindex $::sp::_queue 0] ; set cmds [lindex $::sp::_queue 1]
-        set ::sp::_queue [lrange $::sp::_queue 2 end]
+        # prefer a job this worker is suited to (sp::prefer: {*}proc id key -> 0|1)
+        set i 0
+        if {$::sp::prefer ne ""} {
+            for {set j 0} {$j < [llength $::sp::_queue]} {incr j 2} {
+                if {[{*}$::sp::prefer $id [lindex $::sp::_queue $j]]} { set i $j ; break }
+            }
+        }
+        set key [lindex $::sp::_queue $i] ; set cmds [lindex $::sp::_queue $i+1]
+        set ::sp::_queue [lreplace $::sp::_queue $i $i+1]
         if {[string index $cmds 0] eq "@"} { set cmds [{*}[string range $cmds 1 end] $id $key] }
         sp::submit $id $cmds [list apply {{key id out} {
             dict set ::sp::_res $key $out
