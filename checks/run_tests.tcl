@@ -82,13 +82,18 @@ foreach c $cells {
     set name sky130_tallrow__$c
     set ports [::tr::cell_ports $c]
     set class [::tr::cell_class $c]
-    if {$class in {adder comb tie}} {
+    if {$class in {adder comb tie flop}} {
         step extract-rc $c "CELL=$name LAYOUT=$build/cells/$c/$name.mag OUT=$build/cells/$c/rc PORTS='$ports' $M checks/extract_rc.tcl </dev/null && test -s $build/cells/$c/rc/$name.rc.spice"
     }
     switch $class {
         adder - comb {
             foreach corner {tt ss} {
                 step func-$corner $c "tclsh checks/sim/func.tcl $c $corner $build/cells/$c/rc/$name.rc.spice"
+            }
+        }
+        flop {
+            foreach corner {tt ss} {
+                step func-seq-$corner $c "tclsh checks/sim/func_seq.tcl $c $corner $build/cells/$c/rc/$name.rc.spice"
             }
         }
         tie {
@@ -131,6 +136,14 @@ step damage-drc-klayout spacing "bash checks/drc_klayout.sh $dmg/spacing/$fa.gds
 step damage cb-contact-made "rm -rf $dmg/cb && SRC=$build/cells/fa28_1/$fa.mag OUT=$dmg/cb KIND=cb_contact $M tests/cases/damage/damage.tcl </dev/null && test -s $dmg/cb/$fa.mag"
 step damage-lvs cb-contact "mkdir -p $dmg/cb/cells/fa28_1 && cp $dmg/cb/$fa.mag $dmg/cb/cells/fa28_1/ && BUILD=$dmg/cb bash checks/lvs.sh fa28_1" fail
 foreach c {fa28_1 tie2h} { step damage-lef-pin $c "CELL=$c tclsh tests/cases/lef/damage.tcl" }
+# sequential: D and SCD swapped on sdff_1; an inner (master) node of sdff_1 cut
+set sd sky130_tallrow__sdff_1
+set sdports [::tr::cell_ports sdff_1]
+foreach {kind script} {swap seq_swap_d_scd cut seq_cut_node} {
+    set d $dmg/sdff_$kind
+    step damage sdff-$kind-made "rm -rf $d && SRC=$build/cells/sdff_1/$sd.mag OUT=$d $M tests/cases/damage/$script.tcl </dev/null && test -s $d/$sd.mag && CELL=$sd LAYOUT=$d/$sd.mag OUT=$d/rc PORTS='$sdports' $M checks/extract_rc.tcl </dev/null && test -s $d/rc/$sd.rc.spice"
+    step damage-func-seq sdff-$kind "tclsh checks/sim/func_seq.tcl sdff_1 tt $d/rc/$sd.rc.spice" fail
+}
 
 # ---- figures: fa28_1 beside the kit's fa_1 -------------------------------------------------------
 step compare fa28_1 "tclsh checks/sim/compare.tcl" pass {^(metric|worst|energy|input|area) }

@@ -1,7 +1,7 @@
 # The library's cells: one line each, the single source for the Makefile
 # (tclsh tech/cells.tcl -list), the harness, the LEF writer and the benches.
 #   name  {class  {subckt ports in the kit's order: inputs, supplies, outputs}  {outputs}}
-# classes: tap, fill, tie, adder (3-input full adder), comb (other combinational), seq
+# classes: tap, fill, tie, adder (3-input full adder), comb (other combinational), flop
 namespace eval tr {
     variable cellinfo {
         tap2h      {tap     {VGND VPWR}                              {}}
@@ -14,6 +14,7 @@ namespace eval tr {
         fa28_4     {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
         ha_1       {comb    {A B VGND VNB VPB VPWR COUT SUM}         {COUT SUM}}
         ha_2       {comb    {A B VGND VNB VPB VPWR COUT SUM}         {COUT SUM}}
+        sdff_1     {flop    {CLK D SCD SCE VGND VNB VPB VPWR Q}      {Q}}
     }
     variable supplies {VGND VNB VPB VPWR}
     variable cells [dict keys $cellinfo]
