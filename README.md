@@ -15,7 +15,7 @@ klayout, ngspice, iverilog, yosys and the kit under `$PDK_ROOT` (default
 `/opt/pdk`) are present and install missing Debian packages by name.  CI runs
 `bash .ci/run`, which calls `make test`.
 
-Plain stages: `make layout | arrays | drc | lvs | extract | sim | lef | xor | compare`,
+Plain stages: `make layout | arrays | drc | lvs | extract | sim | lef | xor | compare | sizing | block`,
 and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout change.
 
 ## Cells (so far)
@@ -26,6 +26,15 @@ and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout
 | `sky130_tallrow__fill2h_1/2/4` | fillers, 1/2/4 sites |
 | `sky130_tallrow__tie2h` | tie-high (HI) and tie-low (LO) |
 | `sky130_tallrow__fa28_1` | 28-transistor mirror full adder, Sum stage uses CO-bar; minimum-size (MS) point |
+| `sky130_tallrow__fa28_2/4` | the same, Carry/Sum from the post-layout minimum-delay point, Inverter block 2x/4x |
+| `sky130_tallrow__ha_1/2` | half adder (NAND2 + OAI21 + inverters) |
+| `sky130_tallrow__sdff_1` | mux-D scan flop, CLK D SCD SCE Q (SCE high selects SCD) |
+
+Figures beside the kit on the same bench: `reports/fa28_*_vs_fa_*.md`, `reports/seq_compare.md`;
+sizing curves: `reports/sizing.md` (`make sizing`).
+
+In progress (not in `make test` yet): the CPL adder facpl, the other flops and accbit,
+Liberty (`char/`), the proof block (`make block`, `block/`).
 
 ## Layout of the repository
 
@@ -34,6 +43,7 @@ and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout
 - `tech/cells.tcl` — the cell table (class, port order).
 - `cells/<cell>/` — `layout.tcl` (Magic Tcl), hand CDL, Verilog model.
 - `lib/lef/` — committed LEF, regenerated and compared by the harness.
+- `gen/` — parameterised generators (fa28, ha) and their CDL templates; `sizing/` — the sizing loop; `block/` — the proof block.
 - `checks/` — sign-off harness: Magic DRC, kit KLayout deck, netgen LVS, RC extraction,
   ngspice function / DC tests, LEF writer and pin check, XOR against every kit cell,
   `run_tests.tcl` (the test runner), `sim/compare.tcl` (fa28_1 beside the kit's fa_1).
@@ -43,5 +53,7 @@ and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout
 
 ## Notes
 
-- The kit's tclspice is not packaged here; benches drive `ngspice -b` from Tcl.
+- The kit's tclspice is not packaged here; benches drive `ngspice -b` from Tcl, and the sizing loop keeps one
+  `ngspice -p` process per curve behind a Tcl pipe.
+- `gnuplot-nox` (Debian) is installed by the setup step when missing.
 - Models: `libs.tech/combined/sky130.lib.spice` (loads several times faster than the ngspice one).
