@@ -42,7 +42,7 @@ Ratios are ours / kit, given as fa_1 / fa_2 / fa_4.
 | 2 | 304.1 | 304.0 | 31.017 | 15.837 | 25.02 | 0.425 0.535 0.420 0.420 0.420 0.420 | 0.53 / 0.53 / 0.38 | 0.82 / 0.62 / 0.50 | 0.64 / 0.49 / 0.34 | 1.25 / 1.11 / 0.91 |
 | 3 (MD) | 285.8 | 285.7 | 34.439 | 16.478 | 25.02 | 0.420 0.615 0.420 0.500 0.420 0.485 | 0.49 / 0.50 / 0.36 | 0.92 / 0.68 / 0.55 | 0.67 / 0.51 / 0.35 | 1.25 / 1.11 / 0.91 |
 
-End of the curve: no sizing met 268.5 ps (best found: D 285.3 ps P 34.505 uW (infeasible +6.3 %)) after 147 sims, 130 s.
+End of the curve: no sizing met 268.5 ps (best found: D 285.3 ps P 34.505 uW (infeasible +6.3 %)) after 147 sims, 142 s.
 
 ## fa28, CMOS, post-layout
 
@@ -53,14 +53,14 @@ Ratios are ours / kit, given as fa_1 / fa_2 / fa_4.
 |---|---:|---:|---:|---:|---:|---|---|---|---|---|
 | 0 (MS) | - | 527.6 | 31.723 | 20.960 | 25.02 | 0.42 0.42 0.42 0.42 0.42 0.42 | 0.91 / 0.92 / 0.66 | 0.84 / 0.63 / 0.51 | 0.85 / 0.65 / 0.45 | 1.25 / 1.11 / 0.91 |
 | 1 | 323.6 | 497.4 | 32.335 | 21.136 | 25.02 | 0.420 0.465 0.445 0.420 0.420 0.420 | 0.86 / 0.87 / 0.62 | 0.86 / 0.64 / 0.52 | 0.86 / 0.66 / 0.45 | 1.25 / 1.11 / 0.91 |
-| 2 | 304.1 | 471.5 | 33.062 | 21.104 | 25.02 | 0.425 0.535 0.420 0.420 0.420 0.420 | 0.82 / 0.83 / 0.59 | 0.88 / 0.66 / 0.53 | 0.86 / 0.66 / 0.45 | 1.25 / 1.11 / 0.91 |
-| 3 (MD) | 285.8 | 441.1 | 36.049 | 21.807 | 25.02 | 0.420 0.615 0.420 0.500 0.420 0.485 | 0.76 / 0.77 / 0.55 | 0.96 / 0.72 / 0.58 | 0.88 / 0.68 / 0.46 | 1.25 / 1.11 / 0.91 |
+| 2 | 304.1 | 471.6 | 33.060 | 21.106 | 25.02 | 0.425 0.535 0.420 0.420 0.420 0.420 | 0.82 / 0.83 / 0.59 | 0.88 / 0.66 / 0.53 | 0.86 / 0.66 / 0.45 | 1.25 / 1.11 / 0.91 |
+| 3 (MD) | 285.8 | 441.2 | 36.044 | 21.809 | 25.02 | 0.420 0.615 0.420 0.500 0.420 0.485 | 0.76 / 0.77 / 0.55 | 0.96 / 0.72 / 0.58 | 0.88 / 0.68 / 0.46 | 1.25 / 1.11 / 0.91 |
 
 Post-layout / pre-layout, over these points: delay x1.53 to x1.55, RMS power x1.05 to x1.08.
 
 ## facpl, CPL, pre-layout
 
-Widths Wm, Wpu, Win, Wip (um); bounds facpl_bounds (via gen/facpl_cdl.tcl): lo {0.42 0.42 0.42 0.42}, hi {2.56 2.88 2.56 2.88}.
+Widths Wm, Wpu, Win, Wip (um); bounds facpl_bounds (via gen/facpl_cdl.tcl): lo {0.42 0.42 0.42 0.42}, hi {1.375 2.65 2.56 2.65}.
 Ratios are ours / kit, given as fa_1 / fa_2 / fa_4.
 
 | point | constraint (ps) | delay (ps) | RMS power (uW) | energy/tr. (fJ) | area (um^2) | widths (um) | delay ratio | power ratio | energy ratio | area ratio |
@@ -68,33 +68,33 @@ Ratios are ours / kit, given as fa_1 / fa_2 / fa_4.
 | 0 (MS) | - | 249.2 | 49.366 | 26.289 | 72.57 | 0.42 0.42 0.42 0.42 | 0.43 / 0.44 / 0.31 | 1.31 / 0.98 / 0.79 | 1.07 / 0.82 / 0.56 | 3.62 / 3.22 / 2.64 |
 | 1 (MD) | 234.2 | 234.1 | 51.776 | 26.870 | 72.57 | 0.420 0.420 0.420 0.590 | 0.41 / 0.41 / 0.29 | 1.38 / 1.03 / 0.83 | 1.09 / 0.83 / 0.57 | 3.62 / 3.22 / 2.64 |
 
-End of the curve: no sizing met 220.0 ps (best found: D 223.6 ps P 55.127 uW (infeasible +1.6 %)) after 260 sims, 942 s.
+End of the curve: no sizing met 220.0 ps (best found: D 223.6 ps P 55.127 uW (infeasible +1.6 %)) after 228 sims, 335 s.
 
 ## facpl, CPL, post-layout
 
-Widths Wm, Wpu, Win, Wip (um); bounds facpl_bounds (via gen/facpl_cdl.tcl): lo {0.42 0.42 0.42 0.42}, hi {2.56 2.88 2.56 2.88}.
+Widths Wm, Wpu, Win, Wip (um); bounds facpl_bounds (via gen/facpl_cdl.tcl): lo {0.42 0.42 0.42 0.42}, hi {1.375 2.65 2.56 2.65}.
 Ratios are ours / kit, given as fa_1 / fa_2 / fa_4.
 
 | point | constraint (ps) | delay (ps) | RMS power (uW) | energy/tr. (fJ) | area (um^2) | widths (um) | delay ratio | power ratio | energy ratio | area ratio |
 |---|---:|---:|---:|---:|---:|---|---|---|---|---|
-| 0 (MS) | - | 455.9 | 70.052 | 52.268 | 72.57 | 0.42 0.42 0.42 0.42 | 0.79 / 0.80 / 0.57 | 1.86 / 1.39 / 1.13 | 2.12 / 1.62 / 1.11 | 3.62 / 3.22 / 2.64 |
-| 1 (MD) | 234.2 | 607.0 | 87.014 | 77.280 | 72.57 | 0.420 0.420 0.420 0.590 | 1.05 / 1.06 / 0.76 | 2.31 / 1.73 / 1.40 | 3.14 / 2.40 / 1.64 | 3.62 / 3.22 / 2.64 |
+| 0 (MS) | - | 640.5 | 86.882 | 79.325 | 72.57 | 0.42 0.42 0.42 0.42 | 1.11 / 1.12 / 0.80 | 2.31 / 1.73 / 1.40 | 3.22 / 2.46 / 1.69 | 3.62 / 3.22 / 2.64 |
+| 1 (MD) | 234.2 | 645.9 | 88.058 | 79.890 | 72.57 | 0.420 0.420 0.420 0.590 | 1.12 / 1.13 / 0.81 | 2.34 / 1.75 / 1.42 | 3.24 / 2.48 / 1.70 | 3.62 / 3.22 / 2.64 |
 
-Post-layout / pre-layout, over these points: delay x1.83 to x2.59, RMS power x1.42 to x1.68.
+Post-layout / pre-layout, over these points: delay x2.57 to x2.76, RMS power x1.70 to x1.76.
 
 ## Crosspoint of the CMOS and CPL curves
 
-- pre-layout: the curves do not cross inside the delay range both cover.
-- post-layout: the curves do not cross inside the delay range both cover.
+- pre-layout: no crosspoint. fa28 (CMOS) spans 285.7..344.2 ps, 29.47..34.44 uW; facpl (CPL) spans 234.1..249.2 ps, 49.37..51.78 uW; the delay ranges do not overlap. Shorter delays are reached only by facpl (CPL); every fa28 (CMOS) point needs less power than any point of the other curve (as the paper: CMOS for low power, CPL for short delay, here without a crosspoint).
+- post-layout: no crosspoint. fa28 (CMOS) spans 441.2..527.6 ps, 31.72..36.04 uW; facpl (CPL) spans 640.5..645.9 ps, 86.88..88.06 uW; the delay ranges do not overlap. Every facpl point is dominated by an fa28 point (fa28 is at least as fast with less power): CMOS wins everywhere.
 
 ## Runtime
 
 | curve | ngspice processes | ngspice runs (tran) | candidates refused by the generator | time (s) |
 |---|---:|---:|---:|---:|
-| fa28 pre-layout | 8 | 1096 | 870 | 736 |
-| fa28 post-layout (layout + extraction + bench per point) | 1 | 4 | - | 82 |
-| facpl pre-layout | 8 | 516 | 870 | 1565 |
-| facpl post-layout (layout + extraction + bench per point) | 1 | 2 | - | 29 |
-| kit fa_1/fa_2/fa_4 (extraction + bench) | 1 | 3 | - | 50 |
+| fa28 pre-layout | 8 | 1096 | 870 | 1426 |
+| fa28 post-layout (layout + extraction + bench per point) | 1 | 4 | - | 70 |
+| facpl pre-layout | 8 | 474 | 0 | 592 |
+| facpl post-layout (layout + extraction + bench per point) | 1 | 2 | - | 46 |
+| kit fa_1/fa_2/fa_4 (extraction + bench) | 1 | 3 | - | 68 |
 
-Total: 1621 ngspice runs, 2463 s wall clock on 8 cores. Plot: `sizing.png`; data: `sizing_*.csv`.
+Total: 1579 ngspice runs, 2202 s wall clock on 8 cores. Plot: `sizing.png`; data: `sizing_*.csv`.
