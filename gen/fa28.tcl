@@ -4,6 +4,9 @@
 # Inputs (set by the cell script or tech/build_gen.tcl):
 #   fa28_name   cell base name (sky130_tallrow__<name>)
 #   fa28_sizes  {Wn_carry Wp_carry Wn_sum Wp_sum Wn_inv Wp_inv} in um
+#   fa28_inner  (optional, default 0) 1: paint into the frame the caller drew, at
+#               tr::x_org, and leave SUM unlabelled (it feeds a flop inside the
+#               caller's cell: accbit)
 set name $fa28_name
 source [file join $::root gen fa28_plan.tcl]
 set plan [fa28_plan $fa28_sizes]
@@ -12,7 +15,8 @@ dict with plan {}
 set o $off                          ;# core shift right by the extra SUM inverter fingers
 foreach r {0 1} { dict with row$r { set FN($r) $fn; set FP($r) $fp; set WN($r) $wn; set WP($r) $wp; set LEV($r) $levels } }
 
-tr::frame $name $sites
+set inner [expr {[info exists fa28_inner] && $fa28_inner}]
+if {!$inner} { tr::frame $name $sites }
 # node k of the core sits at slot 2(k+o); extra room beside contacts that sit
 # next to the through-channel li1 of SUM (core node 0), CB (2) and COUT (7)
 # node 1 (top: SUM inverter meets the Sum block) and node 6 (bottom: the Carry
@@ -165,7 +169,7 @@ set ct [tr::trackx [expr {($cx1+$cx2)/2.0}]]
 set cty [tr::tracky [tr::level 1 hi]]
 tr::li_path [list $ct $cy $ct $cty]
 tr::pin CIN  $ct $cty input
-tr::pin SUM  [tr::nx [K 0]] [tr::Y 1 1.19] output
+if {!$inner} { tr::pin SUM  [tr::nx [K 0]] [tr::Y 1 1.19] output }
 # COUT pin: li1 stub from its strip to the next track on the right
 if {[llength $couts] > 1} {
     # on the hi-level li1 joining the COUT fingers

@@ -77,10 +77,14 @@ proc tr::crect {layer cx cy w h} {
 # ---- slots --------------------------------------------------------------------
 # tr::slots n ?gaps?  : n slots; gaps is a dict slotindex -> extra space placed
 # before that slot.
+# tr::x_org shifts every slot right by a distance (um, a whole number of sites):
+# a cell that holds two blocks side by side (accbit) paints the second block's
+# script with x_org set to the first block's width.
+variable tr::x_org 0
 proc tr::slots {n {gaps {}}} {
-    variable slotx; variable node_x0; variable node_p
+    variable slotx; variable node_x0; variable node_p; variable x_org
     set slotx {}
-    set x $node_x0
+    set x [expr {$node_x0 + $x_org}]
     for {set s 0} {$s < $n} {incr s} {
         if {[dict exists $gaps $s]} { set x [expr {$x + [dict get $gaps $s]}] }
         lappend slotx [snap $x]
