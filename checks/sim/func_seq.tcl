@@ -16,7 +16,8 @@
 # pseudo-random cycles over every data input (checks/sim/seq/seqlib.tcl).
 #
 # Timing: period 4 ns (CLK high 2 ns), 80 ps linear edges from ideal sources,
-# inputs change 1 ns before the rising edge (mid low phase), 4 fF on every
+# inputs change 1 ns before the rising edge (mid low phase; extra data inputs that pass
+# logic before the flop, accbit's A B CIN, 1 ns after the previous edge), 4 fF on every
 # output.  Every output is sampled 20 ps before each rising edge (and 1.2-1.3 ns
 # after each RESET_B assertion); it must be >= 90 % VDD where Icarus, running
 # the cell's Verilog model on the same schedule, gives 1 and <= 10 % VDD where

@@ -243,9 +243,12 @@ proc seq::schedule {inputs cycles T edge t0 {tpre 20}} {
         lassign $c vals events xs note
         set te [expr {$t0 + $k * $T}]
         set tchg [expr {$k == 0 ? 0 : $te - $T / 4}]
+        # extra data inputs (accbit's A B CIN) pass an adder before the flop's D: they change
+        # 1/4 period after the previous edge (3 ns of setup in the 4 ns bench), the others mid-low
+        set tchgx [expr {$k == 0 ? 0 : $te - 3 * $T / 4}]
         dict for {p v} $vals {
             if {![dict exists $last $p] || [dict get $last $p] != $v} {
-                dict lappend pins $p $tchg $v
+                dict lappend pins $p [expr {$p in $seq::known ? $tchg : $tchgx}] $v
                 dict set last $p $v
             }
         }
