@@ -26,31 +26,27 @@ on every input, **4 fF on every output**.
 
 ## sdff_1 vs sdfxtp_1
 
-Ours: **pending: cells/sdff_1/sky130_tallrow__sdff_1.v and .cdl not there yet**; kit figures below.
-
 | metric | ours sky130_tallrow__sdff_1 | kit sky130_fd_sc_hd__sdfxtp_1 |
 |---|---:|---:|
-| area (um^2) | pending | 26.2752 (9.660 x 2.720 um, kit LEF) |
-| CLK-to-Q, Q rise (ps) | pending | 319.1 (319.1-319.2, n=4) |
-| CLK-to-Q, Q fall (ps) | pending | 311.5 (311.5-311.5, n=4) |
-| C(CLK) rise / fall (fF) | pending | 1.94 / 1.94 |
-| C(D) rise / fall (fF) | pending | 1.96 / 1.99 |
-| C(SCD) rise / fall (fF) | pending | 1.83 / 1.77 |
-| C(SCE) rise / fall (fF) | pending | 3.78 / 3.84 |
+| area (um^2) | 30.0288 (5.520 x 5.440 um, lib/lef/sky130_tallrow__sdff_1.lef) | 26.2752 (9.660 x 2.720 um, kit LEF) |
+| CLK-to-Q, Q rise (ps) | 399.6 (399.5-399.7, n=4) | 319.1 (319.1-319.2, n=4) |
+| CLK-to-Q, Q fall (ps) | 427.9 (427.7-428.1, n=4) | 311.5 (311.5-311.5, n=4) |
+| C(CLK) rise / fall (fF) | 1.62 / 1.61 | 1.94 / 1.94 |
+| C(D) rise / fall (fF) | 1.83 / 1.86 | 1.96 / 1.99 |
+| C(SCD) rise / fall (fF) | 1.44 / 1.44 | 1.83 / 1.77 |
+| C(SCE) rise / fall (fF) | 3.87 / 3.78 | 3.78 / 3.84 |
 
 ## sdff_2 vs sdfxtp_2
 
-Ours: **pending: cells/sdff_2/sky130_tallrow__sdff_2.v and .cdl not there yet**; kit figures below.
-
 | metric | ours sky130_tallrow__sdff_2 | kit sky130_fd_sc_hd__sdfxtp_2 |
 |---|---:|---:|
-| area (um^2) | pending | 27.5264 (10.120 x 2.720 um, kit LEF) |
-| CLK-to-Q, Q rise (ps) | pending | 315.9 (315.8-315.9, n=4) |
-| CLK-to-Q, Q fall (ps) | pending | 320.0 (320.0-320.0, n=4) |
-| C(CLK) rise / fall (fF) | pending | 1.94 / 1.94 |
-| C(D) rise / fall (fF) | pending | 1.96 / 1.99 |
-| C(SCD) rise / fall (fF) | pending | 1.84 / 1.78 |
-| C(SCE) rise / fall (fF) | pending | 3.79 / 3.84 |
+| area (um^2) | 32.5312 (5.980 x 5.440 um, lib/lef/sky130_tallrow__sdff_2.lef) | 27.5264 (10.120 x 2.720 um, kit LEF) |
+| CLK-to-Q, Q rise (ps) | 367.8 (367.8-367.9, n=4) | 315.9 (315.8-315.9, n=4) |
+| CLK-to-Q, Q fall (ps) | 434.5 (434.4-434.7, n=4) | 320.0 (320.0-320.0, n=4) |
+| C(CLK) rise / fall (fF) | 1.61 / 1.60 | 1.94 / 1.94 |
+| C(D) rise / fall (fF) | 1.84 / 1.87 | 1.96 / 1.99 |
+| C(SCD) rise / fall (fF) | 1.41 / 1.42 | 1.84 / 1.78 |
+| C(SCE) rise / fall (fF) | 3.83 / 3.74 | 3.79 / 3.84 |
 
 ## sdffr_1 vs sdfrtp_1
 
