@@ -11,8 +11,9 @@
 # the CDL/kit netlist and the netlist under test.  Rising-edge CLK is required;
 # D, SCD, SCE, DE and RESET_B get scripted sequences when present (data
 # capture, scan shift, mux select both ways, enable hold/load, asynchronous
-# reset asserted in either clock phase, held over an edge, released 1 ns
-# before an edge); any other input is counted through all its codes; then 16
+# reset asserted in either clock phase and 0.2 ns after an edge, held over an
+# edge, released 1 ns before an edge and 1 ns after one (clock high), a 1 ns
+# pulse in the low phase); any other input is counted through all its codes; then 16
 # pseudo-random cycles over every data input (checks/sim/seq/seqlib.tcl).
 #
 # Timing: period 4 ns (CLK high 2 ns), 80 ps linear edges from ideal sources,

@@ -200,6 +200,19 @@ proc seq::vectors {inputs} {
         apply $add cyc st [list $dpin 1] "reset: held low over a rising edge, D=1"
         apply $add cyc st [list $dpin 1 RESET_B 1] "reset: released, D=1"
         apply $add cyc st [list $dpin 0] "reset: D=0"
+        # around the clock edges: asserted 0.2 ns after an edge that loads 1, held over the
+        # next edge and released 1 ns after it, in the clock-high phase (removal side): Q
+        # must stay 0 until the following edge, which loads D again
+        apply $add cyc st [list $dpin 1] "reset: load 1, asserted 0.2 ns after the edge" \
+            {{RESET_B 0 200}} {{1400 rst_edge "1.2 ns after RESET_B fell 0.2 ns after the edge"}}
+        apply $add cyc st [list $dpin 1] "reset: held over the edge, released 1 ns after it (CLK high), D=1" \
+            {{RESET_B 1 1000}} {{1900 rel_hi "0.9 ns after RESET_B rose in the clock-high phase"}}
+        apply $add cyc st [list $dpin 1] "reset: first edge after a clock-high release loads D=1"
+        # a 1 ns pulse in the clock-low phase, released 0.7 ns before the edge (recovery side)
+        apply $add cyc st [list $dpin 1] "reset: 1 ns pulse in the clock-low phase" \
+            {{RESET_B 0 2300} {RESET_B 1 3300}} {{2900 rst_pulse "0.6 ns into a 1 ns RESET_B pulse (CLK low)"}}
+        apply $add cyc st [list $dpin 1] "reset: the edge 0.7 ns after the pulse loads D=1"
+        apply $add cyc st [list $dpin 0] "reset: then D=0"
     }
     # F: extra data inputs (e.g. the adder inputs of accbit): count through every code
     if {[llength $extras]} {
