@@ -3,10 +3,11 @@
 #
 #   CELLS="fa28_1 ha_1 ..." LIBDIR=lib/lef [PA_LOG=<file>] openroad -no_init -exit block/signoff/pin_access.tcl
 #
-# One instance of each cell in each row orientation (R0, MX), each signal pin on its own net,
-# the sky130hd platform's tracks, routing layers met1..met5 as in the flow, then TritonRoute's
-# pin access.  TritonRoute computes access points once per master and orientation (its
-# "unique instances"), so one instance stands for every placement of the cell.
+# Each signal pin on its own: TritonRoute computes access points once per master and
+# orientation and names only the first pin of an instance that has none, so the script runs
+# one round per pin index k (a child openroad with PA_ROUND=k): one instance of each cell in
+# each row orientation (R0, MX), only its k-th signal pin on a net, the sky130hd platform's
+# tracks, routing layers met1..met5 as in the flow, then TritonRoute's pin access.
 # Prints "PASS pin-access <cell>" or "FAIL pin-access <cell> pin <p> no access point (<orients>)"
 # per cell; exit 0 all pass, 1 a pin without access point, 2 bad input or router failure.
 set plat $::env(FLOW_HOME)/platforms/sky130hd
@@ -20,49 +21,79 @@ foreach c $cells {
     read_lef $lef
 }
 set db [ord::get_db]
-set chip [odb::dbChip_create $db [$db getTech]]
-set block [odb::dbBlock_create $chip probe]
-set sw 460; set h 5440
-set x [expr {20 * $sw}]
-set y $h
+proc sigpins {m} {
+    set l {}
+    foreach mt [$m getMTerms] { if {[$mt getSigType] in {SIGNAL CLOCK}} { lappend l [$mt getName] } }
+    return [lsort $l]
+}
+set npins {}
 foreach c $cells {
     set m [$db findMaster sky130_tallrow__$c]
     if {$m eq "NULL"} { bad "no macro sky130_tallrow__$c in $::env(LIBDIR)" }
-    foreach orient {R0 MX} {
-        set n "${c}__$orient"
-        set i [odb::dbInst_create $block $m $n]
-        $i setOrient $orient
-        $i setLocation $x $y
-        $i setPlacementStatus FIRM
-        foreach mt [$m getMTerms] {
-            if {[$mt getSigType] ni {SIGNAL CLOCK}} continue
-            [$i findITerm [$mt getName]] connect [odb::dbNet_create $block "${n}__[$mt getName]"]
-        }
-        set x [expr {$x + [$m getWidth] + 20 * $sw}]
-    }
+    dict set npins $c [llength [sigpins $m]]
 }
-$block setDieArea [odb::new_Rect 0 0 [expr {$x + 20 * $sw}] [expr {3 * $h}]]
-source $plat/make_tracks.tcl
-set_routing_layers -signal met1-met5
-# TritonRoute names every pin without an access point (DRT-0073), then stops with an error:
-# keep its messages and read them
-utl::redirectStringBegin
-set rc [catch {pin_access} err]
-set msgs [utl::redirectStringEnd]
-if {[info exists ::env(PA_LOG)]} { set f [open $::env(PA_LOG) w]; puts $f $msgs; close $f }
+
+if {[info exists ::env(PA_ROUND)]} {
+    # ---- child: round k ----
+    set k $::env(PA_ROUND)
+    set chip [odb::dbChip_create $db [$db getTech]]
+    set block [odb::dbBlock_create $chip probe]
+    set sw 460; set h 5440
+    set x [expr {20 * $sw}]
+    set y $h
+    foreach c $cells {
+        set m [$db findMaster sky130_tallrow__$c]
+        set p [lindex [sigpins $m] $k]
+        if {$p eq ""} continue
+        foreach orient {R0 MX} {
+            set n "${c}__$orient"
+            set i [odb::dbInst_create $block $m $n]
+            $i setOrient $orient
+            $i setLocation $x $y
+            $i setPlacementStatus FIRM
+            [$i findITerm $p] connect [odb::dbNet_create $block "${n}__$p"]
+            set x [expr {$x + [$m getWidth] + 20 * $sw}]
+        }
+    }
+    $block setDieArea [odb::new_Rect 0 0 [expr {$x + 20 * $sw}] [expr {3 * $h}]]
+    source $plat/make_tracks.tcl
+    set_routing_layers -signal met1-met5
+    # TritonRoute names the pins without an access point (DRT-0073), then stops with an error
+    utl::redirectStringBegin
+    set rc [catch {pin_access} err]
+    set msgs [utl::redirectStringEnd]
+    puts $msgs
+    set found [regexp -all -inline {No access point for ([^/ ]+)/([^ ]+) } $msgs]
+    foreach {- inst pin} $found { puts "NOACC $inst $pin" }
+    if {$rc && [llength $found] == 0} { puts "ROUTER-ERROR $err"; exit 2 }
+    exit 0
+}
+
+# ---- driver: one child per pin index ----
+set maxp [tcl::mathfunc::max {*}[dict values $npins]]
 set noacc {}
-foreach {- inst pin} [regexp -all -inline {No access point for ([^/ ]+)/([^ ]+) } $msgs] { dict lappend noacc $inst $pin }
-if {$rc && [dict size $noacc] == 0} { puts "FAIL pin-access router error: $err"; puts $msgs; exit 2 }
+set log ""
+for {set k 0} {$k < $maxp} {incr k} {
+    set rc [catch {exec env PA_ROUND=$k [info nameofexecutable] -no_init -exit [info script] 2>@1} out]
+    append log "---- round $k\n$out\n"
+    if {[regexp {ROUTER-ERROR (.*)} $out -> e] || ($rc && ![regexp {NOACC} $out])} {
+        if {[info exists ::env(PA_LOG)]} { set f [open $::env(PA_LOG) w]; puts $f $log; close $f }
+        puts "FAIL pin-access router error in round $k: [string range [expr {[info exists e] ? $e : $out}] 0 300]"
+        exit 2
+    }
+    foreach {- inst pin} [regexp -all -inline -line {^NOACC (\S+) (\S+)$} $out] { dict lappend noacc $inst $pin }
+}
+if {[info exists ::env(PA_LOG)]} { set f [open $::env(PA_LOG) w]; puts $f $log; close $f }
 set nfail 0; set failed {}
 foreach c $cells {
     set bad {}
     foreach orient {R0 MX} {
         if {[dict exists $noacc ${c}__$orient]} { foreach p [dict get $noacc ${c}__$orient] { dict lappend bad $p $orient } }
     }
-    if {[dict size $bad] == 0} { puts "PASS pin-access $c"; continue }
+    if {[dict size $bad] == 0} { puts "PASS pin-access $c ([dict get $npins $c] pins)"; continue }
     incr nfail
     lappend failed "$c ([join [dict keys $bad] ,])"
-    dict for {p l} $bad { puts "FAIL pin-access $c pin $p no access point ([join $l {, }]) lib/lef/sky130_tallrow__$c.lef" }
+    dict for {p l} $bad { puts "FAIL pin-access $c pin $p no access point ([join $l {, }]) $::env(LIBDIR)/sky130_tallrow__$c.lef" }
 }
 if {$nfail} {
     puts "FAIL pin-access $nfail of [llength $cells] cells have a pin the router cannot reach: [join $failed {; }]"
