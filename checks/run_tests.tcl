@@ -112,6 +112,11 @@ foreach c $cells {
 foreach c $cells { step lef-write $c "CELL=$c BUILD=$build $M checks/lef_write.tcl </dev/null" }
 step lef-equal all "tclsh checks/lef_write.tcl check $cells"
 step lef-pins all "klayout -b -r checks/lef_check.py -rd cell='$cells'"
+# the block flow's router (TritonRoute) reaches every signal pin of each cell, both row orientations
+foreach c $cells {
+    if {[::tr::cell_class $c] in {tap fill}} continue
+    step pin-access $c "CELLS=$c LIBDIR=lib/lef openroad -no_init -exit block/signoff/pin_access.tcl"
+}
 
 # ---- Verilog models ------------------------------------------------------------------------------
 step verilog all "bash tests/cases/verilog/run.sh"
