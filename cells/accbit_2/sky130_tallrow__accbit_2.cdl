@@ -1,9 +1,9 @@
-* sky130_tallrow__accbit_2 : one accumulator bit, COUT drive 2 (hand-written schematic)
+* sky130_tallrow__accbit_2 : one accumulator bit, Q and COUT drive 2 (hand-written schematic)
 *   adder (as sky130_tallrow__fa28_2): Carry Wn 0.42 / Wp 0.615, Sum Wn 0.42 / Wp 0.5,
 *     Inverter block Wn 0.84 (2 x 0.42) / Wp 1.26 (3 x 0.42) for COUT and for SUM
 *     CB = !(A.B + CIN.(A+B)), COUT = !CB;  SB = !(A.B.CIN + CB.(A+B+CIN)), SUM = !SB
-*   scan flop (as sky130_tallrow__sdff_1, every W = 0.42 um) with D = SUM inside the cell:
-*     Q follows (SCE ? SCD : SUM) at the rising edge of CLK
+*   scan flop (as sky130_tallrow__sdff_2: Q inverter in two fingers, every W = 0.42 um) with
+*     D = SUM inside the cell: Q follows (SCE ? SCD : SUM) at the rising edge of CLK
 *   Chain: COUT(i) -> CIN(i+1), Q(i) -> SCD(i+1); Q(i) -> A(i) for an accumulator of B.
 * Pull-ups sky130_fd_pr__pfet_01v8_hvt, pull-downs sky130_fd_pr__nfet_01v8; L = 0.15 um.
 .SUBCKT sky130_tallrow__accbit_2 A B CIN CLK SCD SCE VGND VNB VPB VPWR COUT Q
@@ -74,8 +74,10 @@ XFC2P2 c2p S1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XFI5N S1   S0   VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XFI5P S1   S0   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * --- output and clock buffers
-XFI6N Q    S1   VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XFI6P Q    S1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XFI6N0 Q   S1   VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XFI6N1 Q   S1   VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XFI6P0 Q   S1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XFI6P1 Q   S1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XFI1N clkn CLK  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XFI1P clkn CLK  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XFI2N clkp clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,7 +1,7 @@
 /**
  * sky130_tallrow__accbit_2 -- one accumulator bit, double height (SITE unithddbl), drive 2:
  * a full adder and a rising-edge scan flip-flop whose data input is the adder's SUM. Q and COUT
- * stronger than accbit_1 (see the CDL).
+ * stronger than accbit_1: the flop as sdff_2, the adder as fa28_2 (see the CDL).
  *
  *   COUT = A.B + CIN.(A + B)                    (combinational)
  *   at posedge CLK:  Q <= SCE ? SCD : A ^ B ^ CIN
