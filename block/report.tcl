@@ -44,8 +44,13 @@ lappend L "Flavor **kit**: the same RTL with every role on the kit's cell of the
 if {$devlib} {
     lappend L "> **The tallrow figures below use a development Liberty ([string map [list $repo/ {}] $lib]), not a characterised one: timing and power of our cells in them are placeholders. Only the areas are real (from the LEFs).**" ""
 }
-if {[info exists ::env(TR_EXCLUDE)] && $::env(TR_EXCLUDE) ne ""} {
-    lappend L "> **Run with TR_EXCLUDE=\"$::env(TR_EXCLUDE)\": these cells were treated as not landed (kit stand-ins used instead).**" ""
+if {[info exists ::env(TR_EXCLUDE_USER)] && [string trim $::env(TR_EXCLUDE_USER)] ne ""} {
+    lappend L "> **Run with TR_EXCLUDE=\"$::env(TR_EXCLUDE_USER)\": these cells were treated as not landed (kit stand-ins used instead).**" ""
+}
+if {[file readable $W/tallrow/excluded.txt] && [string trim [slurp $W/tallrow/excluded.txt]] ne ""} {
+    lappend L "> **Kept out of the tallrow block (treated as not landed, stand-ins used; the cell-use check fails for them):**"
+    foreach line [split [string trim [slurp $W/tallrow/excluded.txt]] \n] { lappend L "> - `[lindex $line 0]`: [lrange $line 1 end]" }
+    lappend L ""
 }
 lappend L "## Cells behind each role" "" "| role | tallrow flavor | kit flavor |" "|---|---|---|"
 foreach r [lsort -unique [concat [dict keys $map(tallrow)] [dict keys $map(kit)]]] {

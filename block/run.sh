@@ -21,6 +21,7 @@ NUM_CORES=${NUM_CORES:-2}
 UTIL=${BLOCK_UTIL:-0.45}
 TALLROW_LIB=$(readlink -m "${TALLROW_LIB:-$repo/lib/sky130_tallrow__tt_025C_1v80.lib}")
 export TR_EXCLUDE=${TR_EXCLUDE:-}
+export TR_EXCLUDE_USER=$TR_EXCLUDE   # as given (report.tcl); pin-access adds to TR_EXCLUDE
 what=${1:-}
 die() { echo "FAIL block bad input: $*"; exit 2; }
 case "$what" in tallrow|kit|all|quick) ;; *) die "usage: block/run.sh tallrow|kit|all|quick";; esac
@@ -109,6 +110,19 @@ one() {
     mkdir -p "$W/$fl/logs" "$W/$fl/drc"
     : >"$W/$fl/status.txt"
     if [ "$fl" = tallrow ]; then
+        # pin access of our cells with devices (the router's view of the committed LEFs); a cell
+        # with a pin the router cannot reach would stop the flow, so it is treated as not landed
+        # (its stand-in is used, the step stays FAIL and cell-use names it)
+        step "$fl" pin-access env CELLS="$(tclsh "$repo/tech/cells.tcl" -withdevices)" LIBDIR="$repo/lib/lef" \
+            PA_LOG="$W/$fl/logs/pin-access.drt.log" openroad -no_init -exit "$repo/block/signoff/pin_access.tcl"
+        local noacc
+        noacc=$(sed -nE 's/^FAIL pin-access ([A-Za-z0-9_]+) pin ([A-Za-z0-9_]+) .*/\1 \2/p' "$W/$fl/logs/pin-access.log" |
+                awk '{p[$1]=p[$1] (p[$1]?",":"") $2} END{for (c in p) print c, "no pin access (" p[c] ")"}' | sort)
+        printf '%s\n' "$noacc" | sed '/^$/d' >"$W/$fl/excluded.txt"
+        if [ -n "$noacc" ]; then
+            export TR_EXCLUDE="$TR_EXCLUDE $(cut -d' ' -f1 "$W/$fl/excluded.txt" | tr '\n' ' ')"
+            echo "NOTE pin-access $fl: treated as not landed (stand-ins used): $(tr '\n' ';' <"$W/$fl/excluded.txt")"
+        fi
         [ -s "$TALLROW_LIB" ] || { step "$fl" liberty bash -c "echo 'FAIL liberty: $TALLROW_LIB not found (set TALLROW_LIB)'; exit 2"; return; }
         step "$fl" cellmap tclsh "$repo/block/cellmap.tcl" -flavor tallrow -lib "$TALLROW_LIB" \
             -vh "$W/$fl/cellmap.vh" -standins "$W/$fl/standins.txt" || return
@@ -121,12 +135,7 @@ one() {
     else
         step "$fl" cellmap tclsh "$repo/block/cellmap.tcl" -flavor kit -vh "$W/$fl/cellmap.vh" -standins "$W/$fl/standins.txt" || return
     fi
-    if [ "$fl" = tallrow ]; then
-        echo "$TALLROW_LIB" >"$W/$fl/liberty.txt"
-        # pin access of our cells with devices (the router's view of the committed LEFs)
-        step "$fl" pin-access env CELLS="$(tclsh "$repo/tech/cells.tcl" -withdevices)" LIBDIR="$repo/lib/lef" \
-            PA_LOG="$W/$fl/logs/pin-access.drt.log" openroad -no_init -exit "$repo/block/signoff/pin_access.tcl"
-    fi
+    [ "$fl" = tallrow ] && echo "$TALLROW_LIB" >"$W/$fl/liberty.txt"
     step "$fl" sim-rtl sim "$fl" "$repo/block/rtl/acc8.v" sim_rtl || true
     step "$fl" synth orfs "$fl" synth || { for s in flow metrics sim-routed png drc-magic drc-klayout lvs; do skip "$fl" $s; done; return; }
     step "$fl" core-area core_area "$fl" || return
@@ -139,7 +148,7 @@ one() {
     step "$fl" drc-klayout drc_klayout "$fl"
     step "$fl" lvs bash "$repo/block/signoff/lvs.sh" "$R/6_final.odb" "$R/6_final.gds" "$W/$fl/lvs"
     if [ "$fl" = tallrow ]; then
-        step "$fl" cell-use tclsh "$repo/block/signoff/cells_used.tcl" "$R/6_final.def" "$W/$fl/standins.txt"
+        step "$fl" cell-use tclsh "$repo/block/signoff/cells_used.tcl" "$R/6_final.def" "$W/$fl/standins.txt" "$W/$fl/excluded.txt"
     fi
 }
 
@@ -179,6 +188,9 @@ main() {
         for fl in tallrow kit; do mkdir -p "$W/$fl/logs"; one $fl; done
         echo "block: total $(( $(date +%s) - t0 ))s"
         tclsh "$repo/block/report.tcl" "$W" "$(( $(date +%s) - t0 ))" "$NUM_CORES" || nfail=$((nfail+1))
+        # the figures, as the report has them
+        sed -n '/^## Comparison/,/^Power:/p' "$repo/reports/block.md" | sed '/^$/d'
+        [ -s "$W/tallrow/excluded.txt" ] && sed 's/^/kept out of the tallrow block: /' "$W/tallrow/excluded.txt"
     else
         one "$what"
     fi

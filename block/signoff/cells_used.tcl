@@ -1,17 +1,18 @@
 # block/signoff/cells_used.tcl -- does the routed block use every one of our cells?
 #
-#   tclsh block/signoff/cells_used.tcl <6_final.def> <standins.txt>
+#   tclsh block/signoff/cells_used.tcl <6_final.def> <standins.txt> [<excluded.txt>]
 #
 # For each cell of tech/cells.tcl: "PASS cell-used <cell> <n> instances" or
 # "FAIL cell-used <cell> no instance in <def>".  Every kit cell in the block must be a buffer,
 # inverter, clock buffer, delay cell, filler, decap or antenna diode (added by the flow), or a
 # stand-in that block/cellmap.tcl declared for one of our cells that has not landed
 # (<standins.txt>: "role kitcell" lines): "PASS kit-cells ..." or "FAIL kit-cells <cell> ...".
+# <excluded.txt> ("cell reason" lines, from block/run.sh): why a cell was kept out of the block.
 # Exit 0 all pass, 1 any FAIL, 2 bad input.
 set repo [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $repo tech cells.tcl]
 proc bad {msg} { puts "FAIL cell-used bad input: $msg"; exit 2 }
-lassign $argv def standins
+lassign $argv def standins excluded
 if {$def eq "" || $standins eq ""} { bad "usage: cells_used.tcl <def> <standins.txt>" }
 foreach f [list $def $standins] { if {![file readable $f]} { bad "$f not found" } }
 set f [open $def]; set t [read $f]; close $f
@@ -21,6 +22,13 @@ foreach {- inst master} [regexp -all -inline -- {-\s+(\S+)\s+(\S+)} $comps] { di
 set f [open $standins]; set si {}
 foreach line [split [read $f] \n] { if {[llength $line] == 2} { dict lappend si [lindex $line 1] [lindex $line 0] } }
 close $f
+set why {}
+if {$excluded ne ""} {
+    if {![file readable $excluded]} { bad "$excluded not found" }
+    set f [open $excluded]
+    foreach line [split [read $f] \n] { if {[llength $line] >= 2} { dict set why [lindex $line 0] [lrange $line 1 end] } }
+    close $f
+}
 set fails 0; set unused {}
 foreach c $::tr::cells {
     set n sky130_tallrow__$c
@@ -30,7 +38,7 @@ foreach c $::tr::cells {
         incr fails
         lappend unused $c
         set by [lmap {k v} $si {expr {$c in $v ? $k : [continue]}}]
-        puts "FAIL cell-used $c no instance in $def[expr {[llength $by] ? " (stand-in: [join $by ,])" : ""}]"
+        puts "FAIL cell-used $c no instance in $def[expr {[llength $by] ? " (stand-in: [join $by ,])" : ""}][expr {[dict exists $why $c] ? " -- kept out: [dict get $why $c]" : ""}]"
     }
 }
 # kit cells the flow itself adds
