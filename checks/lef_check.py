@@ -13,7 +13,9 @@
 # For each PIN the net is traced from its label(s): the label's polygon on the
 # label's layer, then through mcon (67/44) between li1 and met1 and through
 # licon (66/44) on n+/p+ taps (65/44 with nsdm 93/44 / psdm 94/20) into the
-# n-well (64/20) / p-well (Magic's pwell, from the .mag).  Every RECT or
+# n-well (64/20) / p-well (Magic's pwell, from the .mag), and through licon on
+# poly (66/20) between li1 pieces that poly joins (a gate line shared by two
+# rows, as the facpl input columns: the LEF writer counts them one net).  Every RECT or
 # POLYGON of the pin on li1/met1/nwell/pwell must be covered completely by that
 # net's shapes on the same layer.  OBS shapes on li1/met1 must be covered by
 # some shape of that layer.  Any LEF pin without a label, or on another layer,
@@ -29,6 +31,7 @@ LIB = "sky130_tallrow"
 GDS_LAYERS = {"li1": (67, 20), "met1": (68, 20), "nwell": (64, 20)}
 MCON = (67, 44)
 LICON = (66, 44)
+POLY = (66, 20)
 TAP = (65, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -206,6 +209,7 @@ def check_cell(cell_dir, build, lef):
     layers["pwell"] = mag_pwell(mag, dbu)
     mcon = region(MCON)
     licon = region(LICON)
+    poly = region(POLY)
     tap = region(TAP)
     # n+ taps tie n-well, p+ taps tie p-well; kept apart even where they butt
     ntap = (tap & region(NSDM)).merged()
@@ -231,10 +235,10 @@ def check_cell(cell_dir, build, lef):
 
     def net_of(pin):
         """shapes of the net carrying label `pin`: li1-mcon-met1, li1-licon-tap-well"""
-        net = {k: pya.Region() for k in PIN_LAYERS + ("ntap", "ptap")}
+        net = {k: pya.Region() for k in PIN_LAYERS + ("ntap", "ptap", "poly")}
         for lname, pt in labels.get(pin, []):
             net[lname] += polys_at(lname, pt)
-        allr = dict(layers, ntap=ntap, ptap=ptap)
+        allr = dict(layers, ntap=ntap, ptap=ptap, poly=poly)
         while True:
             before = tuple(net[k].count() for k in sorted(net))
             v = mcon.overlapping(net["li1"]) + mcon.overlapping(net["met1"])
@@ -243,6 +247,10 @@ def check_cell(cell_dir, build, lef):
             c = (licon.overlapping(net["li1"]) + licon.overlapping(net["ntap"])
                  + licon.overlapping(net["ptap"]))
             net["li1"] += allr["li1"].overlapping(c)
+            # poly contacts: licon on poly under the net's li1, and back up
+            pc = (licon & poly).overlapping(net["li1"]) + (licon & poly).overlapping(net["poly"])
+            net["poly"] += poly.overlapping(pc)
+            net["li1"] += allr["li1"].overlapping(pc)
             net["ntap"] += ntap.overlapping(c) + ntap.overlapping(net["nwell"])
             net["ptap"] += ptap.overlapping(c) + ptap.overlapping(net["pwell"])
             net["nwell"] += allr["nwell"].overlapping(net["ntap"])

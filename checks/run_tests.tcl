@@ -140,7 +140,7 @@ step damage-drc-magic spacing "LAYOUT=$dmg/spacing/$fa.mag TOP=$fa $M checks/drc
 step damage-drc-klayout spacing "bash checks/drc_klayout.sh $dmg/spacing/$fa.gds $fa" fail
 step damage cb-contact-made "rm -rf $dmg/cb && SRC=$build/cells/fa28_1/$fa.mag OUT=$dmg/cb KIND=cb_contact $M tests/cases/damage/damage.tcl </dev/null && test -s $dmg/cb/$fa.mag"
 step damage-lvs cb-contact "mkdir -p $dmg/cb/cells/fa28_1 && cp $dmg/cb/$fa.mag $dmg/cb/cells/fa28_1/ && BUILD=$dmg/cb bash checks/lvs.sh fa28_1" fail
-foreach c {fa28_1 tie2h} { step damage-lef-pin $c "CELL=$c tclsh tests/cases/lef/damage.tcl" }
+foreach c {fa28_1 tie2h facpl_1} { step damage-lef-pin $c "CELL=$c tclsh tests/cases/lef/damage.tcl" }
 # sequential: D and SCD swapped on sdff_1; an inner (master) node of sdff_1 cut
 set sd sky130_tallrow__sdff_1
 set sdports [::tr::cell_ports sdff_1]
@@ -149,11 +149,19 @@ foreach {kind script} {swap seq_swap_d_scd cut seq_cut_node} {
     step damage sdff-$kind-made "rm -rf $d && SRC=$build/cells/sdff_1/$sd.mag OUT=$d $M tests/cases/damage/$script.tcl </dev/null && test -s $d/$sd.mag && CELL=$sd LAYOUT=$d/$sd.mag OUT=$d/rc PORTS='$sdports' $M checks/extract_rc.tcl </dev/null && test -s $d/rc/$sd.rc.spice"
     step damage-func-seq sdff-$kind "tclsh checks/sim/func_seq.tcl sdff_1 tt $d/rc/$sd.rc.spice" fail
 }
+# CPL adder: the input of facpl_1's SUM restoring (output) inverter cut (its gate contact erased)
+set fp sky130_tallrow__facpl_1
+set d $dmg/facpl_inv
+step damage facpl-inverter-made "rm -rf $d && SRC=$build/cells/facpl_1/$fp.mag OUT=$d $M tests/cases/damage/facpl_inverter.tcl </dev/null && test -s $d/$fp.mag && mkdir -p $d/cells/facpl_1 && cp $d/$fp.mag $d/cells/facpl_1/ && CELL=$fp LAYOUT=$d/$fp.mag OUT=$d/rc PORTS='[::tr::cell_ports facpl_1]' $M checks/extract_rc.tcl </dev/null && test -s $d/rc/$fp.rc.spice"
+step damage-lvs facpl-inverter "BUILD=$d bash checks/lvs.sh facpl_1" fail
+step damage-func facpl-inverter "tclsh checks/sim/func.tcl facpl_1 tt $d/rc/$fp.rc.spice" fail
 
 # ---- figures: fa28_1 beside the kit's fa_1 -------------------------------------------------------
 step compare fa28_1 "tclsh checks/sim/compare.tcl" pass {^(metric|worst|energy|input|area) }
 step compare fa28_2 "tclsh checks/sim/compare.tcl fa28_2 -ref sky130_fd_sc_hd__fa_2" pass {^(metric|worst|energy|input|area) }
 step compare fa28_4 "tclsh checks/sim/compare.tcl fa28_4 -ref sky130_fd_sc_hd__fa_4" pass {^(metric|worst|energy|input|area) }
+step compare facpl_1 "tclsh checks/sim/compare.tcl facpl_1" pass {^(metric|worst|energy|input|area) }
+step compare facpl_2 "tclsh checks/sim/compare.tcl facpl_2 -ref sky130_fd_sc_hd__fa_2" pass {^(metric|worst|energy|input|area) }
 
 puts ""
 if {$nfail} { puts "failed: [join $failed {; }]" }

@@ -12,6 +12,8 @@ namespace eval tr {
         fa28_1     {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
         fa28_2     {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
         fa28_4     {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
+        facpl_1    {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
+        facpl_2    {adder   {A B CIN VGND VNB VPB VPWR COUT SUM}     {COUT SUM}}
         ha_1       {comb    {A B VGND VNB VPB VPWR COUT SUM}         {COUT SUM}}
         ha_2       {comb    {A B VGND VNB VPB VPWR COUT SUM}         {COUT SUM}}
         sdff_1     {flop    {CLK D SCD SCE VGND VNB VPB VPWR Q}      {Q}}

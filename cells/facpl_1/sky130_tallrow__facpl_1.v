@@ -6,7 +6,7 @@
  *   COUT = majority(A, B, CIN)
  *   SUM  = A ^ B ^ CIN
  *
- * The gates follow the transistor circuit: input inverters make the
+ * The gates follow the transistor circuit: the input stage makes the
  * complements, the nfet Matrix gives x = A^B / xn = !(A^B) (muxes selected
  * by B), then s = CIN ? xn : x (= !SUM) and co_n = CIN ? !(A|B) : !(A&B)
  * (level-1 muxes selected by B, level-2 by CIN); the Pull-up block only
@@ -53,7 +53,7 @@ module sky130_tallrow__facpl_1 (
     wire a_n, b_n, c_n, x, xn, sum_n, ab_nor, ab_nand, cout_n;
     wire cout_i, sum_i, pwrgood;
 
-    // input inverters (Inverter block)
+    // input stage (inverters making the complements)
     not  inv2 (a_n    , A               );
     not  inv3 (b_n    , B               );
     not  inv4 (c_n    , CIN             );
@@ -66,7 +66,7 @@ module sky130_tallrow__facpl_1 (
     //   cout_n = CIN ? !(A|B) : !(A&B)
     assign sum_n  = CIN ? x      : xn;
     assign cout_n = CIN ? ab_nor : ab_nand;
-    // output inverters (Inverter block)
+    // Inverter block (output inverters)
     not  inv0 (cout_i , cout_n          );
     not  inv1 (sum_i  , sum_n           );
     // supply check
@@ -115,7 +115,7 @@ module sky130_tallrow__facpl_1 (
     // Local signals
     wire a_n, b_n, c_n, x, xn, sum_n, ab_nor, ab_nand, cout_n;
 
-    // input inverters (Inverter block)
+    // input stage (inverters making the complements)
     not  inv2 (a_n    , A               );
     not  inv3 (b_n    , B               );
     not  inv4 (c_n    , CIN             );
@@ -128,7 +128,7 @@ module sky130_tallrow__facpl_1 (
     //   cout_n = CIN ? !(A|B) : !(A&B)
     assign sum_n  = CIN ? x      : xn;
     assign cout_n = CIN ? ab_nor : ab_nand;
-    // output inverters (Inverter block)
+    // Inverter block (output inverters)
     not  inv0 (COUT   , cout_n          );
     not  inv1 (SUM    , sum_n           );
 

@@ -27,13 +27,15 @@ and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout
 | `sky130_tallrow__tie2h` | tie-high (HI) and tie-low (LO) |
 | `sky130_tallrow__fa28_1` | 28-transistor mirror full adder, Sum stage uses CO-bar; minimum-size (MS) point |
 | `sky130_tallrow__fa28_2/4` | the same, Carry/Sum from the post-layout minimum-delay point, Inverter block 2x/4x |
+| `sky130_tallrow__facpl_1` | CPL full adder (paper Figure 2: Matrix, Pull-up, Inverter blocks; plain nfet/pfet_01v8), minimum-size (MS) point |
+| `sky130_tallrow__facpl_2` | the same, Inverter block 2x; internal-node swing: `reports/facpl_swing.md` (`make facpl-swing`) |
 | `sky130_tallrow__ha_1/2` | half adder (NAND2 + OAI21 + inverters) |
 | `sky130_tallrow__sdff_1/2` | mux-D scan flop, CLK D SCD SCE Q (SCE high selects SCD); _2: Q inverter in two fingers |
 
 Figures beside the kit on the same bench: `reports/fa28_*_vs_fa_*.md`, `reports/seq_compare.md`;
 sizing curves: `reports/sizing.md` (`make sizing`).
 
-In progress (not in `make test` yet): the CPL adder facpl, the other flops and accbit,
+In progress (not in `make test` yet): the other flops and accbit,
 Liberty (`char/`), the proof block (`make block`, `block/`).
 
 ## Layout of the repository
