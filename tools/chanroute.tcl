@@ -14,6 +14,11 @@
 # Spacing model: a point taken by a net keeps every other shape off the same
 # layer and level at the neighbouring positions (0.23 um apart is closer than
 # li 0.17+0.17 and met1 0.14+0.14); the same net at a neighbour is joined.
+# Not modelled: poly pads of gate contacts on neighbouring columns at one level
+# (0.19 um apart, poly.2 wants 0.21): give them dx offsets in the cell script.
+# Search: Dijkstra per net (tree to nearest group), negotiated congestion over all
+# nets (present-use price x1.3 per pass, history on shared points, shuffled order,
+# fixed seed), at most 400 passes; exit 1 with the occupancy map when it fails.
 #
 # Spec (Tcl, sourced):
 #   set npos N
@@ -189,7 +194,7 @@ proc conflicts {} {
 # ---- main ---------------------------------------------------------------------
 set spec [lindex $argv 0]
 if {$spec eq "" || ![file readable $spec]} { puts stderr "usage: tclsh tools/chanroute.tcl <spec.tcl>"; exit 2 }
-set row 1; set maxit 400
+set row 1; set maxit 400; expr {srand(7)}   ;# fixed seed: repeatable results
 source $spec
 set occ [dict create]
 set nn [dict create]; foreach {p n} $nodes_n { dict set nn $p $n; dict set occ [key li L $p] $n }
@@ -207,8 +212,8 @@ for {set it 0} {$it < $::maxit} {incr it} {
     set bad [conflicts]
     if {![llength $bad]} { set ok 1; break }
     foreach k $bad { dict set hist $k [expr {([dict exists $hist $k] ? [dict get $hist $k] : 0.0) + 1.0}] }
-    set pres [expr {$pres * 1.6}]
-    set order [concat [lrange $order 1 end] [lindex $order 0]]
+    set pres [expr {min($pres * 1.3, 200.0)}]
+    set order [lsort -command {apply {{a b} {expr {rand() < 0.5 ? -1 : 1}}}} $order]
 }
 proc dump {} {
     foreach layer {li m1} {

@@ -10,8 +10,8 @@
 #   is a gateless stretch (columns 4-5 carry no poly): room for the select crossing.
 #   Poly across the middle rail as sdff_1: I2/T4p (clkn), C2clk-p up through the
 #   break in row 1 (clkp contact there), C2d/I6 (S1).
-# Row-1 wiring of the mux from the channel router (tools/chanroute.tcl, spec in
-# the comment at the end of this file); everything else as sdff_1.
+# Row-1 wiring of the mux from the channel router (tools/chanroute.tcl, spec
+# tests/cases/route/edff_1_row1.tcl; a first version of the router); everything else as sdff_1.
 tr::frame edff_1 14
 tr::slots 25 [dict create 19 0.065 20 0.065]   ;# row-1 break at column 9 passes the C2clk-p poly
 set W 0.42
