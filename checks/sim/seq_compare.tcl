@@ -44,7 +44,7 @@ set pairs {
     sedff_1  {sky130_fd_sc_hd__sedfxtp_1}
     edff_1   {sky130_fd_sc_hd__edfxtp_1}
     accbit_1 {sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__sdfxtp_1}
-    accbit_2 {sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__sdfxtp_2}
+    accbit_2 {sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__sdfxtp_2}
 }
 set corner tt ; set only "" ; set report "" ; set custom 0
 foreach {opt val} $argv {
@@ -398,7 +398,7 @@ lappend md ""
 lappend md "Conditions: ngspice, `sky130.lib.spice [dict get $cn lib]`, $vdd V, [dict get $cn temp] C; every cell extracted with parasitic R and C"
 lappend md "by `checks/extract_rc.tcl` (ours from build/cells/<dir>/<cell>.mag, kit cells from the kit GDS). Ideal PWL sources with 80 ps edges"
 lappend md "on every input, **4 fF on every output**."
-lappend md "- Clock-to-Q: CLK 50 % to output 50 %, at every rising edge of the first 12 cycles of the func-seq vector sequence (4 ns period, inputs settled 1 ns before the edge)"
+lappend md "- Clock-to-Q: CLK 50 % to output 50 %, at every rising edge of the first 12 cycles of the func-seq vector sequence (4 ns period, inputs settled 1 ns before the edge; accbit's adder inputs A B CIN 3 ns)"
 lappend md "  where the cell's Verilog model says the output changes (edges within 4 ns of a RESET_B change left out); mean (min-max, n), by output direction."
 lappend md "  Combinational cells: input 50 % to output 50 % over every single-input toggle from every input code."
 lappend md "- Input capacitance: the pin alone swings 0 -> $vdd V -> 0 (others at rest: CLK 0, DE 1, RESET_B 1, others 0, after one clock pulse);"
