@@ -75,6 +75,27 @@ compare: extract
 sizing: setup layout
 	@tclsh sizing/run.tcl -adder all -mode full
 
+# ---- Liberty (issue 5): char/README.md ----------------------------------------------------
+# liberty: the CI corners into lib/; corners: all four, the function of every adder at the
+# two corners CI does not run, the tools, the facpl swing; datasheets: docs/cells/
+CHAR_JOBS   ?= 2
+CI_CORNERS  := tt_025C_1v80 ss_125C_1v60
+ALL_CORNERS := tt_025C_1v80 ss_n40C_1v60 ss_125C_1v60 ff_n40C_1v95
+ADDERS      := $(shell echo 'source tech/cells.tcl; puts [lmap c $$::tr::cells {expr {[tr::cell_class $$c] eq "adder" ? $$c : [continue]}}]' | tclsh)
+.PHONY: liberty corners datasheets
+liberty: extract
+	@tclsh char/char.tcl -corner "$(CI_CORNERS)" -jobs $(CHAR_JOBS)
+	@tclsh char/check_cells.tcl $(foreach c,$(CI_CORNERS),lib/sky130_tallrow__$(c).lib)
+corners: extract
+	@tclsh char/char.tcl -corner "$(ALL_CORNERS)" -jobs $(CHAR_JOBS)
+	@tclsh char/check_cells.tcl $(foreach c,$(ALL_CORNERS),lib/sky130_tallrow__$(c).lib)
+	@tclsh char/check_tools.tcl $(foreach c,$(ALL_CORNERS),lib/sky130_tallrow__$(c).lib)
+	@for c in ss_n40C_1v60 ff_n40C_1v95; do for a in $(ADDERS); do \
+	  tclsh checks/sim/func.tcl $$a $$c $(BUILD)/cells/$$a/rc/sky130_tallrow__$$a.rc.spice | tail -1 || exit 1; done; done
+	@tclsh checks/sim/facpl_swing.tcl && tclsh char/check_swing.tcl
+datasheets: layout
+	@tclsh char/datasheet.tcl
+
 # the proof block (issue 6): block/block.mk
 include block/block.mk
 

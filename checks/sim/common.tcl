@@ -28,9 +28,11 @@ proc sim::pdk {} {
 # corner name -> dict lib vdd temp
 proc sim::corner {c} {
     switch -- $c {
-        tt { return [dict create lib tt vdd 1.80 temp 25] }
-        ss { return [dict create lib ss vdd 1.60 temp 125] }
-        default { sim::die "unknown corner '$c' (tt|ss)" }
+        tt - tt_025C_1v80 { return [dict create lib tt vdd 1.80 temp 25] }
+        ss - ss_125C_1v60 { return [dict create lib ss vdd 1.60 temp 125] }
+        ss_n40C_1v60 { return [dict create lib ss vdd 1.60 temp -40] }
+        ff_n40C_1v95 { return [dict create lib ff vdd 1.95 temp -40] }
+        default { sim::die "unknown corner '$c' (tt|ss, or a Liberty corner: tt_025C_1v80 ss_125C_1v60 ss_n40C_1v60 ff_n40C_1v95)" }
     }
 }
 
