@@ -173,6 +173,10 @@ proc seq::vectors {inputs} {
         foreach {de d} {1 1  0 0  0 0  0 0  1 0  0 1  0 1  1 1  0 0  1 0} {
             apply $add cyc st [list SCE 0 DE $de D $d SCD [apply $nb $d]] "enable DE=$de D=$d"
         }
+        # hold with D toggling every cycle (a hold path that leaks D shows), each level held
+        foreach {de d} {1 1  0 0  0 1  0 0  1 0  0 1  0 0  0 1} {
+            apply $add cyc st [list SCE 0 DE $de D $d SCD [apply $nb $d]] "enable hold, D toggling: DE=$de D=$d"
+        }
         if {[dict get $has SCE]} {
             # scan overrides the hold: DE=0, SCE=1 shifts SCD in
             foreach {sce de d s} {0 1 1 0  1 0 1 0  0 0 1 1  1 0 0 1  1 1 0 0  0 0 1 1} {
