@@ -5,7 +5,8 @@
 # Usage: tclsh checks/sim/seq_compare.tcl ?-corner tt|ss? ?-only REGEXP? ?-report PATH?
 #                                         ?-pairs {dir {kitcell ...} ...}?
 #   -corner  process/voltage/temperature corner (default tt: 1.80 V 25 C)
-#   -only    only the pairs whose our-cell dir matches REGEXP
+#   -only    only the pairs whose our-cell dir matches REGEXP; the other pairs' sections of an
+#            existing report are kept as they are
 #   -pairs   replace the pair table (e.g. -pairs {fa28_1 sky130_fd_sc_hd__fa_1} to try the
 #            bench on a cell that exists); with -pairs the default report is
 #            build/sim/seq_compare/seq_compare.md, so reports/ only ever holds the real table
@@ -458,6 +459,28 @@ foreach f [lrange $fails 0 29] { puts $f }
 if {[llength $fails]} {
     puts "FAIL seq-compare: [llength $fails] problems; report not written (${dt} s)"
     exit 1
+}
+# with -only and an existing report: keep the sections of the pairs not run this time,
+# in the order of the pair table (so one pair can be refreshed without re-measuring all)
+if {$only ne "" && [file readable $report]} {
+    set fh [open $report r]; set old [split [read $fh] \n]; close $fh
+    set secs [dict create]; set cur ""
+    foreach line $old {
+        if {[regexp {^## (\S+) vs } $line -> d]} { set cur $d }
+        if {$cur ne ""} { dict lappend secs $cur $line }
+    }
+    set head {}; set new [dict create]; set cur ""
+    foreach line $md {
+        if {[regexp {^## (\S+) vs } $line -> d]} { set cur $d }
+        if {$cur eq ""} { lappend head $line } else { dict lappend new $cur $line }
+    }
+    set md $head
+    foreach {dir refs} $pairs {
+        if {[dict exists $new $dir]} { set md [concat $md [dict get $new $dir]] } \
+        elseif {[dict exists $secs $dir]} { set md [concat $md [dict get $secs $dir]] }
+    }
+    while {[llength $md] && [lindex $md end] eq ""} { set md [lrange $md 0 end-1] }
+    lappend md ""
 }
 file mkdir [file dirname $report]
 set fh [open $report.tmp w]; puts $fh [join $md \n]; close $fh
