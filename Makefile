@@ -14,7 +14,7 @@ GDS    := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/sky130_tallrow__$(c).gds)
 LEFS   := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/sky130_tallrow__$(c).lef)
 RC     := $(foreach c,$(shell tclsh tech/cells.tcl -withdevices),$(BUILD)/cells/$(c)/rc/sky130_tallrow__$(c).rc.spice)
 
-.PHONY: all setup layout arrays drc lvs extract sim lef lef-update xor compare sizing test clean
+.PHONY: all setup layout arrays drc lvs extract sim lef lef-update xor compare sizing facpl-swing test clean
 .DELETE_ON_ERROR:
 
 all: setup layout lef extract
@@ -70,6 +70,10 @@ xor: layout
 
 compare: extract
 	@tclsh checks/sim/compare.tcl
+
+# swing of the CPL adders' internal (pass-network) nodes -> reports/facpl_swing.md/.csv (read by the datasheets)
+facpl-swing: $(BUILD)/cells/facpl_1/rc/sky130_tallrow__facpl_1.rc.spice $(BUILD)/cells/facpl_2/rc/sky130_tallrow__facpl_2.rc.spice
+	@tclsh checks/sim/facpl_swing.tcl
 
 # optimal power-delay curves of the adders (pre- and post-layout) -> reports/sizing*
 sizing: setup layout
