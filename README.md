@@ -37,6 +37,10 @@ sizing curves: `reports/sizing.md` (`make sizing`).
 
 In progress (not in `make test` yet): the other flops and accbit,
 Liberty (`char/`), the proof block (`make block`, `block/`).
+accbit_1/2 (`gen/accbit.tcl`: the sdff_1/sdff_2 flop beside the fa28_1/fa28_2 adder, SUM to D by a met2
+strap; pins A B CIN CLK SCD SCE -> COUT Q, chain COUT->CIN, Q->SCD, Q->A to accumulate) pass DRC, LVS,
+func-seq tt/ss, LEF, XOR and `checks/sim/accbit_chain.tcl`, but not pin-access (CLK, SCD: the flop's routing,
+as sdff_1/2), so they are not in the cell table yet.
 
 ## Layout of the repository
 
