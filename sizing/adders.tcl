@@ -8,6 +8,12 @@
 #   bounds   proc name <gen>_bounds looked up in gen/<gen>.tcl and the cdl script;
 #            if absent, default_bounds {lo hi} for every width
 #   style    logic style label (CMOS / CPL) for the plot and the report
+#   drives   library cells picked from the post-layout curve: cell -> rule
+#            least-energy        the post-layout point of least energy per
+#                                transition (ties: smaller area, then shorter delay)
+#            {md <k> <inv>}      the widths of the post-layout minimum-delay (MD)
+#                                point, the Inverter block (the last two
+#                                widths) replaced by k x <inv> {Wn Wp}
 # A new adder plugs in by adding an entry here.
 
 namespace eval adders {
@@ -16,12 +22,14 @@ namespace eval adders {
         cdl gen/fa28_cdl.tcl cdlproc fa28_cdl gen fa28 \
         vars {Wn_carry Wp_carry Wn_sum Wp_sum Wn_inv Wp_inv} \
         bounds fa28_bounds default_bounds {0.42 3.0} \
-        style CMOS title "fa28 (28T mirror CMOS)"]
+        style CMOS title "fa28 (28T mirror CMOS)" \
+        drives {fa28_1 least-energy fa28_2 {md 2 {0.42 0.63}} fa28_4 {md 4 {0.42 0.63}}}]
     dict set db facpl [dict create \
         cdl gen/facpl_cdl.tcl cdlproc facpl_cdl gen facpl \
         vars {Wm Wpu Win Wip} \
         bounds facpl_bounds default_bounds {0.42 3.0} \
-        style CPL title "facpl (CPL)"]
+        style CPL title "facpl (CPL)" \
+        drives {facpl_1 least-energy facpl_2 {md 2 {0.42 0.63}}}]
 }
 
 proc adders::names {} { variable db; dict keys $db }
@@ -197,4 +205,54 @@ proc adders::parametrise {txt} {
     }
     if {$j == 0} { sim::die "sizing: schematic has no sky130_fd_pr devices" }
     return [list [join $out \n] $params]
+}
+
+# Sizes of a drive cell by its rule from a post-layout curve (list of point
+# dicts with r and area).  Returns {widths point-index} or {"" reason}.
+proc adders::drive_sizes {a rule post} {
+    set ok {}
+    foreach p $post {
+        set r [dict get $p r]
+        if {$r ne "" && [dict get $r ok] && [dict get $p area] ne ""} { lappend ok $p }
+    }
+    if {![llength $ok]} { return [list "" "no post-layout point simulated"] }
+    switch -- [lindex $rule 0] {
+        least-energy {
+            set best [lindex $ok 0]
+            foreach p [lrange $ok 1 end] {
+                set e [dict get $p r energy] ; set eb [dict get $best r energy]
+                if {$e < $eb * (1 - 1e-9)
+                    || (abs($e - $eb) <= 1e-9 * $eb && ([dict get $p area] < [dict get $best area]
+                        || ([dict get $p area] == [dict get $best area] && [dict get $p r delay] < [dict get $best r delay])))} { set best $p }
+            }
+            return [list [dict get $best widths] [dict get $best point]]
+        }
+        md {
+            lassign $rule - k inv
+            set best [lindex $ok 0]
+            foreach p [lrange $ok 1 end] { if {[dict get $p r delay] < [dict get $best r delay]} { set best $p } }
+            set w [lrange [dict get $best widths] 0 end-2]
+            foreach x $inv { lappend w [format %.3f [expr {$k * $x}]] }
+            return [list [adders::project $a $w] [dict get $best point]]
+        }
+        default { error "adders::drive_sizes: unknown rule '$rule'" }
+    }
+}
+proc adders::rule_text {a rule} {
+    set vars [dict get $a vars]
+    switch -- [lindex $rule 0] {
+        least-energy { return "the post-layout point with the least energy per transition (ties: smaller area, then shorter delay)" }
+        md {
+            lassign $rule - k inv
+            return "[join [lrange $vars 0 end-2] {, }] of the post-layout minimum-delay (MD) point; Inverter block [join [lrange $vars end-1 end] {/}] = $k x ([join $inv {, }]) um, folded into fingers ($k x output drive)"
+        }
+    }
+}
+# Sizes a library cell is built with: "set <gen>_sizes {...}" in cells/<cell>/layout.tcl ("" if absent)
+proc adders::cell_sizes {a cell} {
+    set f [file join $sim::root cells $cell layout.tcl]
+    if {![file readable $f]} { return "" }
+    set fh [open $f r]; set t [read $fh]; close $fh
+    if {[regexp -line "^\\s*set\\s+[dict get $a gen]_sizes\\s+\\{(\[^\}\]*)\\}" $t -> w]} { return [string trim $w] }
+    return ""
 }

@@ -11,12 +11,19 @@
 #   -adder A     fa28 (default), facpl, or all (every adder whose generators exist)
 #   -mode M      full: to the MD point; ci: MS point + 2 constraint steps, small budget
 #   -jobs N      ngspice processes per curve (default: full min(cores, 2n), ci 2)
-#   -step S      constraint step (default 0.06 = 6 %)
+#   -step S      constraint step (default 0.03 = 3 %)
 #   -budget N    simulations per MADS run (default full 160, ci 24)
 #   -seed N      random seed of the optimiser (default 1)
 #   -post 0|1    post-layout curve (default 1)
 #   -kit 0|1     kit reference points (default 1)
 #   -out DIR     reports directory (default: full -> reports/, ci -> build/sizing/ci/reports)
+#   -drives 0|1  also lay out and simulate the library drive cells picked by the
+#                rules (adders.tcl) and the cells as committed (default full 1, ci 0)
+#   -report F    only rewrite the reports from a saved run (F = build/sizing/<mode>/results.tcl)
+#   -check 0|1   check the loop and exit 1 on a failure (default ci 1, full 0):
+#                every adder reaches MS + the requested steps, each step meets its
+#                constraint with a shorter delay than the step before, every point
+#                lays out, extracts and passes the bench post-layout, kit points measured
 # Bench: checks/sim/compare.tcl conditions (sizing/bench.tcl).  Work files:
 # build/sizing/.  Progress: one line per point and step.
 
@@ -26,7 +33,7 @@ foreach f {spice adders bench evaluator opt layout report} { source [file join $
 set T0 [clock milliseconds]
 
 # ---- options -----------------------------------------------------------------------
-set opts [dict create -adder fa28 -mode full -jobs "" -step 0.06 -budget "" -seed 1 -post 1 -kit 1 -out ""]
+set opts [dict create -adder fa28 -mode full -jobs "" -step 0.03 -budget "" -seed 1 -post 1 -kit 1 -out "" -drives "" -check "" -report ""]
 if {[llength $argv] % 2} { sim::die "sizing: options come in pairs (usage: tclsh sizing/run.tcl -adder fa28|facpl|all -mode full|ci)" }
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { sim::die "sizing: unknown option $k (known: [dict keys $opts])" }
@@ -36,12 +43,25 @@ set mode [dict get $opts -mode]
 if {$mode ni {full ci}} { sim::die "sizing: -mode must be full or ci, not '$mode'" }
 set step [dict get $opts -step]
 if {![string is double -strict $step] || $step <= 0 || $step >= 0.5} { sim::die "sizing: -step must be in (0, 0.5), not '$step'" }
-foreach k {-seed -post -kit} {
+if {[dict get $opts -drives] eq ""} { dict set opts -drives [expr {$mode eq "full"}] }
+if {[dict get $opts -check] eq ""} { dict set opts -check [expr {$mode eq "ci"}] }
+foreach k {-seed -post -kit -drives -check} {
     if {![string is integer -strict [dict get $opts $k]]} { sim::die "sizing: $k needs an integer" }
 }
 foreach k {-jobs -budget} {
     set v [dict get $opts $k]
     if {$v ne "" && (![string is integer -strict $v] || $v < 1)} { sim::die "sizing: $k needs a positive integer" }
+}
+if {[dict get $opts -report] ne ""} {
+    # rewrite the reports from a saved run (build/sizing/<mode>/results.tcl)
+    source [dict get $opts -report]
+    set sp::nruns [dict get $R(stats) run nruns]
+    set outdir [dict get $opts -out]
+    if {$outdir eq ""} { set outdir [expr {[dict get $R(opts) -mode] eq "full" ? "$sim::root/reports" : "$sim::root/build/sizing/ci/reports"}] }
+    file mkdir $outdir
+    report::write [file normalize $outdir] $R(curves) $R(stats) $R(kit) $R(opts) $R(total) $R(drives)
+    puts "sizing: reports rewritten in $outdir from [dict get $opts -report]"
+    exit 0
 }
 set sel [dict get $opts -adder]
 if {$sel eq "all"} {
@@ -77,15 +97,61 @@ file mkdir $build $outdir
 bench::init
 expr {srand([dict get $opts -seed])}
 proc say {msg} { puts $msg ; flush stdout }
+proc loadavg {} { set l "" ; catch { set fh [open /proc/loadavg r] ; set l [lrange [read $fh] 0 2] ; close $fh } ; return $l }
+set load0 [loadavg]
 
-# ---- one adder: pre-layout curve (+ layout of each point) ---------------------------------
+# ---- background layout + extraction of every point ------------------------------------------
+# Magic jobs at a time: the cores the ngspice pool leaves free, at least one.
+set bgkeys {}
+proc point_job {an a name w dir rcdir} {
+    global bgkeys
+    set key "$an $name"
+    lay::bg $key [lay::point_cmd $a $name $w $dir $rcdir] {apply {{key rc} {}}}
+    lappend bgkeys $key
+    return $key
+}
+
+# ---- kit references: extraction starts at once (in the background) ----------------------------
+set kitd [sim::pdk]/libs.ref/sky130_fd_sc_hd
+set kitnet [dict create]
+if {[dict get $opts -kit]} {
+    set t_k [clock milliseconds]
+    foreach c {fa_1 fa_2 fa_4} {
+        set cell sky130_fd_sc_hd__$c
+        # the same extraction (checks/extract_rc.tcl on the kit GDS) is reused while it is
+        # newer than the kit GDS and the script: ours (build/sizing/kit) or compare.tcl's (build/sim/rc/ref)
+        set how ""
+        foreach net [list $build/kit/$c/$cell.rc.spice $sim::root/build/sim/rc/ref/$cell.rc.spice] {
+            if {[file exists $net] && [file mtime $net] >= [file mtime $kitd/gds/sky130_fd_sc_hd.gds]
+                && [file mtime $net] >= [file mtime $sim::root/checks/extract_rc.tcl]} {
+                set how "extraction reused ([string map [list $sim::root/ {}] $net])"
+                break
+            }
+        }
+        if {$how eq ""} {
+            set net $build/kit/$c/$cell.rc.spice
+            set how "extracted"
+            file mkdir $build/kit/$c
+            lay::bg "kit $c" [lay::extract_cmd $cell $kitd/gds/sky130_fd_sc_hd.gds $build/kit/$c] {apply {{key rc} {}}}
+            lappend bgkeys "kit $c"
+        }
+        dict set kitnet $c [list $net $how]
+    }
+}
+
+# ---- pre-layout curve of each adder ----------------------------------------------------------
 set curves [dict create]   ;# "adder pre|post" -> list of point dicts
 set stats  [dict create]
+set alist  [dict create]
+set maxjobs 1
 foreach an $adders {
     set a [adders::get $an]
+    dict set alist $an $a
     set n [dict get $a n]
     set jobs [dict get $opts -jobs]
     if {$jobs eq ""} { set jobs [expr {$mode eq "full" ? min($ncores, 2 * $n) : 2}] }
+    set maxjobs [expr {max($maxjobs, $jobs)}]
+    lay::slots [expr {$ncores - $jobs}]
     say "sizing $an: $n widths [dict get $a vars], bounds lo {[dict get $a lo]} hi {[dict get $a hi]} ([dict get $a bounds_src]); mode $mode, step [expr {$step*100}] %, $jobs ngspice process(es), budget $budget sims/run"
     set work $build/$mode/$an
     file delete -force $work
@@ -93,29 +159,26 @@ foreach an $adders {
     set t_a [clock milliseconds]
     set runs0 $sp::nruns
     set pts {}
-    # MS point
-    set w [dict get $a lo]
-    set r [ev::eval1 $w]
-    if {![dict get $r ok]} { sim::die "sizing $an: MS point {$w} unusable: [dict get $r why] (decks in $work/pre)" }
-    set k 0
     proc addpoint {k dc w r t sims} {
-        global a work pts an
+        global a work pts an opts
         set name ${an}_sz[format %02d $k]
-        lassign [lay::build $a $name $w $work/layout/p$k] ok mag
-        set area [expr {$ok ? [lay::mag_area $mag] : ""}]
-        set p [dict create point $k constraint $dc widths $w r $r area $area name $name \
-               layout [expr {$ok ? $mag : ""}] layout_why [expr {$ok ? "" : $mag}] time $t sims $sims]
-        lappend pts $p
-        say [format "sizing %s point %d: %s widths {%s} area %s (%s sims, %.0f s)%s" $an $k \
-            [expr {$dc eq "" ? "MS" : [format "constraint %.1f ps" [expr {$dc*1e12}]]}] $w \
-            [expr {$area eq "" ? "-" : [format "%.2f um2" $area]}] $sims $t \
-            [expr {$ok ? "" : " -- $mag"}]]
+        set rcdir [expr {[dict get $opts -post] ? "$work/post/p$k" : ""}]
+        set key [point_job $an $a $name $w $work/layout/p$k $rcdir]
+        lappend pts [dict create point $k constraint $dc widths $w r $r area "" name $name job $key \
+            layout "" layout_why "" time $t sims $sims]
+        say [format "sizing %s point %d: %s widths {%s} (%s sims, %.0f s); layout + extraction started" $an $k \
+            [expr {$dc eq "" ? "MS" : [format "constraint %.1f ps" [expr {$dc*1e12}]]}] $w $sims $t]
         say [format "    D %.1f ps (SUM %.1f, COUT %.1f, worst %s)  P_rms %.3f uW  E %.3f fJ/transition" \
             [expr {[dict get $r delay]*1e12}] [expr {[dict get $r dsum]*1e12}] [expr {[dict get $r dcout]*1e12}] \
             [dict get $r worst] [expr {[dict get $r prms]*1e6}] [expr {[dict get $r energy]*1e15}]]
     }
+    # MS point
+    set w [dict get $a lo]
+    set r [ev::eval1 $w]
+    if {![dict get $r ok]} { sim::die "sizing $an: MS point {$w} unusable: [dict get $r why] (decks in $work/pre)" }
     addpoint 0 "" $w $r [expr {([clock milliseconds] - $t_a)/1000.0}] 1
     set md_reason ""
+    set infeasible 0
     for {set s 1} {$s <= $maxsteps} {incr s} {
         set prev [lindex $pts end]
         set dc [expr {[dict get $prev r delay] * (1 - $step)}]
@@ -125,6 +188,7 @@ foreach an $adders {
         lassign [opt::solve $a [dict get $prev widths] [dict get $prev r] $dc $budget $restarts say] w r
         set t [expr {([clock milliseconds] - $t1)/1000.0}]
         if {[opt::viol $r $dc] > 0} {
+            set infeasible $s
             set md_reason [format "no sizing met %.1f ps (best found: %s) after %d sims, %.0f s%s" [expr {$dc*1e12}] [opt::fmt $r $dc] [expr {$ev::nevals - $e1}] $t \
                 [expr {$mode eq "ci" ? " (ci budget, no restarts: not a proven MD)" : ""}]]
             say "sizing $an step $s: infeasible -- $md_reason; MD point is point [dict get $prev point]"
@@ -137,81 +201,214 @@ foreach an $adders {
     set t_pre [expr {([clock milliseconds] - $t_a)/1000.0}]
     dict set curves "$an pre" $pts
     dict set stats $an [dict create pre_time $t_pre pre_runs [expr {$sp::nruns - $runs0}] pre_sims $ev::nevals \
-        refused $ev::nrefused md $md_reason jobs $jobs templates [dict size $ev::templates] a $a]
+        refused $ev::nrefused md $md_reason infeasible $infeasible jobs $jobs templates [dict size $ev::templates] a $a t_start $t_a]
     say [format "sizing %s pre-layout: %d points, %d ngspice runs (%d refused by the generator, not simulated), %.0f s" \
         $an [llength $pts] [expr {$sp::nruns - $runs0}] $ev::nrefused $t_pre]
 
-    # ---- post-layout ------------------------------------------------------------------------
+    # ---- this adder's layouts (started in the background) and its post-layout curve ----------
+    set t_b [clock milliseconds]
+    lay::slots $ncores
+    set keys {} ; foreach p $pts { lappend keys [dict get $p job] }
+    lay::wait $keys
+    set t_w [clock milliseconds]
+    set items {} ; set lsecs 0.0 ; set qpts {}
+    foreach p $pts {
+        set k [dict get $p point]
+        set lsecs [expr {$lsecs + [lay::secs [dict get $p job]]}]
+        lassign [lay::build_result [dict get $p name] [dict get $p widths] $work/layout/p$k] ok mag
+        if {$ok} {
+            dict set p layout $mag ; dict set p area [lay::mag_area $mag]
+            if {[dict get $opts -post]} {
+                lassign [lay::extract_result sky130_tallrow__[dict get $p name] $work/post/p$k] eok net
+                if {$eok} {
+                    lappend items [list $k $net sky130_tallrow__[dict get $p name] $work/post/p$k/bench]
+                } else {
+                    dict set p layout_why $net
+                }
+            }
+        } else {
+            dict set p layout_why $mag
+            say "sizing $an point $k: FAIL $mag"
+        }
+        lappend qpts $p
+    }
+    set pts $qpts
+    dict set curves "$an pre" $pts
+    dict set stats $an layout_secs $lsecs
     if {[dict get $opts -post]} {
-        set t_b [clock milliseconds] ; set runs0 $sp::nruns
-        set id ${an}_post
-        sp::start $id $work/post "" $work/post/ngspice.stderr.log
+        set runs1 $sp::nruns
+        set res [lay::sim_many $items $jobs $work/postpool]
         set ppts {}
         foreach p $pts {
             set k [dict get $p point]
             set pp $p ; dict set pp r {} ; dict set pp status ""
-            if {[dict get $p layout] eq ""} {
+            if {[dict get $p layout_why] ne ""} {
                 dict set pp status [dict get $p layout_why]
                 say "sizing $an post point $k: FAIL [dict get $p layout_why]"
-                lappend ppts $pp ; continue
+            } else {
+                set r [dict get $res $k]
+                if {![dict get $r ok]} {
+                    dict set pp status "post-layout bench: [dict get $r why]"
+                    say "sizing $an post point $k: FAIL [dict get $pp status]"
+                } else {
+                    dict set pp r $r
+                    say [format "sizing %s post point %d: D %.1f ps (pre %.1f)  P_rms %.3f uW (pre %.3f)  E %.3f fJ  area %.2f um2" $an $k \
+                        [expr {[dict get $r delay]*1e12}] [expr {[dict get $p r delay]*1e12}] \
+                        [expr {[dict get $r prms]*1e6}] [expr {[dict get $p r prms]*1e6}] [expr {[dict get $r energy]*1e15}] [dict get $p area]]
+                }
             }
-            set cell sky130_tallrow__[dict get $p name]
-            lassign [lay::extract $cell [dict get $p layout] $work/post/p$k] ok net
-            if {!$ok} {
-                dict set pp status $net
-                say "sizing $an post point $k: FAIL $net"
-                lappend ppts $pp ; continue
-            }
-            set r [lay::sim_netlist $id $net $cell $work/post/p$k/bench]
-            if {![dict get $r ok]} {
-                dict set pp status "post-layout bench: [dict get $r why] (deck $work/post/p$k/bench/bench.spice)"
-                say "sizing $an post point $k: FAIL [dict get $pp status]"
-                lappend ppts $pp ; continue
-            }
-            dict set pp r $r
-            say [format "sizing %s post point %d: D %.1f ps (pre %.1f)  P_rms %.3f uW (pre %.3f)  E %.3f fJ  area %.2f um2" $an $k \
-                [expr {[dict get $r delay]*1e12}] [expr {[dict get $p r delay]*1e12}] \
-                [expr {[dict get $r prms]*1e6}] [expr {[dict get $p r prms]*1e6}] [expr {[dict get $r energy]*1e15}] [dict get $p area]]
             lappend ppts $pp
         }
-        sp::stop $id
         dict set curves "$an post" $ppts
-        dict set stats $an post_time [expr {([clock milliseconds] - $t_b)/1000.0}]
-        dict set stats $an post_runs [expr {$sp::nruns - $runs0}]
+        dict set stats $an post_runs [expr {$sp::nruns - $runs1}]
     }
+    set t_end [clock milliseconds]
+    dict set stats $an wait_time [expr {($t_w - $t_b)/1000.0}]
+    dict set stats $an post_time [expr {($t_end - $t_w)/1000.0}]
+    dict set stats $an total_time [expr {($t_end - $t_a)/1000.0}]
+    dict set stats $an total_runs [expr {$sp::nruns - $runs0}]
+    say [format "sizing %s done: %.0f s (pre-layout %.0f s, then waiting for layouts %.0f s, post-layout benches %.0f s), %d ngspice runs" \
+        $an [dict get $stats $an total_time] $t_pre [dict get $stats $an wait_time] [dict get $stats $an post_time] [dict get $stats $an total_runs]]
 }
 
-# ---- kit references -------------------------------------------------------------------------
+# ---- kit references on the same bench ---------------------------------------------------------
 set kit {}
 if {[dict get $opts -kit]} {
-    set t_k [clock milliseconds] ; set runs0 $sp::nruns
-    set kitd [sim::pdk]/libs.ref/sky130_fd_sc_hd
-    sp::start kit $build/kit "" $build/kit/ngspice.stderr.log
+    lay::wait $bgkeys
+    set items {}
+    dict for {c v} $kitnet {
+        lassign $v net how
+        if {![file exists $net]} { sim::die "sizing: kit sky130_fd_sc_hd__$c: extraction failed (log [file dirname $net]/sky130_fd_sc_hd__$c.extract.log)" }
+        lappend items [list $c $net sky130_fd_sc_hd__$c $build/kit/$c/bench]
+    }
+    set runs0 $sp::nruns ; set t_k [clock milliseconds]
+    set res [lay::sim_many $items $maxjobs $build/$mode/kitpool]
     foreach c {fa_1 fa_2 fa_4} {
         set cell sky130_fd_sc_hd__$c
-        # the kit extraction is reused while it is newer than the kit GDS and extract_rc.tcl
-        set net $build/kit/$c/$cell.rc.spice
-        if {[file exists $net] && [file mtime $net] >= [file mtime $kitd/gds/sky130_fd_sc_hd.gds]
-            && [file mtime $net] >= [file mtime $sim::root/checks/extract_rc.tcl]} {
-            set how "extraction reused"
-        } else {
-            lassign [lay::extract $cell $kitd/gds/sky130_fd_sc_hd.gds $build/kit/$c] ok net
-            if {!$ok} { sim::die "sizing: kit $cell: $net" }
-            set how "extracted"
-        }
-        set r [lay::sim_netlist kit $net $cell $build/kit/$c/bench]
-        if {![dict get $r ok]} { sim::die "sizing: kit $cell on the bench: [dict get $r why] (deck $build/kit/$c/bench/bench.spice)" }
+        set r [dict get $res $c]
+        if {![dict get $r ok]} { sim::die "sizing: kit $cell on the bench: [dict get $r why]" }
         set area [lay::lef_area $kitd/lef/sky130_fd_sc_hd.lef $cell]
         lappend kit [dict create cell $c r $r area $area]
         say [format "sizing kit %s (%s): D %.1f ps (SUM %.1f, COUT %.1f)  P_rms %.3f uW  E %.3f fJ  area %.2f um2" $c \
-            $how [expr {[dict get $r delay]*1e12}] [expr {[dict get $r dsum]*1e12}] [expr {[dict get $r dcout]*1e12}] \
+            [lindex [dict get $kitnet $c] 1] [expr {[dict get $r delay]*1e12}] [expr {[dict get $r dsum]*1e12}] [expr {[dict get $r dcout]*1e12}] \
             [expr {[dict get $r prms]*1e6}] [expr {[dict get $r energy]*1e15}] $area]
     }
-    sp::stop kit
-    dict set stats kit [dict create time [expr {([clock milliseconds] - $t_k)/1000.0}] runs [expr {$sp::nruns - $runs0}]]
+    dict set stats kit [dict create time [expr {([clock milliseconds] - $t_k)/1000.0}] runs [expr {$sp::nruns - $runs0}] jobs [expr {min($maxjobs, 3)}]]
+}
+
+# ---- drive cells ------------------------------------------------------------------------------
+# For each drive: the sizes its rule picks from this run's post-layout curve, and
+# the sizes the library cell is built with (cells/<cell>/layout.tcl).  With
+# -drives 1 both are laid out, extracted and simulated on the same bench.
+set drives {}
+foreach an $adders {
+    if {![dict exists $curves "$an post"]} continue
+    set a [dict get $alist $an]
+    foreach {cell rule} [dict get $a drives] {
+        lassign [adders::drive_sizes $a $rule [dict get $curves "$an post"]] dw from
+        set lib [adders::cell_sizes $a $cell]
+        set same ""
+        if {$dw ne "" && $lib ne "" && [llength $dw] == [llength $lib]} {
+            set same 1
+            foreach x $dw y $lib { if {abs($x - $y) > 1e-6} { set same 0 } }
+        }
+        lappend drives [dict create adder $an cell $cell rule $rule widths $dw from $from lib $lib same $same r {} area "" status ""]
+    }
+}
+if {[dict get $opts -drives] && [llength $drives]} {
+    set t_d [clock milliseconds] ; set runs0 $sp::nruns
+    set keys {} ; set ditems {}
+    set dd {}
+    foreach d $drives {
+        set a [dict get $alist [dict get $d adder]]
+        # the cell as committed if it exists, else the rule's sizes
+        set w [expr {[dict get $d lib] ne "" ? [dict get $d lib] : [dict get $d widths]}]
+        if {$w eq ""} { dict set d status "no sizes" ; lappend dd $d ; continue }
+        dict set d built $w
+        set name [dict get $d cell]
+        set dir $build/$mode/drives/$name
+        file delete -force $dir
+        lappend keys [point_job drive $a $name $w $dir/layout $dir/rc]
+        lappend dd $d
+    }
+    set drives $dd
+    lay::wait $keys
+    foreach d $drives {
+        if {[dict get $d status] ne ""} continue
+        set name [dict get $d cell] ; set dir $build/$mode/drives/$name
+        lassign [lay::build_result $name [dict get $d built] $dir/layout] ok mag
+        if {!$ok} { say "sizing drive $name: FAIL $mag" ; continue }
+        lassign [lay::extract_result sky130_tallrow__$name $dir/rc] ok net
+        if {!$ok} { say "sizing drive $name: FAIL $net" ; continue }
+        lappend ditems [list $name $net sky130_tallrow__$name $dir/bench]
+    }
+    set dres [lay::sim_many $ditems $maxjobs $build/$mode/drivepool]
+    set dd {}
+    foreach d $drives {
+        set name [dict get $d cell]
+        if {[dict exists $dres $name]} {
+            set r [dict get $dres $name]
+            dict set d area [lay::mag_area $build/$mode/drives/$name/layout/sky130_tallrow__$name.mag]
+            if {[dict get $r ok]} {
+                dict set d r $r
+                say [format "sizing drive %s {%s}: D %.1f ps  P_rms %.3f uW  E %.3f fJ  area %.2f um2" $name [dict get $d built] \
+                    [expr {[dict get $r delay]*1e12}] [expr {[dict get $r prms]*1e6}] [expr {[dict get $r energy]*1e15}] [dict get $d area]]
+            } else {
+                dict set d status "bench: [dict get $r why]"
+                say "sizing drive $name: FAIL bench: [dict get $r why]"
+            }
+        }
+        lappend dd $d
+    }
+    set drives $dd
+    dict set stats drives [dict create time [expr {([clock milliseconds] - $t_d)/1000.0}] runs [expr {$sp::nruns - $runs0}]]
+}
+
+# ---- checks (ci) --------------------------------------------------------------------------------
+set nbad 0
+if {[dict get $opts -check]} {
+    foreach an $adders {
+        set bad {}
+        set pre [dict get $curves "$an pre"]
+        if {[llength $pre] != $maxsteps + 1} {
+            lappend bad "[expr {[llength $pre] - 1}] of $maxsteps constraint steps met ([dict get $stats $an md])"
+        }
+        set prevd ""
+        foreach p $pre {
+            set d [dict get $p r delay] ; set dc [dict get $p constraint]
+            if {$dc ne "" && $d > $dc} { lappend bad [format "point %d: delay %.2f ps above its constraint %.2f ps" [dict get $p point] [expr {$d*1e12}] [expr {$dc*1e12}]] }
+            if {$prevd ne "" && $d >= $prevd} { lappend bad [format "point %d: delay %.2f ps not below the previous %.2f ps" [dict get $p point] [expr {$d*1e12}] [expr {$prevd*1e12}]] }
+            set prevd $d
+        }
+        if {[dict get $opts -post]} {
+            foreach p [dict get $curves "$an post"] {
+                if {[dict get $p r] eq ""} { lappend bad "post point [dict get $p point]: [dict get $p status]" }
+            }
+        }
+        set ds {}
+        foreach p $pre { lappend ds [format %.1f [expr {[dict get $p r delay]*1e12}]] }
+        if {[llength $bad]} {
+            incr nbad
+            say "FAIL sizing $an: [join $bad {; }]"
+        } else {
+            say "PASS sizing $an: MS + $maxsteps steps, pre-layout delays [join $ds { > }] ps, each within its constraint[expr {[dict get $opts -post] ? "; [llength $pre] points laid out, extracted and passing the bench post-layout" : ""}]"
+        }
+    }
+    if {[dict get $opts -kit]} {
+        if {[llength $kit] == 3} { say "PASS sizing kit: fa_1/fa_2/fa_4 measured on the bench" } else { incr nbad ; say "FAIL sizing kit: [llength $kit] of 3 kit cells measured" }
+    }
+    if {$sel eq "all"} {
+        foreach n [adders::names] { if {$n ni $adders} { say "NOTE sizing $n: not checked (its generators are not in the tree)" } }
+    }
 }
 
 # ---- outputs ----------------------------------------------------------------------------------
 set total [expr {([clock milliseconds] - $T0)/1000.0}]
-report::write $outdir $curves $stats $kit $opts $total
+dict set stats run [dict create load0 $load0 load1 [loadavg] cores $ncores total $total nruns $sp::nruns]
+# everything the report needs, so it can be rewritten without simulating again (-report FILE)
+set fh [open $build/$mode/results.tcl w]
+puts $fh [list array set R [list curves $curves stats $stats kit $kit opts $opts total $total drives $drives]]
+close $fh
+report::write $outdir $curves $stats $kit $opts $total $drives
 say [format "sizing done: %d ngspice runs, %.0f s; reports in %s" $sp::nruns $total $outdir]
+exit [expr {$nbad > 0}]
