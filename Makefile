@@ -76,7 +76,7 @@ facpl-swing: $(BUILD)/cells/facpl_1/rc/sky130_tallrow__facpl_1.rc.spice $(BUILD)
 	@tclsh checks/sim/facpl_swing.tcl
 
 # optimal power-delay curves of the adders (pre- and post-layout) -> reports/sizing*
-sizing: setup layout
+sizing: setup
 	@tclsh sizing/run.tcl -adder all -mode full
 
 # ---- Liberty (issue 5): char/README.md ----------------------------------------------------
