@@ -11,9 +11,11 @@
 #   Poly across the middle rail as sdff_1: I2/T4p (clkn), C2clk-p up through the
 #   break in row 1 (clkp contact there), C2d/I6 (S1).
 # Row-1 wiring of the mux from the channel router (tools/chanroute.tcl, spec
-# tests/cases/route/edff_1_row1.tcl; a first version of the router); everything else as sdff_1.
+# tests/cases/route/edff_1_row1.tcl), with an empty met1 spot kept over the D pin; the
+# clock/output part reworked by hand so CLK gets a met1 pad right of the clkn node (pin
+# access for the block router, block/signoff/pin_access.tcl); row 0 as sdff_1.
 tr::frame edff_1 14
-tr::slots 25 [dict create 19 0.065 20 0.065]   ;# row-1 break at column 9 passes the C2clk-p poly
+tr::slots 26 [dict create 19 0.065 20 0.065]   ;# row-1 break at column 9 passes the C2clk-p poly; slot 25: CLK's pad
 set W 0.42
 # ---- devices ---------------------------------------------------------------
 # row 0: latches
@@ -114,12 +116,15 @@ tr::node_rail 0 phvt 11
 tr::vpwr_stub 1 2
 tr::vpwr_stub 1 8
 tr::node_rail 1 phvt 11
-# ---- clkn (row 1: I1 -> I2 gate; row 0 through the column-8 poly)
+# ---- clkn (row 1: I1 -> I2 gate along li1 hi; the n strip over met1 L to position 22 and
+#      up there, so that CLK's met1 pad right of the clkn node has room; row 0 through the
+#      column-8 poly)
 tr::ptap 1 12 hi
 tr::ntap 1 12 L
 tr::li_run 1 hi 17 24
-tr::m1_rise 1 24 L hi
-tr::via 1 hi 24
+tr::m1_run 1 L 22 24
+tr::m1_rise 1 22 L hi
+tr::via 1 hi 22
 tr::m1_run 0 lo 3 5
 tr::m1_run 0 H2 5 19
 tr::m1_rise 0 5 lo H2
@@ -143,26 +148,23 @@ tr::m1_run 0 hi 7 17
 tr::m1_rise 0 7 lo hi
 tr::via 0 lo 7
 tr::via 0 hi 17
-tr::m1_run 1 H2 18 19
-tr::m1_rise 1 18 H2 U
-tr::m1_rise 1 19 lo H2
-tr::via 1 lo 19
+tr::m1_rise 1 18 lo U   ;# row-1 strips joined over the node itself (met1 stays off position 19)
+tr::via 1 lo 18
 # ---- db (row 0 node 0 to the band; row 1 reaches it at position 0)
 tr::ptap 0 0 hi
 tr::ptap 0 0 band
 tr::ntap 0 0 lo
 tr::li_rise 0 0 lo hi
 tr::band_pass 1 0
-# ---- wiring: row 1 (router output) -----------------------------------------------
+# ---- wiring: row 1 (router output; an empty met1 spot is kept over the D pin) ------
 # ---- db
 tr::ntap 1 5 lo
 tr::ptap 1 5 hi
 tr::li_rise 1 10 lo hi
-tr::ptap 1 4 U
 tr::ptap 1 5 U
-tr::m1_run 1 U 6 10
-tr::m1_rise 1 6 H2 U
-tr::m1_run 1 H2 0 6
+tr::m1_run 1 U 9 10
+tr::m1_rise 1 9 H2 U
+tr::m1_run 1 H2 0 9
 tr::m1_rise 1 0 hi H2
 tr::via 1 hi 0
 # ---- deb (I3 output to the D-side p select and the Q-side n select)
@@ -171,25 +173,26 @@ tr::li_run 1 hi 2 5
 tr::ntap 1 1 L
 tr::m1_rise 1 2 L hi
 tr::via 1 hi 2
-tr::m1_run 1 L 2 12
-tr::m1_rise 1 12 L lo
+tr::via 1 hi 5
+tr::m1_run 1 hi 5 6
+tr::m1_rise 1 6 lo hi
+tr::m1_run 1 lo 6 12
 tr::via 1 lo 12
 tr::li_run 1 lo 12 13
 # ---- DE (I3 gate, D-side n select, Q-side p select)
 tr::li_run 1 lo 3 5
 tr::via 1 lo 4
-tr::m1_rise 1 4 lo hi
-tr::m1_run 1 hi 4 12
-tr::via 1 hi 12
-tr::li_run 1 hi 12 13
+tr::m1_rise 1 4 L lo
+tr::m1_run 1 L 4 14
+tr::m1_rise 1 14 L hi
+tr::via 1 hi 14
+tr::li_run 1 hi 13 14
 # ---- D
 tr::li_run 1 hi 7 8
 # ---- Q (output inverter node to the hold gate, met1 over the n strip)
 tr::ptap 1 10 U
 tr::ntap 1 10 L
-tr::m1_run 1 L 20 21
-tr::m1_run 1 U 20 21
-tr::m1_rise 1 21 L U
+tr::m1_rise 1 20 L U
 tr::m1_run 1 L 16 20
 tr::m1_rise 1 16 L lo
 tr::via 1 lo 16
@@ -197,8 +200,12 @@ tr::li_run 1 lo 15 16
 # ---- pins (li1 holding an hd track point) ---------------------------------------
 tr::pin DE  [expr {[tr::ax 4] - 0.05}] [tr::ly 1 lo] input
 tr::pin D   [expr {[tr::ax 8] - 0.05}] [tr::ly 1 hi] input
-set cx [tr::ax 23]; set cy [tr::ly 1 lo]
-tr::pin_in CLK [tr::trackx [expr {$cx + 0.05}]] [tr::tracky [expr {$cy + 0.1}]] [expr {$cx - 0.085}] [expr {$cy - 0.165}] [expr {$cx + 0.085}] [expr {$cy + 0.165}] input
+# CLK: li1 from the I1 contact past the clkn node to a met1 pad (the router's access point, as sdff_1)
+set cy [tr::ly 1 lo]
+tr::li_run 1 lo 23 25
+tr::via 1 lo 25
+tr::m1_run 1 lo 24 25   ;# met1.6: the pad alone is below the minimum area
+tr::pin_in CLK [tr::trackx [tr::ax 24]] [tr::tracky [expr {$cy + 0.1}]] [expr {[tr::ax 23] - 0.085}] [expr {$cy - 0.165}] [expr {[tr::ax 25] + 0.085}] [expr {$cy + 0.165}] input
 # Q: a stub from the Q n strip to the track left of it
 set qy [tr::tracky [expr {$tr::cell_h - 0.51}]]
 tr::li_path [list [tr::ax 20] $qy [tr::trackx [expr {[tr::ax 20] - 0.18}]] $qy]

@@ -62,9 +62,11 @@ MACRO sky130_tallrow__edff_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER met1 ;
+        RECT 1.085 4.795 3.615 5.025 ;
+        RECT 1.130 4.585 1.270 4.795 ;
         RECT 1.055 4.355 1.345 4.585 ;
-        RECT 1.130 4.045 1.270 4.355 ;
-        RECT 1.085 3.815 3.185 4.045 ;
+        RECT 3.430 4.045 3.570 4.795 ;
+        RECT 3.355 3.815 3.645 4.045 ;
     END
   END DE
   PIN D
@@ -81,8 +83,8 @@ MACRO sky130_tallrow__edff_1
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
     PORT
-      LAYER li1 ;
-        RECT 5.615 4.305 5.785 4.635 ;
+      LAYER met1 ;
+        RECT 5.815 4.355 6.305 4.585 ;
     END
   END CLK
   PIN Q
@@ -92,11 +94,11 @@ MACRO sky130_tallrow__edff_1
     ANTENNADIFFAREA 0.252000 ;
     PORT
       LAYER met1 ;
-        RECT 3.845 4.795 5.355 5.025 ;
+        RECT 3.845 4.795 5.155 5.025 ;
         RECT 3.890 4.585 4.030 4.795 ;
         RECT 3.815 4.355 4.105 4.585 ;
-        RECT 5.170 3.365 5.310 4.795 ;
-        RECT 4.865 3.135 5.355 3.365 ;
+        RECT 4.940 3.365 5.080 4.795 ;
+        RECT 4.865 3.135 5.155 3.365 ;
     END
   END Q
   OBS
@@ -110,7 +112,7 @@ MACRO sky130_tallrow__edff_1
         RECT 0.655 3.765 1.515 4.095 ;
         RECT 0.655 2.975 0.825 3.765 ;
         RECT 1.115 2.975 1.285 3.335 ;
-        RECT 2.035 2.975 2.205 3.335 ;
+        RECT 2.035 2.975 2.205 3.305 ;
         RECT 2.495 2.975 2.665 5.185 ;
         RECT 3.875 4.855 4.045 5.355 ;
         RECT 4.335 4.635 4.505 5.185 ;
@@ -122,7 +124,8 @@ MACRO sky130_tallrow__edff_1
         RECT 2.955 4.305 3.355 4.635 ;
         RECT 3.645 4.305 4.045 4.635 ;
         RECT 4.335 4.305 4.800 4.635 ;
-        RECT 2.955 3.765 3.355 4.095 ;
+        RECT 5.615 4.305 6.245 4.635 ;
+        RECT 3.185 3.765 3.585 4.095 ;
         RECT 4.105 3.765 6.015 4.095 ;
         RECT 3.875 2.975 4.045 3.335 ;
         RECT 4.335 2.805 4.505 3.335 ;
@@ -165,23 +168,22 @@ MACRO sky130_tallrow__edff_1
         RECT 5.845 0.255 6.015 0.805 ;
         RECT 0.000 -0.085 6.440 0.085 ;
       LAYER met1 ;
-        RECT 0.595 4.795 3.155 5.025 ;
-        RECT 5.785 4.795 6.075 5.025 ;
+        RECT 0.595 4.795 0.885 5.025 ;
+        RECT 5.355 4.795 6.075 5.025 ;
         RECT 0.670 4.045 0.810 4.795 ;
-        RECT 2.970 4.585 3.110 4.795 ;
-        RECT 2.895 4.355 3.185 4.585 ;
-        RECT 4.570 4.355 4.860 4.585 ;
+        RECT 1.545 4.355 3.185 4.585 ;
+        RECT 4.275 4.355 4.565 4.585 ;
+        RECT 1.590 4.045 1.730 4.355 ;
         RECT 0.135 3.815 0.425 4.045 ;
         RECT 0.595 3.815 0.885 4.045 ;
+        RECT 1.285 3.815 1.775 4.045 ;
         RECT 0.210 3.660 0.350 3.815 ;
-        RECT 4.645 3.660 4.785 4.355 ;
-        RECT 5.860 4.045 6.000 4.795 ;
-        RECT 5.785 3.815 6.075 4.045 ;
-        RECT 0.210 3.520 1.730 3.660 ;
-        RECT 1.590 3.365 1.730 3.520 ;
-        RECT 4.350 3.520 4.785 3.660 ;
-        RECT 4.350 3.365 4.490 3.520 ;
-        RECT 1.545 3.135 2.725 3.365 ;
+        RECT 0.210 3.520 2.420 3.660 ;
+        RECT 2.280 3.365 2.420 3.520 ;
+        RECT 4.350 3.365 4.490 4.355 ;
+        RECT 5.400 4.045 5.540 4.795 ;
+        RECT 5.325 3.815 5.615 4.045 ;
+        RECT 2.235 3.135 2.725 3.365 ;
         RECT 4.275 3.135 4.565 3.365 ;
         RECT 0.395 2.075 1.345 2.305 ;
         RECT 4.275 2.075 5.355 2.305 ;

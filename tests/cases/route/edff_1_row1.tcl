@@ -1,8 +1,9 @@
-# tools/chanroute.tcl spec: row 1 of edff_1 (the wiring in cells/edff_1/layout.tcl came from this)
-# row 1 of edff (25 positions): deb(1) -c1 I3- rail(2) -c2 (lo DE/hi deb)- a -c3 D- db(4)~db(5)~db(6) -c6 (lo deb/hi DE)- b -c7 Q- rail(8) -c8 I2- clkp(9) | Q(10) -c10 I6- rail -c11 I1- clkn(12)
+# tools/chanroute.tcl spec: row 1 of edff_1, left part (db, deb, DE, D) with an empty met1 spot
+# kept over the D pin (accD) for the block router's pin access; the right part (clkp, Q, clkn,
+# CLK) is fixed here as it was before its pin-access rework, which was done by hand in layout.tcl.
 set npos 25
-set nodes_n {2 deb 4 VGND 8 db 10 db 12 db 16 VGND 18 clkp 20 Q 22 VGND 24 clkn}
-set nodes_p {2 deb 4 VPWR 8 db 10 db 12 db 16 VPWR 18 clkp 20 Q 22 VPWR 24 clkn}
+set nodes_n {2 deb 4 VGND 8 db 10 db 16 VGND 18 clkp 20 Q 22 VGND 24 clkn}
+set nodes_p {2 deb 4 VPWR 8 db 10 db 16 VPWR 18 clkp 20 Q 22 VPWR 24 clkn}
 set fixed {
  {DE li lo 5} {deb li hi 5} {deb li lo 13} {DE li hi 13}
  {clkn li hi 17} {clkp li lo 19} {CLK li lo 23}
@@ -12,12 +13,13 @@ set fixed {
  {clkn m1 L 24} {clkn m1 lo 24} {clkn m1 hi 24}
  {VPWR m1 U 4} {VPWR m1 U 16}
  {db li hi 0}
+ {accD m1 hi 8} {D li hi 8}
 }
-proc pins {} { set l {or}; foreach p {0 2 4 6 8 10 12 14} { foreach v {lo hi} { lappend l [list li $v $p] } }; return $l }
-set nets {}
-lappend nets db  {{{li hi 0}} {{or {li L 8} {li L 10} {li L 12}}} {{or {li U 8} {li U 10} {li U 12}}}}
-lappend nets deb {{{li hi 5}} {{li lo 13}} {{li L 2}} {{li U 2}}}
-lappend nets DE  [list {{li lo 5}} {{li hi 13}} {{or {li lo 3} {li hi 3}}} [list [pins]]]
-lappend nets Q   {{{m1 L 20}} {{or {li hi 15} {li lo 15}}}}
-lappend nets D   [list {{or {li hi 7} {li lo 7}}} [list [pins]]]
+set nets {
+ db  {{{li hi 0}} {{li L 8} {li L 10}} {{li U 8} {li U 10}}}
+ deb {{{li hi 5}} {{li lo 13}} {{li L 2}} {{li U 2}}}
+ DE  {{{li lo 5}} {{li hi 13}} {{or {li lo 3} {li hi 3}}} {{or {li lo 4} {li hi 4}}}}
+ Q   {{{m1 L 20}} {{or {li hi 15} {li lo 15}}}}
+ D   {{{li hi 8}} {{or {li hi 7} {li lo 7}}}}
+}
 set order {db deb DE Q D}
