@@ -128,8 +128,10 @@ proc search {N tree targets} {
         lassign [split $k ,] layer lev p
         foreach nb [nbrs $N $layer $lev $p] {
             lassign $nb l2 v2 q c
-            if {[hard $N $l2 $v2 $q]} continue
             set k2 [key $l2 $v2 $q]
+            # a target (the net's own contact or strip) is reachable even when drawn beside
+            # another fixed shape on purpose (e.g. a contact moved off its column by dx)
+            if {![dict exists $tset $k2] && [hard $N $l2 $v2 $q]} continue
             set nd [expr {$d + $c + [soft $N $k2 $l2 $v2 $q]}]
             if {![dict exists $dist $k2] || $nd < [dict get $dist $k2] - 1e-9} {
                 dict set dist $k2 $nd; dict set prev $k2 $k
@@ -180,14 +182,17 @@ proc conflicts {} {
     set bad {}
     dict for {k ns} $::use {
         lassign [split $k ,] l v p
-        set all $ns
-        if {[dict exists $::occ0 $k]} { lappend all [dict get $::occ0 $k] }
-        foreach q [list [expr {$p+1}]] {
-            set kk [key $l $v $q]
-            if {[dict exists $::use $kk]} { set all [concat $all [dict get $::use $kk]] }
-            if {[dict exists $::occ0 $kk]} { lappend all [dict get $::occ0 $kk] }
+        set kk [key $l $v [expr {$p+1}]]
+        foreach {a b} [list $k $k $k $kk] {
+            # two points: the nets on them; two fixed shapes beside each other are the cell's own business
+            if {$a ne $b && [dict exists $::occ0 $a] && [dict exists $::occ0 $b]} continue
+            set all {}
+            foreach x [list $a $b] {
+                if {[dict exists $::use $x]} { set all [concat $all [dict get $::use $x]] }
+                if {[dict exists $::occ0 $x]} { lappend all [dict get $::occ0 $x] }
+            }
+            if {[llength [lsort -unique $all]] > 1} { lappend bad $k; break }
         }
-        if {[llength [lsort -unique $all]] > 1} { lappend bad $k }
     }
     return $bad
 }
