@@ -83,11 +83,11 @@ Ours: **pending: cells/sedff_1/sky130_tallrow__sedff_1.v and .cdl not there yet*
 | metric | ours sky130_tallrow__edff_1 | kit sky130_fd_sc_hd__edfxtp_1 |
 |---|---:|---:|
 | area (um^2) | 35.0336 (6.440 x 5.440 um, lib/lef/sky130_tallrow__edff_1.lef) | 30.0288 (11.040 x 2.720 um, kit LEF) |
-| CLK-to-Q, Q rise (ps) | 435.1 (435.1-435.2, n=3) | 339.0 (339.0-339.0, n=3) |
-| CLK-to-Q, Q fall (ps) | 449.4 (449.4-449.5, n=3) | 389.4 (389.4-389.5, n=3) |
-| C(CLK) rise / fall (fF) | 1.62 / 1.61 | 1.95 / 1.94 |
-| C(D) rise / fall (fF) | 1.70 / 1.72 | 2.05 / 2.08 |
-| C(DE) rise / fall (fF) | 3.71 / 3.76 | 3.69 / 3.71 |
+| CLK-to-Q, Q rise (ps) | 437.1 (437.1-437.2, n=3) | 339.0 (339.0-339.0, n=3) |
+| CLK-to-Q, Q fall (ps) | 451.2 (451.1-451.2, n=3) | 389.4 (389.4-389.5, n=3) |
+| C(CLK) rise / fall (fF) | 1.80 / 1.80 | 1.95 / 1.94 |
+| C(D) rise / fall (fF) | 1.69 / 1.71 | 2.05 / 2.08 |
+| C(DE) rise / fall (fF) | 4.36 / 4.42 | 3.69 / 3.71 |
 
 ## accbit_1 vs fa_1 + sdfxtp_1
 
