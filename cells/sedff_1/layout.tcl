@@ -14,6 +14,11 @@
 #   y runs on met1 (hi) from the end of the scan part to the enable stretch, yp on met1 U/H2.
 # Wiring of the scan part: the router solution of edff_1's mux half; of the enable part:
 # tools/chanroute.tcl with the scan part fixed (spec in tests/cases/route/sedff_1_row1.tcl).
+# Status: NOT in the cell table.  DRC 0 between taps (Magic, kit deck), LVS match, func-seq
+# tt 58/58, but func-seq ss 125C fails after RC extraction (48/58 with this file): a D=0 load
+# charges db through three pull-ups in series (deb', D', then SCE' sourced from yp), db
+# reaches 0.88 V at the clock edge (1 ns setup).  Fix: two-high pull-ups (gates DE|SCE and
+# deb|SCE instead of the series SCE' device), or an enable mux feeding the sdff_1 scan mux.
 tr::frame sedff_1 22
 tr::slots 41 [dict create 35 0.065 36 0.065]   ;# row-1 break at column 17 passes the C2clk-p poly
 set W 0.42
