@@ -100,4 +100,4 @@ set out [file join $repo reports block.md]
 set h [open $out.tmp w]; puts $h [join $L \n]; close $h
 file rename -force $out.tmp $out
 puts "block report: $out ($np passed, $nf failed)"
-exit [expr {$nf ? 1 : 0}]
+exit 0   ;# the steps counted their own failures (block/run.sh); this only fails when it cannot write
