@@ -28,6 +28,13 @@ foreach fl $flavors {
 }
 set lib [expr {[file readable $W/tallrow/liberty.txt] ? [string trim [slurp $W/tallrow/liberty.txt]] : "?"}]
 set devlib [expr {![string match $repo/lib/* $lib]}]
+# committed = the file in the repository's lib/ and tracked by git with no local change
+set libstate committed
+if {$devlib} { set libstate "outside lib/" } elseif {[catch {exec git -C $repo ls-files --error-unmatch $lib}]} {
+    set libstate "not committed"
+} elseif {[catch {exec git -C $repo diff --quiet HEAD -- $lib}]} { set libstate "changed since commit" }
+set libcells {}
+if {[file readable $lib]} { foreach {- c} [regexp -all -inline {cell\s*\(\s*"?sky130_tallrow__([A-Za-z0-9_]+)} [slurp $lib]] { lappend libcells $c } }
 
 proc fmt {fl k scale digits} {
     upvar m m
@@ -41,8 +48,9 @@ lappend L "RTL \`block/rtl/acc8.v\` (structural: each role is a \`TR_<cell>\` ma
 lappend L "clock 5.0 ns (\`block/constraint.sdc\`), core sized for [expr {[info exists ::env(BLOCK_UTIL)] ? $::env(BLOCK_UTIL) : 0.45}] utilisation of the synthesised area, core height a whole number of double rows (5.44 um)."
 lappend L "Flavor **tallrow**: our cells (LEF lib/lef, GDS build/cells, Liberty \`[string map [list $repo/ {}] $lib]\`), SITE unithddbl added, tap2h columns, fill2h then kit fillers, tie2h."
 lappend L "Flavor **kit**: the same RTL with every role on the kit's cell of the same function, the platform's taps, fillers and ties." ""
+lappend L "Liberty of the tallrow flavor: \`[string map [list $repo/ {}] $lib]\` ($libstate); our cells in it ([llength $libcells]): [join [lsort $libcells] {, }]." ""
 if {$devlib} {
-    lappend L "> **The tallrow figures below use a development Liberty ([string map [list $repo/ {}] $lib]), not a characterised one: timing and power of our cells in them are placeholders. Only the areas are real (from the LEFs).**" ""
+    lappend L "> **The tallrow figures below use a development Liberty ([string map [list $repo/ {}] $lib]), not the repository's lib/: check where it came from before trusting timing and power.**" ""
 }
 if {[info exists ::env(TR_EXCLUDE_USER)] && [string trim $::env(TR_EXCLUDE_USER)] ne ""} {
     lappend L "> **Run with TR_EXCLUDE=\"$::env(TR_EXCLUDE_USER)\": these cells were treated as not landed (kit stand-ins used instead).**" ""
