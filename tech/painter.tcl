@@ -804,3 +804,15 @@ proc tr::li_fill {row p} {
     lassign [yspan [ly $row lo] [ly $row hi] $h] ya yb
     rect locali [snap [ax $p]] $ya [snap [ax [expr {$p+1}]]] $yb
 }
+# a pin's own met1 pad: li1 -> met1 contact at a position/level whose pad is taller by
+# `ext` toward level `toward` (a lone mcon pad, 0.29 x 0.23, is below met1.6's 0.083 um2).
+# The router lands its via there (block/signoff/pin_access.tcl), so keep the neighbours free.
+proc tr::pin_pad {row lev p toward {ext 0.07}} {
+    variable mcon; variable m1_enc_mcon; variable m1_enc_mcon_end
+    via $row $lev $p
+    set x [ax $p]; set y [ly $row $lev]; set yt [ly $row $toward]
+    set hx [expr {$mcon/2.0 + $m1_enc_mcon_end}]; set hy [expr {$mcon/2.0 + $m1_enc_mcon}]
+    if {$yt > $y} { set ya [expr {$y - $hy}]; set yb [expr {$y + $hy + $ext}] } \
+    else          { set ya [expr {$y - $hy - $ext}]; set yb [expr {$y + $hy}] }
+    rect metal1 [snap [expr {$x-$hx}]] [snap $ya] [snap [expr {$x+$hx}]] [snap $yb]
+}

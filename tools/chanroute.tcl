@@ -157,6 +157,17 @@ proc route_net {N} {
         }
         lappend gkeys $ks; lappend gor $isor
     }
+    # start from a group that is not an "any of" group: an "or" group as the start would
+    # mark all of its alternatives as used (and block them for other nets)
+    set i0 [lsearch -exact $gor 0]
+    if {$i0 < 0} {
+        # every group is an "or": start from the first alternative of the first one
+        set i0 0; lset gkeys 0 [list [lindex $gkeys 0 0]]; lset gor 0 0
+    }
+    if {$i0 > 0} {
+        set gkeys [linsert [lreplace $gkeys $i0 $i0] 0 [lindex $gkeys $i0]]
+        set gor [linsert [lreplace $gor $i0 $i0] 0 0]
+    }
     set tree [lindex $gkeys 0]
     foreach k $tree { use_add $k $N }
     set rest [lrange $gkeys 1 end]; set ror [lrange $gor 1 end]
@@ -253,6 +264,16 @@ proc runs {ps} {
 }
 foreach N $order {
     puts "# ---- $N"
+    # which alternative of each "any of" group the net took (contact levels, pin points)
+    foreach g [dict get $nets $N] {
+        foreach pt $g {
+            if {[lindex $pt 0] ne "or"} continue
+            foreach a [lrange $pt 1 end] {
+                set k [key {*}$a]
+                if {[dict exists $use $k] && $N in [dict get $use $k]} { puts "# chosen $N $a" }
+            }
+        }
+    }
     set H [dict create]; set V [dict create]; set out {}
     dict for {e n} $edges {
         if {$n ne $N} continue

@@ -28,25 +28,25 @@ on every input, **4 fF on every output**.
 
 | metric | ours sky130_tallrow__sdff_1 | kit sky130_fd_sc_hd__sdfxtp_1 |
 |---|---:|---:|
-| area (um^2) | 30.0288 (5.520 x 5.440 um, lib/lef/sky130_tallrow__sdff_1.lef) | 26.2752 (9.660 x 2.720 um, kit LEF) |
-| CLK-to-Q, Q rise (ps) | 399.6 (399.5-399.7, n=4) | 319.1 (319.1-319.2, n=4) |
-| CLK-to-Q, Q fall (ps) | 427.9 (427.7-428.1, n=4) | 311.5 (311.5-311.5, n=4) |
-| C(CLK) rise / fall (fF) | 1.62 / 1.61 | 1.94 / 1.94 |
-| C(D) rise / fall (fF) | 1.83 / 1.86 | 1.96 / 1.99 |
-| C(SCD) rise / fall (fF) | 1.44 / 1.44 | 1.83 / 1.77 |
-| C(SCE) rise / fall (fF) | 3.87 / 3.78 | 3.78 / 3.84 |
+| area (um^2) | 32.5312 (5.980 x 5.440 um, lib/lef/sky130_tallrow__sdff_1.lef) | 26.2752 (9.660 x 2.720 um, kit LEF) |
+| CLK-to-Q, Q rise (ps) | 399.0 (398.9-399.0, n=4) | 319.1 (319.1-319.2, n=4) |
+| CLK-to-Q, Q fall (ps) | 427.5 (427.4-427.8, n=4) | 311.5 (311.5-311.5, n=4) |
+| C(CLK) rise / fall (fF) | 1.78 / 1.77 | 1.94 / 1.94 |
+| C(D) rise / fall (fF) | 1.82 / 1.84 | 1.96 / 1.99 |
+| C(SCD) rise / fall (fF) | 1.43 / 1.44 | 1.83 / 1.77 |
+| C(SCE) rise / fall (fF) | 3.94 / 3.85 | 3.78 / 3.84 |
 
 ## sdff_2 vs sdfxtp_2
 
 | metric | ours sky130_tallrow__sdff_2 | kit sky130_fd_sc_hd__sdfxtp_2 |
 |---|---:|---:|
-| area (um^2) | 32.5312 (5.980 x 5.440 um, lib/lef/sky130_tallrow__sdff_2.lef) | 27.5264 (10.120 x 2.720 um, kit LEF) |
-| CLK-to-Q, Q rise (ps) | 367.8 (367.8-367.9, n=4) | 315.9 (315.8-315.9, n=4) |
-| CLK-to-Q, Q fall (ps) | 434.5 (434.4-434.7, n=4) | 320.0 (320.0-320.0, n=4) |
-| C(CLK) rise / fall (fF) | 1.61 / 1.60 | 1.94 / 1.94 |
-| C(D) rise / fall (fF) | 1.84 / 1.87 | 1.96 / 1.99 |
-| C(SCD) rise / fall (fF) | 1.41 / 1.42 | 1.84 / 1.78 |
-| C(SCE) rise / fall (fF) | 3.83 / 3.74 | 3.79 / 3.84 |
+| area (um^2) | 35.0336 (6.440 x 5.440 um, lib/lef/sky130_tallrow__sdff_2.lef) | 27.5264 (10.120 x 2.720 um, kit LEF) |
+| CLK-to-Q, Q rise (ps) | 369.5 (369.4-369.5, n=4) | 315.9 (315.8-315.9, n=4) |
+| CLK-to-Q, Q fall (ps) | 434.7 (434.6-434.9, n=4) | 320.0 (320.0-320.0, n=4) |
+| C(CLK) rise / fall (fF) | 1.78 / 1.77 | 1.94 / 1.94 |
+| C(D) rise / fall (fF) | 1.82 / 1.84 | 1.96 / 1.99 |
+| C(SCD) rise / fall (fF) | 1.43 / 1.44 | 1.84 / 1.78 |
+| C(SCE) rise / fall (fF) | 3.94 / 3.85 | 3.79 / 3.84 |
 
 ## sdffr_1 vs sdfrtp_1
 
