@@ -1,8 +1,11 @@
 # accbit's scan flops: the layouts of sdff_1 and sdff_2 (same devices, poly and wiring as
 # cells/sdff_1/layout.tcl and cells/sdff_2/layout.tcl) with D internal: no D pin, and D's li1
 # brought to an mcon on the top row's U level at x = 1.66 (position 6), where the accbit generator
-# puts the met1 island and via1 of the SUM strap.  Each procedure paints at tr::x_org = 0 and
-# returns the x of the island.
+# puts the met1 island and via1 of the SUM strap.  sdff_1's copy has one more change to make room
+# for D's li1 rise at position 6: SCE's two hi-level gate contacts (I3, mux1p) become one poly
+# block between columns 1 and 2 with one contact.  Each procedure paints at tr::x_org = 0 and
+# returns the x of the island.  Both keep their originals' pin positions, so they share their
+# pin-access limits (CLK and SCD under the flop's met1; block/signoff/pin_access.tcl).
 set acc_flop_sites {sdff_1 12 sdff_2 13}
 
 proc acc_flop_sdff_1 {} {
