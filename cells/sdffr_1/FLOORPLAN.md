@@ -59,3 +59,12 @@ too.  What a 36-device sdffr_1 needs on that base, found while trying it:
    C2clk-p at column 8 is fed) needs two more row-1 break columns; the row-1 right part
    (clkp | Q -I6- S -I1- clkn) has room for one at its right end.
 Not laid out in this session.
+
+Router attempt (same session): `tests/cases/route/sdffr_1_row0.tcl` is row 0 with the master
+break (master `c1n [M1] c1r [RB] VGND [I4n | p break] M1/VPWR [n bridge | I4p] M1`, one gateless
+column before T4, slave NAND as in 1.), RESET_B as two met1 pads for a met2 strap, 29 positions
+(16 sites).  `tclsh tools/chanroute.tcl tests/cases/route/sdffr_1_row0.tcl` leaves 10 conflicts
+after 400 passes (li/m1 hi around the master RB column and the slave S0/S1 end); variants with
+clkn on met2 too, or without the gateless column, left 8-16.  Row 0 needs either a hand
+assignment or more room (a 17th site), and row 1's right part has to move one column right so
+T4p / C2clk-p / C2d stay under I2 / the clkp feed / I6.
