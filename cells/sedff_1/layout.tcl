@@ -1,28 +1,38 @@
 # sky130_tallrow__sedff_1: rising-edge scan flip-flop with data enable
 #   (CLK D DE SCD SCE -> Q; SCE high loads SCD, else DE high loads D, DE low holds Q).
-# One complex gate in front of the master latch:
+# Input stage (the kit's sedfxtp topology): an inverting enable mux drives ym = !(DE ? D : Q)
+#   (2-high both sides), a transmission gate (sceb n / SCE p) passes ym to db, and a
+#   tristate SCD stage (SCE.SCD n / sceb'.SCD' p) drives db when SCE is high:
 #   db = !( SCE ? SCD : (DE ? D : Q) )
-#     n: SCE.SCD | sceb.(DE.D | deb.Q)     p: sceb'.SCD' | SCE'.(deb'.D' | DE'.Q')
-#     y (n) / yp (p): the node between the scan select and the enable network
+#   (until 2026-12-16 y and yp were two nodes: one complex gate with three pull-ups in
+#   series; joining them at position 14 made it the mux + TG, same 40 devices)
 #   bottom row (row 0): master and slave latches, as edff_1 (and sdff_1), with a longer
 #     gateless M1 stretch
 #   top row (row 1), left to right:
-#     scan part:   sceb -I3s- S -(SCE n / sceb p)- c -SCD- db ~ db ~ db -(sceb n / SCE p)- y/yp
+#     scan part:   sceb -I3s- S -(SCE n / sceb p)- c -SCD- db ~ db ~ db -(sceb n / SCE p)- ym
 #                  (the edff_1 mux half with SCE for DE and SCD for D; db to the band at x0)
 #     | break (one empty node) |
-#     enable part: deb -I3- S -(DE n / deb p)- a -D- y ~ y ~ y -(deb n / DE p)- b -Q- S -I2- clkp | Q -I6- S -I1- clkn
-#   y runs on met1 (hi) from the end of the scan part to the enable stretch, yp on met1 U/H2.
+#     enable part: deb -I3- S -(DE n / deb p)- a -D- ym ~ ym ~ ym -(deb n / DE p)- b -Q- S -I2- clkp | Q -I6- S -I1- clkn
+#   ym: met1 hi (n) and met1 U/H2 (p) from the end of the scan part to the enable stretch,
+#   joined by the met1 rise L..U at position 14.
 # Wiring of the scan part: the router solution of edff_1's mux half; of the enable part:
 # tools/chanroute.tcl with the scan part fixed (spec in tests/cases/route/sedff_1_row1.tcl).
 # Status: NOT in the cell table.  DRC 0 between taps (Magic, kit deck), LVS match, func-seq
-# tt 58/58, but func-seq ss 125C fails after RC extraction (48/58 with this file): a D=0 load
-# charges db through three pull-ups in series (deb', D', then SCE' sourced from yp), db
-# reaches 0.88 V at the clock edge (1 ns setup).  Fix: two-high pull-ups (gates DE|SCE and
-# deb|SCE instead of the series SCE' device), or an enable mux feeding the sdff_1 scan mux.
+# tt 66/66, ss 125C post-RC 58/66 (three-pull-up version: 52/66; the CDL without junction or
+# wire C passes ss 66/66).  Failing case: DE rises 1 ns before the edge with D=0: ym reaches
+# 1.29 V and db 1.09 V at the edge (CDL: 1.58/1.57 V).  What is too slow is the load, not the
+# stack: ym and db each carry a gateless diffusion stretch three node pitches long (n and p,
+# 0.52 + 0.75 um2 on ym); scaling the junction area/perimeter of ym and db to 0.5 in the RC
+# netlist passes ss 66/66, to 0.75 fails, p side alone to 0.4 fails.  Row 1 p is at its
+# one-finger maximum (0.615 um with n 0.42).  Fix: close the stretches (ym contacted at
+# nodes 12 and 14 with no diffusion between; db at 4 and 6) or, better, drop gate columns
+# 12-13 and 4-5 from row 1 and re-place row 0 under it (about 2 sites less, toward the
+# kit's 36.28 um2).  The n-side ym join at node 14 collides with deb (met1 L 17-30) and
+# deb's gate contact (li lo 29): deb needs a new route first.
 tr::frame sedff_1 22
 tr::slots 41 [dict create 35 0.065 36 0.065]   ;# row-1 break at column 17 passes the C2clk-p poly
 set W 0.42
-set Wp 0.61   ;# row-1 pull-ups of the input gate (three in series at most), I3s, I3 and I2
+set Wp 0.61   ;# row-1 pull-ups (enable mux, TG p, SCD tristate), I3s, I3 and I2: the one-finger maximum of row 1
 # ---- devices ---------------------------------------------------------------
 # row 0: latches
 tr::strip 0 n    1 [list - $W M0 $W - $W VGND $W M1]
@@ -210,14 +220,14 @@ tr::li_run 1 hi 12 13
 # ---- SCD
 tr::li_run 1 hi 7 8
 # ---- wiring: row 1, enable part (router, scan part fixed) --------------------------
-# ---- y (n): scan-part end node to the enable stretch, met1 hi
+# ---- ym, n side: scan-part end node to the enable stretch, met1 hi
 tr::ntap 1 7 L
-tr::m1_rise 1 14 L hi
+tr::m1_rise 1 14 L U   ;# y and yp are one node (ym)
 tr::m1_run 1 hi 14 26
 tr::via 1 hi 26
 tr::li_rise 1 26 lo hi
 tr::ntap 1 13 lo
-# ---- yp (p): met1 U / H2 / U around the VPWR stub of the enable part
+# ---- ym, p side: met1 U / H2 / U around the VPWR stub of the enable part (joined to the n side at 14)
 tr::ptap 1 7 U
 tr::m1_run 1 U 14 18
 tr::m1_rise 1 18 H2 U

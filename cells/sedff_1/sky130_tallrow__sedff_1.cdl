@@ -1,9 +1,9 @@
 * sky130_tallrow__sedff_1 : rising-edge scan flip-flop with data enable (hand-written schematic)
 *   Q <= SCE ? SCD : (DE ? D : Q) at the rising edge of CLK.
-* Input gate:   db = !(SCE ? SCD : (DE ? D : Q))   one complex gate:
-*               n: SCE.SCD pulls db low; sceb in series with (DE.D | deb.Q) pulls it low
-*               p: sceb'.SCD' pulls db high; SCE' in series with (deb'.D' | DE'.Q') pulls it high
-*               (y: the node between the scan select and the enable network)
+* Input stage (as the kit's sedfxtp):  db = !(SCE ? SCD : (DE ? D : Q))
+*               enable mux (inverting, 2-high both sides): y = !(DE ? D : Q)
+*               transmission gate y -> db (n gate sceb, p gate SCE), open while SCE is low
+*               tristate SCD stage on db: n SCE.SCD, p sceb'.SCD' (drives while SCE is high)
 * Master latch: T3 (transmission gate, open while CLK low) db -> M0,
 *               I4  M1 = !M0,  C1 clocked feedback inverter M1 -> M0 (on while CLK high)
 * Slave latch:  T4 (transmission gate, open while CLK high) M1 -> S0,
@@ -11,26 +11,26 @@
 * Output:       I6  Q = !S1.   Local clocks: clkn = !CLK (I1), clkp = !clkn (I2);
 *               sceb = !SCE (I3s), deb = !DE (I3)
 * Pull-ups sky130_fd_pr__pfet_01v8_hvt, pull-downs sky130_fd_pr__nfet_01v8; L = 0.15 um, W = 0.42 um except
-* the pull-ups of the input gate (up to three in series), I3s, I3 and I2: W = 0.61 um.
+* the row-1 pull-ups (enable mux, transmission gate p, SCD stage), I3s, I3 and I2: W = 0.61 um.
 .SUBCKT sky130_tallrow__sedff_1 CLK D DE SCD SCE VGND VNB VPB VPWR Q
 *.PININFO CLK:I D:I DE:I SCD:I SCE:I VGND:I VNB:I VPB:I VPWR:I Q:O
-* --- scan half: SCE.SCD, and the select of the enable network
+* --- scan half: SCD tristate stage (SCE.SCD / sceb'.SCD') and the transmission gate y -> db
 XMS1 msc  SCE  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMS2 db   SCD  msc  VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMS3 db   sceb y    VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPS1 psc  sceb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
 XPS2 db   SCD  psc  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
-XPS3 yp   SCE  db   VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
+XPS3 y   SCE  db   VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
 XI3SN sceb SCE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XI3SP sceb SCE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
-* --- enable network: DE.D | deb.Q between y and VGND (Q on the rail side); dual to yp
+* --- enable mux: y = !(DE ? D : Q); n DE.D | deb.Q, p deb'.D' | DE'.Q' (Q on the rail side)
 XME1 mea  DE   VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XME2 y    D    mea  VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XME3 y    deb  meb  VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XME4 meb  Q    VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPE1 pea  deb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
-XPE2 yp   D    pea  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
-XPE3 yp   DE   peb  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
+XPE2 y   D    pea  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
+XPE3 y   DE   peb  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
 XPE4 peb  Q    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
 XI3N deb  DE   VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XI3P deb  DE   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
