@@ -1,10 +1,10 @@
 # accbit generator: one accumulator bit in one double-height frame.
-#   left  (12/13 sites): the scan flop of sdff_1 or sdff_2 (same devices, poly and wiring), its D input
+#   left  (13/14 sites): the scan flop of sdff_1 or sdff_2 (same devices, poly and wiring), its D input
 #                     internal: Q <= SCE ? SCD : SUM at the rising edge of CLK
 #   right (fa28 sites): the fa28 full adder at a chosen sizing; its SUM is not a pin
-#   SUM -> D: mcon and a met1 island on SUM's p strip and on D's li1, via1 on each, one
-#             met2 strap along the U level of the top row (the only met2 of the cell; the
-#             top row's met1 around D is fully used by the flop's scan-mux wiring)
+#   SUM -> D: a met1 island on D's met1 pad and an mcon + met1 island on SUM's p strip, via1
+#             on each, one met2 strap between them (the only met2 of the cell; the flop's
+#             top-row met1 between D and the adder is fully used by its own wiring)
 # Pins (kit names): A B CIN (adder inputs), COUT, CLK SCD SCE, Q (accumulator output and scan
 # out).  A chain: COUT(i) -> CIN(i+1) (ripple), Q(i) -> SCD(i+1) (scan); Q(i) -> A(i) makes
 # it an accumulator of B.
@@ -21,7 +21,7 @@ tr::frame $acc_name [expr {$flop_sites + [dict get $acc_plan sites]}]
 
 # ---- the flop ------------------------------------------------------------------------------
 set tr::x_org 0
-set d_x [acc_flop_$acc_flop]
+lassign [acc_flop_$acc_flop] d_x d_y
 
 # ---- the adder, right of the flop ------------------------------------------------------------
 set tr::nodes {}; set tr::devs {}; set tr::rowlev {}
@@ -50,7 +50,9 @@ proc acc_via1 {x y} {
 }
 set ys [tr::Y 1 [expr {$tr::lev_U + 0.01}]]   ;# island 3.10..3.38: 0.14 from the rail and from the H2 met1
 tr::ptap 1 $sum_k U
-acc_via1 $d_x $ys
+# the flop's island (met1 drawn by the flop procedure): via1 and met2 pad only
+tr::crect via1 $d_x $d_y 0.26 0.26
+tr::crect metal2 $d_x $d_y 0.32 0.26
 acc_via1 $s_x $ys
-tr::path_draw metal2 [list $d_x $ys $s_x $ys] 0.14
-tr::note sum_strap [expr {($d_x + $s_x)/2.0}] $ys
+tr::path_draw metal2 [list $d_x $d_y $s_x $d_y $s_x $ys] 0.14
+tr::note sum_strap [expr {($d_x + $s_x)/2.0}] $d_y
