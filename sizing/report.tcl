@@ -423,6 +423,10 @@ proc report::runtime_md {fh stats total} {
             puts $fh "| $an post-layout benches, side by side | [dict get $st jobs] | [dict get $st post_runs] | - | [format %.0f [dict get $st post_time]] |"
         }
         puts $fh "| **$an total** | | **[dict get $st total_runs]** | | **[format %.0f [dict get $st total_time]]** ([format %.1f [expr {[dict get $st total_time] / 60.0}]] min) |"
+        if {[dict exists $st cpu]} {
+            set nc [dict get $stats run cores]
+            puts $fh "| $an: CPU time of its ngspice processes (load-independent; / $nc cores = a lower bound of the wall time with the machine to ourselves, Magic not counted) | | | | [format %.0f [dict get $st cpu]] CPU s = [format %.1f [expr {[dict get $st cpu] / $nc / 60.0}]] min / $nc cores |"
+        }
     }
     if {[dict exists $stats kit]} {
         set st [dict get $stats kit]

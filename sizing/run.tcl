@@ -157,7 +157,7 @@ foreach an $adders {
     file delete -force $work
     ev::setup $a $work/pre $jobs
     set t_a [clock milliseconds]
-    set runs0 $sp::nruns
+    set runs0 $sp::nruns ; set cpu0 $sp::cpu
     set pts {}
     proc addpoint {k dc w r t sims} {
         global a work pts an opts
@@ -267,8 +267,10 @@ foreach an $adders {
     dict set stats $an post_time [expr {($t_end - $t_w)/1000.0}]
     dict set stats $an total_time [expr {($t_end - $t_a)/1000.0}]
     dict set stats $an total_runs [expr {$sp::nruns - $runs0}]
+    dict set stats $an cpu [expr {$sp::cpu - $cpu0}]
     say [format "sizing %s done: %.0f s (pre-layout %.0f s, then waiting for layouts %.0f s, post-layout benches %.0f s), %d ngspice runs" \
         $an [dict get $stats $an total_time] $t_pre [dict get $stats $an wait_time] [dict get $stats $an post_time] [dict get $stats $an total_runs]]
+    say [format "sizing %s: the ngspice processes used %.0f CPU s (%.1f min on %d cores at best with the machine to itself, Magic not counted)"         $an [dict get $stats $an cpu] [expr {[dict get $stats $an cpu] / $ncores / 60.0}] $ncores]
 }
 
 # ---- kit references on the same bench ---------------------------------------------------------
@@ -404,7 +406,7 @@ if {[dict get $opts -check]} {
 
 # ---- outputs ----------------------------------------------------------------------------------
 set total [expr {([clock milliseconds] - $T0)/1000.0}]
-dict set stats run [dict create load0 $load0 load1 [loadavg] cores $ncores total $total nruns $sp::nruns]
+dict set stats run [dict create load0 $load0 load1 [loadavg] cores $ncores total $total nruns $sp::nruns cpu $sp::cpu]
 # everything the report needs, so it can be rewritten without simulating again (-report FILE)
 set fh [open $build/$mode/results.tcl w]
 puts $fh [list array set R [list curves $curves stats $stats kit $kit opts $opts total $total drives $drives]]

@@ -14,6 +14,19 @@ namespace eval sp {
     variable procs {}    ;# id -> dict
     variable timeout_ms 600000
     variable prefer ""   ;# optional job-to-worker preference (see sp::batch)
+    variable cpu 0.0     ;# CPU seconds of the ngspice processes stopped so far
+    variable tck 100
+}
+catch { set sp::tck [exec getconf CLK_TCK] }
+
+# CPU seconds (user + system) a running process has used, from /proc (0 if unreadable)
+proc sp::proc_cpu {pid} {
+    variable tck
+    if {[catch {open /proc/$pid/stat r} fh]} { return 0.0 }
+    set t [read $fh] ; close $fh
+    # fields after the ")" of the command name: state is field 3, utime 14, stime 15
+    set rest [string range $t [expr {[string last ")" $t] + 2}] end]
+    expr {([lindex $rest 11] + [lindex $rest 12]) / double($tck)}
 }
 
 # Start one process in directory dir, stderr to log; source deck (may be "").
@@ -148,6 +161,8 @@ proc sp::stop {id} {
     if {![dict exists $procs $id]} return
     set ch [dict get $procs $id ch]
     fileevent $ch readable {}
+    variable cpu
+    foreach pid [pid $ch] { set cpu [expr {$cpu + [sp::proc_cpu $pid]}] }
     catch { fconfigure $ch -blocking 1; puts $ch quit; flush $ch }
     catch { close $ch }
     dict unset procs $id
