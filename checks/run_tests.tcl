@@ -163,6 +163,12 @@ step compare fa28_4 "tclsh checks/sim/compare.tcl fa28_4 -ref sky130_fd_sc_hd__f
 step compare facpl_1 "tclsh checks/sim/compare.tcl facpl_1" pass {^(metric|worst|energy|input|area) }
 step compare facpl_2 "tclsh checks/sim/compare.tcl facpl_2 -ref sky130_fd_sc_hd__fa_2" pass {^(metric|worst|energy|input|area) }
 
+# ---- the sizing loop, short (issue 3): MS point + two constraint steps per adder, every point laid
+# out, extracted and simulated again, kit fa_1/2/4 on the same bench; fails when a step misses its
+# constraint or does not shorten the delay, or a point does not build or pass the bench.  After the
+# compare steps, whose kit extractions it reuses.  Full curves: make sizing.
+step sizing ci "tclsh sizing/run.tcl -adder all -mode ci" pass {^(PASS|FAIL|NOTE) sizing}
+
 puts ""
 if {$nfail} { puts "failed: [join $failed {; }]" }
 puts "$npass passed, $nfail failed"

@@ -60,7 +60,10 @@ as sdff_1/2), so they are not in the cell table yet.
 
 ## Notes
 
-- The kit's tclspice is not packaged here; benches drive `ngspice -b` from Tcl, and the sizing loop keeps one
-  `ngspice -p` process per curve behind a Tcl pipe.
+- The kit's tclspice is not packaged here; benches drive `ngspice -b` from Tcl. The sizing loop (`sizing/`) chose
+  Tcl pipes to persistent `ngspice -p` processes: one pool per curve, the deck parsed once per process, a candidate
+  is `alterparam` + `reset` + `tran` + `meas`; the optimiser is mesh-adaptive direct search over all widths
+  (`sizing/opt.tcl`). `make sizing` writes the full curves (`reports/sizing.md`); `make test` runs the short
+  version (MS point and two constraint steps per adder, `tclsh sizing/run.tcl -adder all -mode ci`).
 - `gnuplot-nox` (Debian) is installed by the setup step when missing.
 - Models: `libs.tech/combined/sky130.lib.spice` (loads several times faster than the ngspice one).
