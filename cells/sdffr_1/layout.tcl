@@ -9,7 +9,8 @@
 #     column 6: c1p carries three devices), joined by a poly bar at the lo level.
 #     c1p and c1p' are joined by a met2 strap; RESET_B's two gates (columns 5 and 12) by
 #     another (the RESET_B pin is that met2 strap).
-#   top row (row 1): sdff_1's top row with its db bridge two columns longer, so I2 / the
+#   top row (row 1): sdff_1's top row moved two columns right (its db stretch kept at one
+#     gateless column: a longer one loads db and fails ss), so I2 / the
 #     C2clk-p poly feed / I6 sit over T4 / C2clk / C2d (columns 9, 10, 11); I1 in column 12.
 # Wiring: the tr::ax channel grid of tech/painter.tcl, by hand.
 tr::frame sdffr_1 17
@@ -17,7 +18,7 @@ tr::frame sdffr_1 17
 # column 10 passes the C2clk-p poly
 tr::slots 32 [dict create 14 0.10 21 0.065 22 0.065]
 set W 0.42
-proc R1 {P} { expr {$P >= 9 ? $P + 4 : $P} }   ;# sdff_1 row-1 position -> this cell
+proc R1 {P} { expr {$P >= 1 ? $P + 4 : $P} }   ;# sdff_1 row-1 position -> this cell
 # a lone contacted node k (a strip's bridged end): diffusion around its contact, as tr::diff_node
 proc lone_node {row kind k net W} {
     set hc [expr {$tr::licon/2.0 + $tr::diff_enc_licon}]
@@ -46,16 +47,16 @@ tr::strip 0 n    9 [list - $W S0 $W - $W VGND $W - $W -]
 tr::strip 0 phvt 9 [list - $W S0 $W - $W VPWR $W S1 $W VPWR]
 tr::diff_bridge 0 n 14 15 $W
 lone_node 0 n 15 S1 $W
-# ---- devices: row 1 (sdff_1's, db bridge over columns 4..6) --------------------------
-tr::strip 1 n    1 [list sceb $W VGND $W - $W db]
-tr::strip 1 phvt 1 [list sceb $W VPWR $W - $W db]
-tr::diff_bridge 1 n 4 7 $W; tr::diff_bridge 1 phvt 4 7 $W
+# ---- devices: row 1 (sdff_1's, two columns right; nodes 0..2 left free) -----------------
+tr::strip 1 n    3 [list sceb $W VGND $W - $W db]
+tr::strip 1 phvt 3 [list sceb $W VPWR $W - $W db]
+tr::diff_bridge 1 n 6 7 $W; tr::diff_bridge 1 phvt 6 7 $W
 tr::strip 1 n    7 [list db $W - $W VGND $W clkp]
 tr::strip 1 phvt 7 [list db $W - $W VPWR $W clkp]
 tr::strip 1 n   11 [list Q $W VGND $W clkn]
 tr::strip 1 phvt 11 [list Q $W VPWR $W clkn]
 foreach k {6 12} { tr::node_rail 0 n $k }
-foreach k {2 9 12} { tr::node_rail 1 n $k }
+foreach k {4 9 12} { tr::node_rail 1 n $k }
 # ---- gate poly -----------------------------------------------------------------------
 tr::poly_gate 0 n 2 0.97; tr::poly_gate 0 p 2 1.51        ;# T3
 tr::poly_gate 0 n 3 0.97; tr::poly_gate 0 p 3 1.51        ;# C1clk
@@ -70,8 +71,8 @@ tr::poly_feed 10 0.97                                      ;# C2clk-p up to row 
 tr::gate_np 0 11; tr::gate_mid 11                          ;# C2d = I6 (S1)
 tr::gate_np 0 12                                           ;# RESET_B (slave NAND)
 tr::gate_np 0 13                                           ;# S0 (slave NAND)
-tr::gate_np 1 1; tr::gate_np 1 3; tr::gate_np 1 7; tr::gate_np 1 9; tr::gate_np 1 11; tr::gate_np 1 12
-tr::poly_gate 1 n 2 0.97; tr::poly_gate 1 p 2 1.51
+tr::gate_np 1 3; tr::gate_np 1 5; tr::gate_np 1 7; tr::gate_np 1 9; tr::gate_np 1 11; tr::gate_np 1 12
+tr::poly_gate 1 n 4 0.97; tr::poly_gate 1 p 4 1.51
 tr::poly_gate 1 n 8 0.97; tr::poly_gate 1 p 8 1.51
 # ---- gate contacts -------------------------------------------------------------------
 tr::gate_contact 0 2 lo -0.01   ;# clkn T3n
@@ -86,10 +87,10 @@ tr::gate_contact 0 10 lo 0.0    ;# clkn C2clk-n
 tr::gate_contact 0 11 hi 0.0    ;# S1 C2d
 tr::gate_contact 0 12 lo -0.01  ;# RESET_B slave
 tr::gate_contact 0 13 lo 0.01   ;# S0 NAND
-tr::gate_contact 1 1 hi -0.02   ;# SCE I3
-tr::gate_contact 1 2 lo -0.01   ;# sceb mux1n
-tr::gate_contact 1 2 hi 0.0     ;# SCE mux1p
-tr::gate_contact 1 3 lo 0.01    ;# D muxD
+tr::gate_contact 1 3 hi -0.02   ;# SCE I3
+tr::gate_contact 1 4 lo -0.01   ;# sceb mux1n
+tr::gate_contact 1 4 hi 0.0     ;# SCE mux1p
+tr::gate_contact 1 5 lo 0.01    ;# D muxD
 tr::gate_contact 1 7 hi -0.02   ;# SCD muxS
 tr::gate_contact 1 8 lo 0.0     ;# SCE mux4n
 tr::gate_contact 1 8 hi 0.0     ;# sceb mux4p
@@ -174,7 +175,7 @@ via1_island [tr::ax 11] $ylo v
 via1_island [tr::ax 25] $ylo v
 tr::path_draw metal2 [list [tr::ax 11] $ylo [tr::ax 25] $ylo] 0.14
 # ---- wiring: row 1 (sdff_1's, positions shifted by R1) ------------------------------------
-tr::vpwr_stub 1 2
+tr::vpwr_stub 1 4
 tr::vpwr_stub 1 9
 tr::node_rail 1 phvt 12
 # ---- clkn (row 1): I2 gate at hi, li1 along hi to the p strip; n strip over met1 L
@@ -205,32 +206,32 @@ tr::ntap 1 7 L
 tr::ntap 1 7 lo
 tr::li_run 1 lo [R1 9] [R1 10]
 tr::li_rise 1 [R1 9] lo hi
-tr::li_run 1 hi 8 [R1 9]
-tr::ptap 1 4 hi
+tr::li_run 1 hi [R1 8] [R1 9]
+tr::ptap 1 6 hi
 # ---- sceb
-tr::ntap 1 1 lo
-tr::ptap 1 1 U
-tr::li_run 1 lo 2 5
-tr::m1_rise 1 2 lo U
-tr::via 1 lo 2
-tr::m1_run 1 H2 2 [R1 13]
+tr::ntap 1 3 lo
+tr::ptap 1 3 U
+tr::li_run 1 lo [R1 2] [R1 5]
+tr::m1_rise 1 [R1 2] lo U
+tr::via 1 lo [R1 2]
+tr::m1_run 1 H2 [R1 2] [R1 13]
 tr::m1_rise 1 [R1 13] H2 hi
 tr::via 1 hi [R1 13]
 # ---- SCE
-tr::li_run 1 hi 3 5
-tr::via 1 hi 5
-tr::m1_run 1 hi 5 [R1 9]
+tr::li_run 1 hi [R1 3] [R1 5]
+tr::via 1 hi [R1 5]
+tr::m1_run 1 hi [R1 5] [R1 9]
 tr::m1_rise 1 [R1 9] hi lo
 tr::m1_run 1 lo [R1 9] [R1 13]
 tr::via 1 lo [R1 13]
 # ---- D, SCD, CLK pads
-tr::pin_pad 1 lo 7 hi
+tr::pin_pad 1 lo [R1 7] hi
 tr::pin_pad 1 hi [R1 11] lo
 tr::li_run 1 lo [R1 21] [R1 23]
 tr::pin_pad 1 lo [R1 23] hi
 # ---- pins ------------------------------------------------------------------------------------
-tr::pin SCE [tr::ax 4] [tr::ly 1 hi] input
-tr::label_port D   locali [expr {[tr::ax 7] + 0.01}] [tr::ly 1 lo] signal input
+tr::pin SCE [tr::ax [R1 4]] [tr::ly 1 hi] input
+tr::label_port D   locali [expr {[tr::ax [R1 7]] + 0.01}] [tr::ly 1 lo] signal input
 tr::label_port SCD locali [expr {[tr::ax [R1 11]] - 0.02}] [tr::ly 1 hi] signal input
 tr::label_port RESET_B locali [tr::ax 25] $ylo signal input
 set cy [tr::ly 1 lo]
