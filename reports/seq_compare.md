@@ -93,39 +93,39 @@ Ours: **pending: cells/sedff_1/sky130_tallrow__sedff_1.v and .cdl not there yet*
 
 | metric | ours sky130_tallrow__accbit_1 | kit sky130_fd_sc_hd__fa_1 | kit sky130_fd_sc_hd__sdfxtp_1 |
 |---|---:|---:|---:|
-| area (um^2) | 55.0528 (10.120 x 5.440 um, lib/lef/sky130_tallrow__accbit_1.lef) | 20.0192 (7.360 x 2.720 um, kit LEF) | 26.2752 (9.660 x 2.720 um, kit LEF) |
-| area, kit cells summed (um^2) | 55.0528 | 46.2944 | - |
+| area (um^2) | 57.5552 (10.580 x 5.440 um, lib/lef/sky130_tallrow__accbit_1.lef) | 20.0192 (7.360 x 2.720 um, kit LEF) | 26.2752 (9.660 x 2.720 um, kit LEF) |
+| area, kit cells summed (um^2) | 57.5552 | 46.2944 | - |
 | input-to-COUT, COUT rise (ps) | - | 182.8 (177.7-186.7, n=14) | - |
 | input-to-COUT, COUT fall (ps) | - | 391.2 (362.8-427.6, n=15) | - |
-| CLK-to-Q, Q rise (ps) | 404.5 (404.5-404.6, n=2) | - | 319.1 (319.1-319.2, n=4) |
-| CLK-to-Q, Q fall (ps) | 433.5 (433.3-433.7, n=3) | - | 311.5 (311.5-311.5, n=4) |
+| CLK-to-Q, Q rise (ps) | 403.8 (403.7-403.8, n=2) | - | 319.1 (319.1-319.2, n=4) |
+| CLK-to-Q, Q fall (ps) | 433.1 (433.0-433.4, n=3) | - | 311.5 (311.5-311.5, n=4) |
 | input-to-SUM, SUM rise (ps) | - | 365.6 (156.4-576.6, n=29) | - |
 | input-to-SUM, SUM fall (ps) | - | 406.2 (289.2-492.4, n=26) | - |
 | C(A) rise / fall (fF) | 6.55 / 6.54 | 8.74 / 8.66 | - |
 | C(B) rise / fall (fF) | 6.24 / 6.11 | 8.18 / 8.10 | - |
-| C(CIN) rise / fall (fF) | 4.66 / 4.76 | 6.40 / 6.34 | - |
-| C(CLK) rise / fall (fF) | 1.63 / 1.63 | - | 1.94 / 1.94 |
-| C(SCD) rise / fall (fF) | 1.33 / 1.36 | - | 1.83 / 1.77 |
-| C(SCE) rise / fall (fF) | 3.67 / 3.64 | - | 3.78 / 3.84 |
+| C(CIN) rise / fall (fF) | 4.67 / 4.76 | 6.40 / 6.34 | - |
+| C(CLK) rise / fall (fF) | 1.83 / 1.82 | - | 1.94 / 1.94 |
+| C(SCD) rise / fall (fF) | 1.41 / 1.44 | - | 1.83 / 1.77 |
+| C(SCE) rise / fall (fF) | 3.84 / 3.82 | - | 3.78 / 3.84 |
 | C(D) rise / fall (fF) | - | - | 1.96 / 1.99 |
 
 ## accbit_2 vs fa_2 + sdfxtp_2
 
 | metric | ours sky130_tallrow__accbit_2 | kit sky130_fd_sc_hd__fa_2 | kit sky130_fd_sc_hd__sdfxtp_2 |
 |---|---:|---:|---:|
-| area (um^2) | 65.0624 (11.960 x 5.440 um, lib/lef/sky130_tallrow__accbit_2.lef) | 22.5216 (8.280 x 2.720 um, kit LEF) | 27.5264 (10.120 x 2.720 um, kit LEF) |
-| area, kit cells summed (um^2) | 65.0624 | 50.0480 | - |
+| area (um^2) | 67.5648 (12.420 x 5.440 um, lib/lef/sky130_tallrow__accbit_2.lef) | 22.5216 (8.280 x 2.720 um, kit LEF) | 27.5264 (10.120 x 2.720 um, kit LEF) |
+| area, kit cells summed (um^2) | 67.5648 | 50.0480 | - |
 | input-to-COUT, COUT rise (ps) | - | 192.6 (188.3-197.9, n=14) | - |
 | input-to-COUT, COUT fall (ps) | - | 340.1 (322.9-360.0, n=15) | - |
-| CLK-to-Q, Q rise (ps) | 371.6 (371.6-371.7, n=2) | - | 315.9 (315.8-315.9, n=4) |
-| CLK-to-Q, Q fall (ps) | 438.3 (438.3-438.4, n=3) | - | 320.0 (320.0-320.0, n=4) |
+| CLK-to-Q, Q rise (ps) | 373.3 (373.3-373.4, n=2) | - | 315.9 (315.8-315.9, n=4) |
+| CLK-to-Q, Q fall (ps) | 439.0 (438.9-439.2, n=3) | - | 320.0 (320.0-320.0, n=4) |
 | input-to-SUM, SUM rise (ps) | - | 380.4 (164.2-567.4, n=29) | - |
 | input-to-SUM, SUM fall (ps) | - | 396.4 (272.9-443.0, n=26) | - |
 | C(A) rise / fall (fF) | 6.98 / 6.97 | 9.49 / 9.42 | - |
-| C(B) rise / fall (fF) | 6.69 / 6.57 | 9.05 / 8.98 | - |
+| C(B) rise / fall (fF) | 6.70 / 6.57 | 9.05 / 8.98 | - |
 | C(CIN) rise / fall (fF) | 4.95 / 5.04 | 6.88 / 6.83 | - |
-| C(CLK) rise / fall (fF) | 1.62 / 1.62 | - | 1.94 / 1.94 |
-| C(SCD) rise / fall (fF) | 1.30 / 1.33 | - | 1.84 / 1.78 |
-| C(SCE) rise / fall (fF) | 3.68 / 3.65 | - | 3.79 / 3.84 |
+| C(CLK) rise / fall (fF) | 1.82 / 1.82 | - | 1.94 / 1.94 |
+| C(SCD) rise / fall (fF) | 1.41 / 1.44 | - | 1.84 / 1.78 |
+| C(SCE) rise / fall (fF) | 3.84 / 3.82 | - | 3.79 / 3.84 |
 | C(D) rise / fall (fF) | - | - | 1.96 / 1.99 |
 
