@@ -166,6 +166,16 @@ proc report::write {outdir curves stats kit opts total drives} {
         lappend plots "'$kf' using 1:2 with points pt 5 ps 1.6 lc rgb 'black' title 'kit sky130_fd_sc_hd fa_1/2/4 (extracted)'"
         lappend plots "'$kf' using 1:2:3 with labels offset 1.5,-0.8 font ',9' notitle"
     }
+    set dpts {}
+    foreach d $drives { if {[dict get $d r] ne ""} { lappend dpts $d } }
+    if {[llength $dpts]} {
+        set df $gpd/drives.dat
+        set fh [open $df w]
+        foreach d $dpts { puts $fh "[report::val $d delay] [report::val $d prms] [dict get $d cell]" }
+        close $fh
+        lappend plots "'$df' using 1:2 with points pt 9 ps 1.4 lc rgb '#208020' title 'library drive cells as built (post-layout)'"
+        lappend plots "'$df' using 1:2:3 with labels offset 0,-1.0 font ',8' tc rgb '#208020' notitle"
+    }
     set png $outdir/sizing.png
     set gp $gpd/sizing.gp
     set fh [open $gp w]
@@ -177,6 +187,7 @@ proc report::write {outdir curves stats kit opts total drives} {
     puts $fh "set ylabel 'RMS power of the adder supply (uW)'"
     puts $fh "set grid"
     puts $fh "set key top left"
+    puts $fh "set offsets graph 0.04, graph 0.06, graph 0.06, graph 0.06"
     puts $fh "plot [join $plots ", \\\n     "]"
     close $fh
     if {[catch {exec gnuplot $gp 2>@1} err] || ![file exists $png.tmp]} {
@@ -312,7 +323,7 @@ proc report::write {outdir curves stats kit opts total drives} {
     puts $fh ""
     report::drives_md $fh $drives $kit $stats $opts
     report::beats_md $fh $curves $drives $kit
-    report::runtime_md $fh $stats $total
+    report::runtime_md $fh $stats $total $opts
     close $fh
     lappend tmps $md
     foreach f $tmps { file rename -force $f.tmp $f }
@@ -407,7 +418,7 @@ proc report::beats_md {fh curves drives kit} {
 }
 
 # ---- runtime ----------------------------------------------------------------------------------------
-proc report::runtime_md {fh stats total} {
+proc report::runtime_md {fh stats total opts} {
     puts $fh "## Runtime"
     puts $fh ""
     puts $fh "| stage | ngspice processes | ngspice runs (tran) | candidates refused by the generator | time (s) |"
@@ -439,5 +450,19 @@ proc report::runtime_md {fh stats total} {
     puts $fh ""
     set run [dict get $stats run]
     puts $fh "Total: $sp::nruns ngspice runs, [format %.0f $total] s wall clock on [dict get $run cores] cores (load average [join [dict get $run load0] {/}] at the start, [join [dict get $run load1] {/}] at the end: other jobs shared the machine)."
+    if {[dict get $opts -mode] eq "full"} {
+        puts $fh ""
+        puts $fh "Acceptance (the full sizing of one adder in under 30 minutes on 8 cores):"
+        dict for {an st} $stats {
+            if {$an in {kit drives run}} continue
+            set m [expr {[dict get $st total_time] / 60.0}]
+            set line [format "- %s: %.1f min wall clock, %d ngspice runs, on %d cores shared with other jobs (load average %s at the start of the run) -- %s" \
+                $an $m [dict get $st total_runs] [dict get $run cores] [lindex [dict get $run load0] 0] [expr {$m < 30 ? "met" : "**not met** on this loaded machine"}]]
+            if {[dict exists $st cpu]} {
+                append line [format "; its ngspice processes used %.0f CPU s, so with the 8 cores to itself at least %.1f min" [dict get $st cpu] [expr {[dict get $st cpu] / 8 / 60.0}]]
+            }
+            puts $fh "$line."
+        }
+    }
     puts $fh "Plot: `sizing.png`; data: `sizing_*.csv`."
 }
