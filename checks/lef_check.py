@@ -11,13 +11,14 @@
 #   lef    LEF to check (default: lib/lef/sky130_tallrow__<cell>.lef; one cell only)
 #
 # For each PIN the net is traced from its label(s): the label's polygon on the
-# label's layer, then through mcon (67/44) between li1 and met1 and through
+# label's layer, then through mcon (67/44) between li1 and met1, via1 (68/44) between
+# met1 and met2, and through
 # licon (66/44) on n+/p+ taps (65/44 with nsdm 93/44 / psdm 94/20) into the
 # n-well (64/20) / p-well (Magic's pwell, from the .mag), and through licon on
 # poly (66/20) between li1 pieces that poly joins (a gate line shared by two
 # rows, as the facpl input columns: the LEF writer counts them one net).  Every RECT or
-# POLYGON of the pin on li1/met1/nwell/pwell must be covered completely by that
-# net's shapes on the same layer.  OBS shapes on li1/met1 must be covered by
+# POLYGON of the pin on li1/met1/met2/nwell/pwell must be covered completely by that
+# net's shapes on the same layer.  OBS shapes on li1/met1/met2 must be covered by
 # some shape of that layer.  Any LEF pin without a label, or on another layer,
 # fails.  One line per cell; exit 1 on failure (each failure names pin, shape,
 # and file).
@@ -28,8 +29,9 @@ import sys
 import pya
 
 LIB = "sky130_tallrow"
-GDS_LAYERS = {"li1": (67, 20), "met1": (68, 20), "nwell": (64, 20)}
+GDS_LAYERS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20), "nwell": (64, 20)}
 MCON = (67, 44)
+VIA1 = (68, 44)
 LICON = (66, 44)
 POLY = (66, 20)
 TAP = (65, 44)
@@ -42,7 +44,7 @@ TEXT_LAYERS = {
     (64, 5): "nwell", (64, 16): "nwell",
     (64, 59): "pwell", (122, 5): "pwell", (122, 16): "pwell",
 }
-PIN_LAYERS = ("li1", "met1", "nwell", "pwell")
+PIN_LAYERS = ("li1", "met1", "met2", "nwell", "pwell")
 
 
 class CheckError(Exception):
@@ -208,6 +210,7 @@ def check_cell(cell_dir, build, lef):
     layers = {k: region(v) for k, v in GDS_LAYERS.items()}
     layers["pwell"] = mag_pwell(mag, dbu)
     mcon = region(MCON)
+    via1 = region(VIA1)
     licon = region(LICON)
     poly = region(POLY)
     tap = region(TAP)
@@ -244,6 +247,10 @@ def check_cell(cell_dir, build, lef):
             v = mcon.overlapping(net["li1"]) + mcon.overlapping(net["met1"])
             net["li1"] += allr["li1"].overlapping(v)
             net["met1"] += allr["met1"].overlapping(v)
+            # via1 between met1 and met2 (a pin strapped in met2, as sdffr_1's RESET_B)
+            v1 = via1.overlapping(net["met1"]) + via1.overlapping(net["met2"])
+            net["met1"] += allr["met1"].overlapping(v1)
+            net["met2"] += allr["met2"].overlapping(v1)
             c = (licon.overlapping(net["li1"]) + licon.overlapping(net["ntap"])
                  + licon.overlapping(net["ptap"]))
             net["li1"] += allr["li1"].overlapping(c)
@@ -298,7 +305,7 @@ def check_cell(cell_dir, build, lef):
                                   cell_dir, pin, src, layer, layer, pin,
                                   rest.area() * dbu * dbu, rest.bbox().to_dtype(dbu), lef, gds))
     for layer, pts, src in obs:
-        if layer in ("li1", "met1"):
+        if layer in ("li1", "met1", "met2"):
             rest = to_region(pts) - layers[layer]
             if not rest.is_empty():
                 errors.append("%s: OBS %s on %s has no %s shape under it (file %s)" % (

@@ -18,6 +18,7 @@ namespace eval tr {
         ha_2       {comb    {A B VGND VNB VPB VPWR COUT SUM}         {COUT SUM}}
         sdff_1     {flop    {CLK D SCD SCE VGND VNB VPB VPWR Q}      {Q}}
         sdff_2     {flop    {CLK D SCD SCE VGND VNB VPB VPWR Q}      {Q}}
+        sdffr_1    {flop    {CLK D RESET_B SCD SCE VGND VNB VPB VPWR Q} {Q}}
         edff_1     {flop    {CLK D DE VGND VNB VPB VPWR Q}           {Q}}
     }
     variable supplies {VGND VNB VPB VPWR}
