@@ -31,6 +31,7 @@ and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout
 | `sky130_tallrow__facpl_2` | the same, Inverter block 2x; internal-node swing: `reports/facpl_swing.md` (`make facpl-swing`) |
 | `sky130_tallrow__ha_1/2` | half adder (NAND2 + OAI21 + inverters) |
 | `sky130_tallrow__sdff_1/2` | mux-D scan flop, CLK D SCD SCE Q (SCE high selects SCD); _2: Q inverter in two fingers |
+| `sky130_tallrow__sdffr_1` | scan flop with active-low asynchronous reset, CLK D RESET_B SCD SCE Q (pins as the kit's sdfrtp); 17 sites, RESET_B on a met2 strap |
 | `sky130_tallrow__edff_1` | enable flop, CLK D DE Q (DE low holds Q; the mux takes Q back on met1); 14 sites |
 
 Figures beside the kit on the same bench: `reports/fa28_*_vs_fa_*.md`, `reports/seq_compare.md`;

@@ -50,18 +50,16 @@ on every input, **4 fF on every output**.
 
 ## sdffr_1 vs sdfrtp_1
 
-Ours: **pending: cells/sdffr_1/sky130_tallrow__sdffr_1.v and .cdl not there yet**; kit figures below.
-
 | metric | ours sky130_tallrow__sdffr_1 | kit sky130_fd_sc_hd__sdfrtp_1 |
 |---|---:|---:|
-| area (um^2) | pending | 31.2800 (11.500 x 2.720 um, kit LEF) |
-| CLK-to-Q, Q rise (ps) | pending | 334.1 (334.0-334.2, n=4) |
-| CLK-to-Q, Q fall (ps) | pending | 350.4 (350.3-350.4, n=4) |
-| C(CLK) rise / fall (fF) | pending | 2.56 / 2.56 |
-| C(D) rise / fall (fF) | pending | 1.94 / 1.96 |
-| C(SCD) rise / fall (fF) | pending | 2.05 / 1.98 |
-| C(SCE) rise / fall (fF) | pending | 4.07 / 4.11 |
-| C(RESET_B) rise / fall (fF) | pending | 4.26 / 4.23 |
+| area (um^2) | 42.5408 (7.820 x 5.440 um, lib/lef/sky130_tallrow__sdffr_1.lef) | 31.2800 (11.500 x 2.720 um, kit LEF) |
+| CLK-to-Q, Q rise (ps) | 443.7 (443.6-443.7, n=4) | 334.1 (334.0-334.2, n=4) |
+| CLK-to-Q, Q fall (ps) | 444.4 (444.2-444.6, n=4) | 350.4 (350.3-350.4, n=4) |
+| C(CLK) rise / fall (fF) | 1.80 / 1.79 | 2.56 / 2.56 |
+| C(D) rise / fall (fF) | 1.82 / 1.85 | 1.94 / 1.96 |
+| C(RESET_B) rise / fall (fF) | 3.72 / 3.79 | 4.26 / 4.23 |
+| C(SCD) rise / fall (fF) | 1.42 / 1.45 | 2.05 / 1.98 |
+| C(SCE) rise / fall (fF) | 3.95 / 3.86 | 4.07 / 4.11 |
 
 ## sedff_1 vs sedfxtp_1
 
