@@ -1,6 +1,29 @@
-# sdffr_1: state of the layout (not drawn yet)
+# sdffr_1: floorplan notes
 
-The circuit is settled and checked before layout; the layout is not.
+## Status: laid out and in the cell table (cells/sdffr_1/layout.tcl, 17 sites, 42.54 um2)
+
+Every harness check passes: `tclsh checks/run_tests.tcl -only '(sdffr_1|abut_all|^arrays|^lef-|^verilog)'`
+31 passed, 0 failed (DRC 0 between taps and in abut_all, Magic and kit deck; LVS match; post-RC
+func-seq tt and ss 62/62; LEF equal and on shapes; pin-access R0 and MX; kit XOR 0 equal).
+What made it fit (hand assignment, no router):
+
+- Row 0, 31 positions (nodes 0..15): the master n chain takes RESET_B as one more column
+  (`M0 [clkp] c1n [M1] c1r [RB] VGND [M0] M1`); the p chain breaks after `... VPWR [RB] c1p'`
+  (0.10 um slot gap, slot 14) and restarts `VPWR [M0] M1`, so I4's n gate (column 6) and p gate
+  (column 7) are separate poly columns joined by a poly bar at the lo level (one M0 contact).
+  c1p and c1p' are joined by a met2 strap over the VPWR stub between them (met1 islands at U).
+- M1 joins its n and p strips in li1 at position 16 (one gateless column each side), clkp as
+  sdff_1 (band 4..20, met1 hi 9..19), clkn on met1 H2 7..21.
+- Slave NAND `VGND [RB] ndb [S0] S1 ~~ S1` / `VPWR [RB] S1 [S0] VPWR`: S1's n strip is bridged
+  one more node right (position 30) so S1 runs in li1 hi 23..30 with both NAND gate contacts at lo.
+- RESET_B: two gate contacts at lo (positions 11, 25) on met1 islands, joined by a met2 strap,
+  which is the LEF pin (lef-pins now traces via1 to met2).
+- Row 1: sdff_1's top row moved two columns right (positions >= 1 shifted by 4) so I2 / the
+  C2clk-p feed / I6 sit over T4 / C2clk / C2d.  A first try kept the row in place and stretched
+  db's gateless diffusion over three columns instead: func-seq ss failed at cycle 46 (SCE rising
+  1 ns before the edge), so db keeps sdff_1's one-column stretch.
+
+The notes below are the earlier analysis, kept for the record.
 
 - Circuit (`sky130_tallrow__sdffr_1.cdl`, 36 devices, the same topology as the kit's `sdfrtp_1`):
   sdff_1 with the master feedback C1 made a clocked NAND2 (n stack clkp-M1-RESET_B, p: clkn in
