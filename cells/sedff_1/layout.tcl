@@ -18,17 +18,19 @@
 # Wiring of the scan part: the router solution of edff_1's mux half; of the enable part:
 # tools/chanroute.tcl with the scan part fixed (spec in tests/cases/route/sedff_1_row1.tcl).
 # Status: NOT in the cell table.  DRC 0 between taps (Magic, kit deck), LVS match, func-seq
-# tt 66/66, ss 125C post-RC 58/66 (three-pull-up version: 52/66; the CDL without junction or
-# wire C passes ss 66/66).  Failing case: DE rises 1 ns before the edge with D=0: ym reaches
-# 1.29 V and db 1.09 V at the edge (CDL: 1.58/1.57 V).  What is too slow is the load, not the
-# stack: ym and db each carry a gateless diffusion stretch three node pitches long (n and p,
-# 0.52 + 0.75 um2 on ym); scaling the junction area/perimeter of ym and db to 0.5 in the RC
-# netlist passes ss 66/66, to 0.75 fails, p side alone to 0.4 fails.  Row 1 p is at its
-# one-finger maximum (0.615 um with n 0.42).  Fix: close the stretches (ym contacted at
-# nodes 12 and 14 with no diffusion between; db at 4 and 6) or, better, drop gate columns
-# 12-13 and 4-5 from row 1 and re-place row 0 under it (about 2 sites less, toward the
-# kit's 36.28 um2).  The n-side ym join at node 14 collides with deb (met1 L 17-30) and
-# deb's gate contact (li lo 29): deb needs a new route first.
+# tt 66/66, ss 125C post-RC 58/66 (three-pull-up version: 52/66; the CDL, which has no junction
+# or wire C, passes ss 66/66).  Failing case: DE rises 1 ns before the edge with D=0: at the
+# edge ym is at 1.29 V, db 1.09 V, M0 0.77 V, and M1 (the master's output, a gateless diffusion
+# 11 pitches long in row 0) has not fallen when C1 closes, so the master falls back.  The load
+# is what is too slow, not the stack: in the RC netlist, junction area and perimeter of ym and
+# db x0.5 -> ss 66/66; x0.75 -> 58/66; their p side alone x0.4 -> 58/66; M1 alone x0.2 -> 58/66;
+# M1 x0.4 with ym/db p x0.45 -> 66/66; M1 area x0.45 (a narrow M1 bridge) with ym p x0.5 -> 58/66.
+# Also tried on the netlist, no effect: D on the rail side of the D pull-up pair, I2p 0.42 and
+# I1n L 0.25 (later T3 close), I4n 0.61.  Row 1 p is at its one-finger maximum (0.615 um).
+# The fix is a cell without the gateless stretches: cells/sedff_1/draft_18sites.tcl (18 sites,
+# 45.04 um2; devices, poly, contacts, row 0 and the clock/output part done, Magic DRC clean but
+# for the lone-cell tap rules) needs its row-1 wiring; tools/chanroute.tcl does not close it
+# (tests/cases/route/sedff_1_row1_18.tcl says why).
 tr::frame sedff_1 22
 tr::slots 41 [dict create 35 0.065 36 0.065]   ;# row-1 break at column 17 passes the C2clk-p poly
 set W 0.42
