@@ -21,7 +21,8 @@
 # Netlists: our cells  build/cells/<short>/rc/<cell>.rc.spice (make extract);
 #           kit cells  build/char/rc/<cell>.rc.spice, extracted here from the
 #           kit GDS with checks/extract_rc.tcl when missing.
-# Work files: build/char/<corner>/<cell>/ (decks and ngspice logs).
+# Work files: build/char/<corner>/<cell>/ (decks and ngspice logs), or under
+#          -work DIR (runs side by side must not share it).
 # Prints one line per cell and step; writes the Liberty file only when every
 # cell succeeded (through a temporary name).
 
@@ -35,6 +36,7 @@ proc ch::usage {} {
     ch::bad "usage: tclsh char/char.tcl -corner <[join [ch::corners] |]> ?-cells \"...\"? ?-out FILE? ?-jobs N? ?-name NAME? ?-kitindex? ?-netlist CELL=PATH?"
 }
 
+set workroot $ch::root/build/char
 set corners "" ; set cells {} ; set out "" ; set outdir "" ; set name "" ; set kitindex 0 ; set netover {}
 if {[info exists ::env(CHAR_JOBS)]} { set ch::jobs $::env(CHAR_JOBS) }
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -44,6 +46,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -cells  { set cells [lindex $argv [incr i]] }
         -out    { set out [lindex $argv [incr i]] }
         -outdir { set outdir [file normalize [lindex $argv [incr i]]] }
+        -work   { set workroot [file normalize [lindex $argv [incr i]]] }
         -jobs   { set ch::jobs [lindex $argv [incr i]] }
         -name   { set name [lindex $argv [incr i]] }
         -kitindex { set kitindex 1 }
@@ -100,7 +103,8 @@ foreach cell $cells {
         set lef $kitlef
     } else {
         set short [regsub {^sky130_tallrow__} $cell {}]
-        if {[catch {tr::cell_check $short} err]} { ch::bad $err }
+        # a cell not (yet) in the table may be run from an explicit netlist
+        if {![dict exists $netover $cell] && [catch {tr::cell_check $short} err]} { ch::bad $err }
         set lef $ch::root/lib/lef/$cell.lef
     }
     lassign [ch::lef_size $lef $cell] w h
@@ -129,6 +133,7 @@ foreach cell $cells {
         }
         if {[dict exists $netover $cell]} { set net [dict get $netover $cell] }
         set ports [ch::subckt_ports $net $cell]
+        set net [ch::canon $net $workroot/netlists]
         set want [dict keys [dict get $sp outputs]]
         if {[dict exists $sp inputs]} { set want [concat [dict get $sp inputs] $want] }
         if {[dict exists $sp comb]} { lappend want {*}[dict keys [dict get $sp comb]] }
@@ -149,7 +154,7 @@ foreach cell $cells {
     foreach corner $corners {
         set cn [ch::corner $corner]
         set kitlib $pdk/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib
-        set work $ch::root/build/char/$corner/$cell
+        set work $workroot/$corner/$cell
         file delete -force $work
         file mkdir $work
         ch::spiceinit $work
@@ -201,7 +206,8 @@ foreach corner $corners {
     set o [dict get $outs $corner]
     file mkdir [file dirname $o]
     ch::lib_write $o [dict get $names $corner] $corner $lc
-    puts "OK char $corner: [llength $cells] cells -> $o"
+    set cpu [expr {[info exists ::ch::cpu($corner)] ? [format " (%.0f s CPU in ngspice)" $::ch::cpu($corner)] : ""}]
+    puts "OK char $corner: [llength $cells] cells -> $o$cpu"
 }
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 puts [format "OK char: %d cells x %d corners (%.1f s wall, %d ngspice runs, %.1f s in ngspice)" [llength $cells] [llength $corners] $dt $ch::nruns $ch::tsim]

@@ -134,6 +134,34 @@ proc ch::subckt_ports {netlist cell} {
     foreach p $plist { if {[string first = $p] < 0} { lappend ports $p } }
     return $ports
 }
+# Canonical copy of an extracted netlist: Magic writes the coupling
+# capacitors of an R+C extraction in a different order from run to run (the
+# same set), which moves near-zero table entries (internal power) in the 5th
+# digit.  The copy lists every capacitor line sorted by its nodes and value,
+# renamed C0.., so the same layout gives the same decks and the same file.
+proc ch::canon {netlist dir} {
+    set fh [open $netlist r]; set text [read $fh]; close $fh
+    regsub -all {\n\+} $text { } text
+    set out {} ; set caps {}
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\s*c\S*\s+(\S+\s+\S+\s+.*)$} $l -> rest]} {
+            lappend caps [string trim $rest]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $l] && [llength $caps]} {
+            set k 0
+            foreach c [lsort $caps] { lappend out "C$k $c"; incr k }
+            set caps {}
+        }
+        lappend out $l
+    }
+    file mkdir $dir
+    set f $dir/[file tail $netlist]
+    ch::write $f.[pid] [join $out \n]
+    file rename -force $f.[pid] $f
+    return $f
+}
+
 # instance line; map: port -> net; every port must be mapped
 proc ch::inst {name cell ports map} {
     set nets {}
@@ -209,9 +237,9 @@ proc ch::header {title cn netlist {fine 1}} {
     # 40 ps edges; with chgtol 1e-16, trtol 1 and tmax 20 ps the tables
     # stay within 1-2 % of a 10 ps / reltol 1e-4 run (notes: /tmp/char_notes.md)
     if {$fine} {
-        append h ".option reltol=1e-3 chgtol=1e-16 trtol=1 gmin=1e-15\n"
+        append h ".option reltol=1e-3 chgtol=1e-16 trtol=1 gmin=1e-15 klu\n"
     } else {
-        append h ".option reltol=1e-3 gmin=1e-15\n"
+        append h ".option reltol=1e-3 gmin=1e-15 klu\n"
     }
     append h "VGND vgnd 0 0\n"
     return $h
@@ -251,7 +279,14 @@ proc ch::pump {} {
         lassign $q deck owner
         set dir [file dirname $deck]
         set log [file rootname $deck].log
-        set cmd "cd '$dir' && exec ngspice -b '[file tail $deck]' > '$log' 2>&1"
+        # the shell stays (no exec) and holds the pipe until ngspice ends: EOF
+        # then means "finished", and close does not block the event loop
+        # while other decks wait to start
+        set cmd "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; exit \$?"
+        # CPU seconds of the deck (user + sys), summed per corner in ch::cpu
+        if {[file executable /usr/bin/time]} {
+            set cmd "cd '$dir' && /usr/bin/time -f '%U %S' -o '[file rootname [file tail $deck]].cpu' ngspice -b '[file tail $deck]' > '$log' 2>&1; exit \$?"
+        }
         set ch [open [list | sh -c $cmd] r]
         fconfigure $ch -blocking 0
         incr running
@@ -270,6 +305,17 @@ proc ch::done {ch deck owner t0} {
     set ::ch::tsim [expr {$::ch::tsim + ([clock milliseconds] - $t0) / 1000.0}]
     set log [file rootname $deck].log
     if {$rc} { ch::die "ngspice exited non-zero on $deck (log $log): [string range $err 0 200]" }
+    if {![catch {open [file rootname $deck].cpu} fh]} {
+        set cpu [lrange [split [string trim [read $fh]] \n] end end]
+        close $fh
+        lassign [lindex $cpu 0] u sy
+        if {[string is double -strict $u] && [string is double -strict $sy]} {
+            set k other
+            foreach el [file split $deck] { if {$el in [ch::corners]} { set k $el } }
+            if {![info exists ::ch::cpu($k)]} { set ::ch::cpu($k) 0.0 }
+            set ::ch::cpu($k) [expr {$::ch::cpu($k) + $u + $sy}]
+        }
+    }
     ch::checklog $deck $log
     incr owners($owner) -1
     if {$owners($owner) == 0} { after 0 [list $owner] }

@@ -21,6 +21,7 @@
 
 namespace eval ch {
     variable nbis 10
+    variable leakchunk 16
     variable qload 0.0017
 }
 
@@ -534,16 +535,25 @@ proc ch::seq_ldeck {ctx} {
     set pins [concat [list $clk] [dict get $sp inputs]]
     set async {}
     if {[dict exists $sp async]} { set async [lindex [dict get $sp async] 0]; lappend pins $async }
-    set d [ch::header "$cell $corner: leakage per state" $cn $net 0]
     set r0 [expr {[ch::ramp 0.01] * 1e-9}]
     set tb [expr {0.2e-9 + 2 * $r0 + 1.5e-9 * $k + 0.3e-9}]
     set tend 2e-6
     set states {}
+    set decks {}
     set n 0
+    set d ""
     set qn [lindex [dict get $sp outputs] 0]
+    # at most ch::leakchunk DUT copies per deck (a 128-state accbit in one
+    # deck ran 100x longer than its states in decks of 16)
+    set tail ".option abstol=1e-15 method=gear\n.tran 1n $tend 0 100n\n.end\n"
     foreach s [ch::states $pins] {
         foreach q {0 1} {
             if {$async ne "" && [dict get $s $async] == [lindex [dict get $sp async] 1] && $q} continue
+            if {$n % $::ch::leakchunk == 0} {
+                if {$d ne ""} { ch::write [lindex $decks end] "$d$tail" }
+                lappend decks $work/leak[expr {$n / $::ch::leakchunk}].sp
+                set d [ch::header "$cell $corner: leakage per state" $cn $net 0]
+            }
             set pre [ch::seq_pre $sp $q]
             set map [dict create VGND vgnd VNB vgnd VPWR vp$n VPB vp$n]
             append d "VP$n vp$n 0 $vdd\n"
@@ -562,14 +572,12 @@ proc ch::seq_ldeck {ctx} {
             append d "[ch::inst d$n $cell $ports $map]\n"
             append d ".meas tran il_$n FIND i(vp$n) AT=$tend\n"
             append d ".meas tran vq_$n FIND v(q${n}_$qn) AT=$tend\n"
-            lappend states [list $n [concat $s [list $qn $q]]]
+            lappend states [list $n [concat $s [list $qn $q]] [lindex $decks end]]
             incr n
         }
     }
-    append d ".option abstol=1e-15 method=gear\n.tran 1n $tend 0 100n\n.end\n"
-    set f $work/leak.sp
-    ch::write $f $d
-    return [list $f $states]
+    ch::write [lindex $decks end] "$d$tail"
+    return [list $decks $states]
 }
 
 # ---- the whole cell -------------------------------------------------------------
@@ -580,7 +588,7 @@ proc ch::seq_char {ctx} {
     set q [lindex [dict get $sp outputs] 0]
     set hasclr [dict exists $sp async]
     # stage 1: leakage, pins, constraints, pulse widths, Cmax pre-pass
-    lassign [ch::seq_ldeck $ctx] dl lstates
+    lassign [ch::seq_ldeck $ctx] dls lstates
     lassign [ch::seq_pdeck $ctx] dp ppins
     set cdecks {}
     foreach p [dict get $sp inputs] {
@@ -594,13 +602,14 @@ proc ch::seq_char {ctx} {
     }
     lassign [ch::seq_mdeck $ctx] dm mcases
     set dcm [ch::seq_qdeck $ctx clock $cloads [list [lindex $::ch::slews 0]] cmax]
-    ch::run [concat [list $dl $dp $dm $dcm] [lmap x $cdecks {lindex $x 0}]]
+    ch::run [concat $dls [list $dp $dm $dcm] [lmap x $cdecks {lindex $x 0}]]
     set res [dict create kind seq]
     # leakage
-    set m [ch::meas $dl]
     set leak {}
     foreach st $lstates {
-        lassign $st n s
+        lassign $st n s dl
+        if {![info exists lm($dl)]} { set lm($dl) [ch::meas $dl] }
+        set m $lm($dl)
         set v [ch::get $m vq_$n $dl "$cell leakage state"]
         if {abs($v - [dict get $s $q] * $vdd) > 0.1 * $vdd} { ch::die "$cell $corner: leakage state {$s}: Q at $v V (deck $dl)" }
         lappend leak [list [ch::when $s] [expr {-[ch::get $m il_$n $dl "$cell leakage"] * $vdd * 1e9}]]

@@ -8,7 +8,10 @@ characteriser, index grid and kit cell were run twice (`char/char.tcl -kitindex`
 | kit schematic netlist (`libs.ref/.../spice`, no parasitics) | -17 % / -24 % (ours faster) | -35 % | -39 to -43 % |
 | Magic R+C extraction of the kit GDS (`checks/extract_rc.tcl`) | +10..20 % / +2..8 % (ours slower) | +20..40 % | +26 to +42 % |
 
-The kit's tables sit between the two: its own extraction carried less
+Re-run this session (2026-12-16, same commands as below): with the schematic netlist the
+fa_1 pin capacitances come out -39 to -44 % and the COUT delays -32 to -41 % at worst (ours
+faster); with the R+C extraction +26 to +42 % and up to +26 % (ours slower): the same two-sided
+bracket.  The kit's tables sit between the two: its own extraction carried less
 capacitance than Magic's `ext2spice cthresh 0` + `extresist` netlist (which keeps
 every wire-to-substrate and well capacitance) and more than none.  The error
 is a bias of one sign per netlist, largest where the cell's own capacitance
