@@ -68,6 +68,9 @@ the table above.  Nothing was tuned to make the gap smaller.
     tclsh char/char.tcl -corner tt_025C_1v80 -cells sky130_fd_sc_hd__fa_1 -kitindex \
         -netlist sky130_fd_sc_hd__fa_1=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+This session (2026-12-16): `tclsh char/fidelity.tcl -jobs 3` (both cells, 27 ngspice runs):
+2103 s wall, 1975 s CPU (user), on a machine shared with other jobs at load 15-20; the tables
+came out as the earlier session's (same figures in every row).  Earlier session:
 fa_1: 557 s wall, 309 s CPU; sdfxtp_1: 1021 s wall, 643 s CPU (the machine was
 shared with another 8-process job, load 16-17 on 8 cores; CPU seconds are the
 comparable figure).  `tclsh char/fidelity.tcl` alone does both runs.
