@@ -1,86 +1,64 @@
 # sky130_tallrow__sedff_1: rising-edge scan flip-flop with data enable
 #   (CLK D DE SCD SCE -> Q; SCE high loads SCD, else DE high loads D, DE low holds Q).
 # Input stage (the kit's sedfxtp topology): an inverting enable mux drives ym = !(DE ? D : Q)
-#   (2-high both sides), a transmission gate (sceb n / SCE p) passes ym to db, and a
-#   tristate SCD stage (SCE.SCD n / sceb'.SCD' p) drives db when SCE is high:
+#   (2-high both sides), a transmission gate (sceb n / SCE p) passes ym to db while SCE is
+#   low, a tristate SCD stage (SCD.SCE n / SCD'.sceb' p) drives db while SCE is high:
 #   db = !( SCE ? SCD : (DE ? D : Q) )
-#   (until 2026-12-16 y and yp were two nodes: one complex gate with three pull-ups in
-#   series; joining them at position 14 made it the mux + TG, same 40 devices)
-#   bottom row (row 0): master and slave latches, as edff_1 (and sdff_1), with a longer
-#     gateless M1 stretch
+#   bottom row (row 0): master and slave latches, as edff_1 (columns 8-11 are 12-15 here)
+#     db =T3= M0 -C1clk- x -C1d- S -I4- M1 ~~~~ M1 -T4- S0 -C2clk- y -C2d- S -I5- S1
 #   top row (row 1), left to right:
-#     scan part:   sceb -I3s- S -(SCE n / sceb p)- c -SCD- db ~ db ~ db -(sceb n / SCE p)- ym
-#                  (the edff_1 mux half with SCE for DE and SCD for D; db to the band at x0)
-#     | break (one empty node) |
-#     enable part: deb -I3- S -(DE n / deb p)- a -D- ym ~ ym ~ ym -(deb n / DE p)- b -Q- S -I2- clkp | Q -I6- S -I1- clkn
-#   ym: met1 hi (n) and met1 U/H2 (p) from the end of the scan part to the enable stretch,
-#   joined by the met1 rise L..U at position 14.
-# Wiring of the scan part: the router solution of edff_1's mux half; of the enable part:
-# tools/chanroute.tcl with the scan part fixed (spec in tests/cases/route/sedff_1_row1.tcl).
-# Status: NOT in the cell table.  DRC 0 between taps (Magic, kit deck), LVS match, func-seq
-# tt 66/66, ss 125C post-RC 58/66 (three-pull-up version: 52/66; the CDL, which has no junction
-# or wire C, passes ss 66/66).  Failing case: DE rises 1 ns before the edge with D=0: at the
-# edge ym is at 1.29 V, db 1.09 V, M0 0.77 V, and M1 (the master's output, a gateless diffusion
-# 11 pitches long in row 0) has not fallen when C1 closes, so the master falls back.  The load
-# is what is too slow, not the stack: in the RC netlist, junction area and perimeter of ym and
-# db x0.5 -> ss 66/66; x0.75 -> 58/66; their p side alone x0.4 -> 58/66; M1 alone x0.2 -> 58/66;
-# M1 x0.4 with ym/db p x0.45 -> 66/66; M1 area x0.45 (a narrow M1 bridge) with ym p x0.5 -> 58/66.
-# Also tried on the netlist, no effect: D on the rail side of the D pull-up pair, I2p 0.42 and
-# I1n L 0.25 (later T3 close), I4n 0.61.  Row 1 p is at its one-finger maximum (0.615 um).
-# The fix is a cell without the gateless stretches: cells/sedff_1/draft_18sites.tcl (18 sites,
-# 45.04 um2; devices, poly, contacts, row 0 and the clock/output part done, Magic DRC clean but
-# for the lone-cell tap rules) needs its row-1 wiring; tools/chanroute.tcl does not close it
-# (tests/cases/route/sedff_1_row1_18.tcl says why).
-tr::frame sedff_1 22
-tr::slots 41 [dict create 35 0.065 36 0.065]   ;# row-1 break at column 17 passes the C2clk-p poly
+#     sceb -I3s- S -SCD- x -(SCE n/sceb p)- db -TG(sceb n/SCE p)- ym | break |
+#     deb -I3- S -(DE n/deb p)- a -D- ym -Q- b -(deb n/DE p)- S -I2- clkp | Q -I6- S -I1- clkn
+#   No gateless diffusion stretch on db or ym (their junction capacitance made the 22-site
+#   version of this cell miss the 1 ns setup of the bench at ss 125 C: 58/66; this one 66/66);
+#   the mux is ordered selects-outside (D and Q meet at ym) so that D gets a pin spot next to
+#   its contact, and the SCD stage has SCD on the rail side (the CDL follows both stacks).
+# Row-1 wiring by hand (tools/chanroute.tcl does not close it in met1, see
+# tests/cases/route/sedff_1_row1_18.tcl): the select crossings at columns 3/4 (SCE n / sceb p,
+# sceb n / SCE p) need met1 pads at 7 hi, 9 lo and 9 hi, so db's n and p strips at 8 cannot
+# join in met1; they join over a met2 strap that runs along U to position 0 (the li1 from the
+# band, where row 0's db node comes up).  ym (10 and 20) crosses the enable part on two met2
+# straps (L and U), and DE (I3 and mux-n contacts at 15/17 lo, mux-p at 23 hi) on a met2
+# strap along lo; deb runs on met1 H2, SCE on met1 H2 over the scan part, Q on met1 L.
+# Pins: SCE and DE are met1/met2 networks (the router takes their met1 pads at 1 and 16), SCD
+# has its own met1 pad at 5, D an empty met1 spot at 20 hi.
+tr::frame sedff_1 18
+tr::slots 34 [dict create 27 0.065 28 0.065]   ;# row-1 break at column 13 passes the C2clk-p poly; slot 33: CLK's pad
 set W 0.42
-set Wp 0.61   ;# row-1 pull-ups (enable mux, TG p, SCD tristate), I3s, I3 and I2: the one-finger maximum of row 1
+set Wp 0.61   ;# row-1 pull-ups of the scan stage, TG, enable mux, I3s, I3 and I2 (row 1's one-finger maximum)
 # ---- devices ---------------------------------------------------------------
 # row 0: latches
 tr::strip 0 n    1 [list - $W M0 $W - $W VGND $W M1]
 tr::strip 0 phvt 1 [list - $W M0 $W - $W VPWR $W M1]
-tr::strip 0 n    16 [list M1 $W S0 $W - $W VGND $W S1]
-tr::strip 0 phvt 16 [list M1 $W S0 $W - $W VPWR $W S1]
+tr::strip 0 n    12 [list M1 $W S0 $W - $W VGND $W S1]
+tr::strip 0 phvt 12 [list M1 $W S0 $W - $W VPWR $W S1]
 tr::diff_node 0 n 0 db $W; tr::diff_node 0 phvt 0 db $W
-tr::diff_bridge 0 n 5 16 $W; tr::diff_bridge 0 phvt 5 16 $W
-# row 1, scan part: I3s, scan half of the gate (db stretch), ends on y/yp
-tr::strip 1 n    1 [list sceb $W VGND $W - $W db]
-tr::strip 1 phvt 1 [list sceb $Wp VPWR $Wp - $Wp db]
-tr::diff_bridge 1 n 4 5 $W; tr::diff_bridge 1 phvt 4 5 $Wp
-tr::diff_node 1 n 5 db $W; tr::diff_node 1 phvt 5 db $Wp
-tr::strip 1 n    6 [list - $W y]
-tr::strip 1 phvt 6 [list - $Wp yp]
-# row 1, enable part: I3, enable half (y stretch), I2; then I6, I1
-tr::strip 1 n    9 [list deb $W VGND $W - $W y]
-tr::strip 1 phvt 9 [list deb $Wp VPWR $Wp - $Wp yp]
-tr::diff_bridge 1 n 12 13 $W; tr::diff_bridge 1 phvt 12 13 $Wp
-tr::diff_node 1 n 13 y $W; tr::diff_node 1 phvt 13 yp $Wp
-tr::strip 1 n    14 [list - $W - $W VGND $W clkp]
-tr::strip 1 phvt 14 [list - $Wp - $Wp VPWR $Wp clkp]
-tr::strip 1 n    18 [list Q $W VGND $W clkn]
-tr::strip 1 phvt 18 [list Q $W VPWR $W clkn]
-foreach k {4 19} { tr::node_rail 0 n $k }
-foreach k {2 10 16 19} { tr::node_rail 1 n $k }
+tr::diff_bridge 0 n 5 12 $W; tr::diff_bridge 0 phvt 5 12 $W
+# row 1: I3s + scan stage + TG | I3 + enable mux + I2 | I6, I1
+tr::strip 1 n    1 [list sceb $W VGND $W - $W db $W ym]
+tr::strip 1 phvt 1 [list sceb $Wp VPWR $Wp - $Wp db $Wp ym]
+tr::strip 1 n    7 [list deb $W VGND $W - $W ym $W - $W VGND $W clkp]
+tr::strip 1 phvt 7 [list deb $Wp VPWR $Wp - $Wp ym $Wp - $Wp VPWR $Wp clkp]
+tr::strip 1 n    14 [list Q $W VGND $W clkn]
+tr::strip 1 phvt 14 [list Q $W VPWR $W clkn]
+foreach k {4 15} { tr::node_rail 0 n $k }
+foreach k {2 8 12 15} { tr::node_rail 1 n $k }
 # ---- gate poly -------------------------------------------------------------
-# row 0 (edff_1 columns 8-11 are 16-19 here)
+# row 0
 tr::poly_gate 0 n 1 0.97
 tr::poly_gate 0 p 1 1.51
 tr::poly_gate 0 n 2 0.97; tr::poly_gate 0 p 2 1.51
 tr::gate_np 0 3
 tr::gate_np 0 4
-tr::poly_gate 0 n 16 0.97
-tr::gate_np 1 16; tr::gate_mid 16
-tr::poly_gate 0 p 16 1.51; tr::poly_h 0 1.51 16 17; tr::poly_gate 0 n 17 1.51
-tr::poly_feed 17 0.97
-tr::gate_np 0 18; tr::gate_mid 18; tr::gate_np 1 18
-tr::gate_np 0 19
-# row 1: scan part, enable part
-tr::gate_np 1 1; tr::gate_np 1 3
-tr::poly_gate 1 n 2 0.97; tr::poly_gate 1 p 2 1.51
-tr::poly_gate 1 n 6 0.97; tr::poly_gate 1 p 6 1.51
-tr::gate_np 1 9; tr::gate_np 1 11; tr::gate_np 1 15; tr::gate_np 1 19
-tr::poly_gate 1 n 10 0.97; tr::poly_gate 1 p 10 1.51
-tr::poly_gate 1 n 14 0.97; tr::poly_gate 1 p 14 1.51
+tr::poly_gate 0 n 12 0.97
+tr::gate_np 1 12; tr::gate_mid 12
+tr::poly_gate 0 p 12 1.51; tr::poly_h 0 1.51 12 13; tr::poly_gate 0 n 13 1.51
+tr::poly_feed 13 0.97
+tr::gate_np 0 14; tr::gate_mid 14; tr::gate_np 1 14
+tr::gate_np 0 15
+# row 1
+tr::gate_np 1 1; tr::gate_np 1 2; tr::gate_np 1 7; tr::gate_np 1 9; tr::gate_np 1 10; tr::gate_np 1 15
+foreach c {3 4 8 11} { tr::poly_gate 1 n $c 0.97; tr::poly_gate 1 p $c 1.51 }
 # ---- gate contacts (dx keeps poly pads of neighbouring columns 0.21 apart) -------
 tr::gate_contact 0 1 lo -0.01   ;# clkn T3n
 tr::gate_contact 0 1 hi -0.02   ;# clkp T3p
@@ -88,28 +66,28 @@ tr::gate_contact 0 2 lo 0.01    ;# clkp C1clkn
 tr::gate_contact 0 2 hi 0.0     ;# clkn C1clkp
 tr::gate_contact 0 3 hi 0.02    ;# M1 C1d
 tr::gate_contact 0 4 lo 0.0     ;# M0 I4
-tr::gate_contact 0 16 lo -0.02  ;# clkp T4n
-tr::gate_contact 1 16 hi 0.01   ;# clkn I2
-tr::gate_contact 0 17 lo 0.0    ;# clkn C2clkn
-tr::gate_contact 1 17 lo 0.0    ;# clkp C2clkp
-tr::gate_contact 0 18 lo 0.02   ;# S1 C2d
-tr::gate_contact 0 19 hi 0.0    ;# S0 I5
-tr::gate_contact 1 1 lo -0.01   ;# SCE I3s
-tr::gate_contact 1 2 lo 0.01    ;# SCE scan n (with SCD)
-tr::gate_contact 1 2 hi -0.01   ;# sceb scan p (with SCD)
-tr::gate_contact 1 3 hi 0.01    ;# SCD
-tr::gate_contact 1 6 lo -0.01   ;# sceb scan n (with y)
-tr::gate_contact 1 6 hi 0.0     ;# SCE scan p (with yp)
-tr::gate_contact 1 9 lo -0.02   ;# DE I3
-tr::gate_contact 1 10 lo 0.0    ;# DE enable n (with D)
-tr::gate_contact 1 10 hi 0.0    ;# deb enable p (with D)
-tr::gate_contact 1 11 lo 0.02   ;# D
-tr::gate_contact 1 14 lo 0.0    ;# deb enable n (with Q)
-tr::gate_contact 1 14 hi -0.03  ;# DE enable p (with Q)
-tr::gate_contact 1 15 hi -0.01  ;# Q (hold)
-tr::gate_contact 1 19 lo 0.0    ;# CLK I1
-# ---- wiring: row 0 and the middle band (edff_1, columns 8-11 -> 16-19) -----------
-tr::band_cut [expr {[tr::ax 2] - 0.255}] [expr {[tr::ax 36] + 0.255}]   ;# clkp
+tr::gate_contact 0 12 lo -0.02  ;# clkp T4n
+tr::gate_contact 1 12 hi 0.01   ;# clkn I2
+tr::gate_contact 0 13 lo 0.0    ;# clkn C2clkn
+tr::gate_contact 1 13 lo 0.0    ;# clkp C2clkp
+tr::gate_contact 0 14 lo 0.02   ;# S1 C2d
+tr::gate_contact 0 15 hi 0.0    ;# S0 I5
+tr::gate_contact 1 1 lo 0.0     ;# SCE I3s
+tr::gate_contact 1 2 hi -0.02   ;# SCD
+tr::gate_contact 1 3 lo -0.01   ;# SCE scan n
+tr::gate_contact 1 3 hi 0.04    ;# sceb scan p (right: room for SCD's pin stub)
+tr::gate_contact 1 4 lo 0.01    ;# sceb TG n
+tr::gate_contact 1 4 hi 0.06    ;# SCE TG p (poly.2 to the pad at column 3)
+tr::gate_contact 1 7 lo -0.01   ;# DE I3
+tr::gate_contact 1 8 lo 0.01    ;# DE mux n (with D)
+tr::gate_contact 1 8 hi -0.01   ;# deb mux p (with D)
+tr::gate_contact 1 9 hi 0.01    ;# D
+tr::gate_contact 1 10 lo -0.01  ;# Q (hold)
+tr::gate_contact 1 11 lo 0.01   ;# deb mux n (with Q)
+tr::gate_contact 1 11 hi -0.01  ;# DE mux p (with Q)
+tr::gate_contact 1 15 lo 0.0    ;# CLK I1
+# ---- wiring: row 0 and the middle band (edff_1, columns 8-11 -> 12-15) -----------
+tr::band_cut [expr {[tr::ax 2] - 0.255}] [expr {[tr::ax 28] + 0.255}]   ;# clkp
 tr::band_cut [expr {[tr::ax 0] - 0.255}] [expr {[tr::ax 0] + 0.255}]   ;# db
 # ---- M0
 tr::ptap 0 2 U
@@ -121,162 +99,181 @@ tr::m1_rise 0 9 L lo
 tr::via 0 lo 9
 # ---- M1
 tr::ptap 0 5 hi
-tr::ntap 0 16 L
+tr::ntap 0 12 L
 tr::li_run 0 hi 7 11
 tr::li_rise 0 11 lo hi
-tr::m1_run 0 L 11 32
+tr::m1_run 0 L 11 24
 tr::m1_rise 0 11 L lo
 tr::via 0 lo 11
 # ---- S0
-tr::ptap 0 17 U
-tr::ntap 0 17 L
-tr::li_run 0 hi 38 39
-tr::m1_run 0 L 34 38
-tr::m1_run 0 hi 37 38
-tr::m1_run 0 U 34 37
-tr::m1_rise 0 37 hi U
-tr::m1_rise 0 38 L hi
-tr::via 0 hi 38
+tr::ptap 0 13 U
+tr::ntap 0 13 L
+tr::li_run 0 hi 30 31
+tr::m1_run 0 L 26 30
+tr::m1_run 0 hi 29 30
+tr::m1_run 0 U 26 29
+tr::m1_rise 0 29 hi U
+tr::m1_rise 0 30 L hi
+tr::via 0 hi 30
 # ---- S1
-tr::ntap 0 20 lo
-tr::ntap 0 20 L
-tr::ptap 0 20 U
-tr::li_run 0 lo 37 40
-tr::m1_rise 0 40 L U
-tr::via 0 lo 40
+tr::ntap 0 16 lo
+tr::ntap 0 16 L
+tr::ptap 0 16 U
+tr::li_run 0 lo 29 32
+tr::m1_rise 0 32 L U
+tr::via 0 lo 32
 # ---- VPWR
 tr::vpwr_stub 0 4
-tr::node_rail 0 phvt 19
+tr::node_rail 0 phvt 15
 tr::vpwr_stub 1 2
-tr::vpwr_stub 1 10
-tr::vpwr_stub 1 16
-tr::node_rail 1 phvt 19
-# ---- clkn (row 1: I1 -> I2 gate; row 0 through the column-16 poly)
-tr::ptap 1 20 hi
-tr::ntap 1 20 L
-tr::li_run 1 hi 33 40
-tr::m1_rise 1 40 L hi
-tr::via 1 hi 40
+tr::vpwr_stub 1 8
+tr::vpwr_stub 1 12
+tr::node_rail 1 phvt 15
+# ---- clkn (row 1: I1 -> I2 gate along li1 hi; the n strip over met1 L to position 30 and
+#      up there, so that CLK's met1 pad right of the clkn node has room; row 0 through the
+#      column-12 poly)
+tr::ptap 1 16 hi
+tr::ntap 1 16 L
+tr::li_run 1 hi 25 32
+tr::m1_run 1 L 30 32
+tr::m1_rise 1 30 L hi
+tr::via 1 hi 30
 tr::m1_run 0 lo 3 5
-tr::m1_run 0 H2 5 35
+tr::m1_run 0 H2 5 27
 tr::m1_rise 0 5 lo H2
-tr::m1_rise 0 35 lo H2
+tr::m1_rise 0 27 lo H2
 tr::via 0 lo 3
 tr::via 0 hi 5
-tr::via 0 lo 35
+tr::via 0 lo 27
 # ---- clkp
-tr::ntap 1 17 lo
-tr::ptap 1 17 U
-tr::ptap 1 17 band
+tr::ntap 1 13 lo
+tr::ptap 1 13 U
+tr::ptap 1 13 band
 tr::li_run 0 lo 5 7
 tr::li_run 0 hi 2 3
-tr::li_run 0 hi 33 36
-tr::li_rise 0 33 lo hi
-tr::li_run 1 lo 34 35
+tr::li_run 0 hi 25 28
+tr::li_rise 0 25 lo hi
+tr::li_run 1 lo 26 27
 tr::band_pass 0 2
-tr::band_pass 0 36
-tr::band_run 2 36
-tr::m1_run 0 hi 7 33
+tr::band_pass 0 28
+tr::band_run 2 28
+tr::m1_run 0 hi 7 25
 tr::m1_rise 0 7 lo hi
 tr::via 0 lo 7
-tr::via 0 hi 33
-tr::m1_run 1 H2 34 35
-tr::m1_rise 1 34 H2 U
-tr::m1_rise 1 35 lo H2
-tr::via 1 lo 35
-# ---- db (row 0 node 0 to the band; the scan part reaches it at position 0)
+tr::via 0 hi 25
+tr::m1_rise 1 26 lo U   ;# row-1 strips joined over the node itself (met1 stays off position 27)
+tr::via 1 lo 26
+# ---- db (row 0 node 0 to the band; row 1 reaches it at position 0)
 tr::ptap 0 0 hi
 tr::ptap 0 0 band
 tr::ntap 0 0 lo
 tr::li_rise 0 0 lo hi
 tr::band_pass 1 0
-# ---- wiring: row 1, scan part (edff_1's router solution) --------------------------
-# ---- db
-tr::ntap 1 5 lo
-tr::ptap 1 5 hi
-tr::li_rise 1 10 lo hi
+# ---- Q: output node strips joined over met1 at position 28 (the hold route below)
+tr::ptap 1 14 U
+tr::ntap 1 14 L
+tr::m1_rise 1 28 L U
+# ---- wiring: row 1, by hand (met2 for db, ym and DE; see the header) -------------------
+# via1 on a met1 island around an mcon (as sdffr_1: island 0.33 along `dir` x 0.26; met2 pad 0.32 x 0.26)
+proc via1_island {x y dir} {
+    if {$dir eq "h"} { tr::crect metal1 $x $y 0.33 0.26 } else { tr::crect metal1 $x $y 0.26 0.33 }
+    tr::crect via1 $x $y 0.26 0.26
+    tr::crect metal2 $x $y 0.32 0.26
+}
+proc m2_at {p lev} { via1_island [tr::ax $p] [tr::ly 1 $lev] h }
+proc m2_run {lev p1 p2} { tr::path_draw metal2 [list [tr::ax $p1] [tr::ly 1 $lev] [tr::ax $p2] [tr::ly 1 $lev]] 0.14 }
+proc m2_rise {p la lb} { tr::path_draw metal2 [list [tr::ax $p] [tr::ly 1 $la] [tr::ax $p] [tr::ly 1 $lb]] 0.14 }
+# ---- db: n and p strips at 8 (mcons L, U) joined in met2, met2 along U to position 0,
+#      down to the li1 that comes up from the band there
+tr::ntap 1 4 L
 tr::ptap 1 4 U
-tr::ptap 1 5 U
-tr::m1_run 1 U 6 10
-tr::m1_rise 1 6 H2 U
-tr::m1_run 1 H2 0 6
-tr::m1_rise 1 0 hi H2
-tr::via 1 hi 0
-# ---- sceb
+tr::via 1 U 0
+m2_at 8 L; m2_at 8 U; m2_at 0 U
+m2_rise 8 L U
+m2_run U 0 8
+# ---- SCE: li1 lo from 1 to the scan-n contact at 7 (I3s gate at 3), met1 up at 1,
+#      along H2 to 9 and down to the TG-p contact at 9 hi
+tr::li_run 1 lo 1 7
+tr::via 1 lo 1
+tr::m1_rise 1 1 lo H2
+tr::m1_run 1 H2 1 9
+tr::m1_rise 1 9 H2 hi
+tr::via 1 hi 9
+# ---- sceb: I3s p strip over li1 hi to 3, met1 up to L (n strip at 2), along L to 6,
+#      down to lo, along lo to the TG-n contact at 9, up at 7 to the scan-p contact
 tr::ptap 1 1 hi
-tr::li_run 1 hi 2 5
+tr::li_run 1 hi 2 3
+tr::via 1 hi 3
+tr::m1_rise 1 3 hi L
 tr::ntap 1 1 L
-tr::m1_rise 1 2 L hi
-tr::via 1 hi 2
-tr::m1_run 1 L 2 12
-tr::m1_rise 1 12 L lo
-tr::via 1 lo 12
-tr::li_run 1 lo 12 13
-# ---- SCE
-tr::li_run 1 lo 3 5
-tr::via 1 lo 4
-tr::m1_rise 1 4 lo hi
-tr::m1_run 1 hi 4 12
-tr::via 1 hi 12
-tr::li_run 1 hi 12 13
-# ---- SCD
-tr::li_run 1 hi 7 8
-# ---- wiring: row 1, enable part (router, scan part fixed) --------------------------
-# ---- ym, n side: scan-part end node to the enable stretch, met1 hi
+tr::m1_run 1 L 2 6
+tr::m1_rise 1 6 L lo
+tr::m1_run 1 lo 6 9
+tr::via 1 lo 9
+tr::m1_rise 1 7 lo hi
+tr::via 1 hi 7
+# ---- ym: n and p strips at 10 over met1 L / U to 12 (joined there), met2 along L and U
+#      to the strips at 20
+tr::ntap 1 5 L
+tr::ptap 1 5 U
+tr::m1_run 1 L 10 12
+tr::m1_run 1 U 10 12
+tr::m1_rise 1 12 L U
+m2_at 12 L; m2_at 12 U
+tr::ntap 1 10 L
+tr::ptap 1 10 U
+m2_at 20 L; m2_at 20 U
+m2_run L 12 20
+m2_run U 12 20
+# ---- deb: I3 p strip over li1 hi to the mux-p contact at 17, met1 up from the n strip
+#      at 14 to H2, along H2 to 24, down to lo and li1 to the mux-n contact at 23
+tr::ptap 1 7 hi
+tr::li_run 1 hi 14 17
 tr::ntap 1 7 L
-tr::m1_rise 1 14 L U   ;# y and yp are one node (ym)
-tr::m1_run 1 hi 14 26
-tr::via 1 hi 26
-tr::li_rise 1 26 lo hi
-tr::ntap 1 13 lo
-# ---- ym, p side: met1 U / H2 / U around the VPWR stub of the enable part (joined to the n side at 14)
-tr::ptap 1 7 U
-tr::m1_run 1 U 14 18
-tr::m1_rise 1 18 H2 U
-tr::m1_run 1 H2 18 22
-tr::m1_rise 1 22 H2 U
-tr::m1_run 1 U 22 24
-tr::ptap 1 12 U
-# ---- deb (I3 output to the D-side p select and the Q-side n select)
-tr::ptap 1 9 hi
-tr::li_run 1 hi 17 21
-tr::li_rise 1 17 lo hi
-tr::via 1 lo 17
-tr::m1_rise 1 17 L lo
-tr::ntap 1 9 L
-tr::m1_run 1 L 17 30
-tr::m1_rise 1 30 L lo
-tr::via 1 lo 30
-tr::li_run 1 lo 29 30
-# ---- DE (I3 gate, D-side n select, Q-side p select)
-tr::li_run 1 lo 19 21
-tr::via 1 lo 21
-tr::m1_run 1 lo 21 28
-tr::m1_rise 1 28 lo hi
-tr::via 1 hi 28
-tr::li_run 1 hi 28 29
-# ---- D
+tr::m1_rise 1 14 L H2
+tr::via 1 hi 14
+tr::m1_run 1 H2 14 24
+tr::m1_rise 1 24 H2 lo
+tr::via 1 lo 24
 tr::li_run 1 lo 23 24
-# ---- Q (output inverter node to the hold gate)
-tr::ptap 1 18 U
-tr::ntap 1 18 L
-tr::m1_run 1 L 36 37
-tr::m1_run 1 U 36 37
-tr::m1_rise 1 37 L U
-tr::m1_run 1 L 32 36
-tr::m1_rise 1 32 L hi
-tr::m1_run 1 hi 31 32
-tr::via 1 hi 31
+# ---- DE: li1 lo over the I3 and mux-n contacts (15, 17), met1 pad at 16 (the pin's
+#      access), met2 along lo to 22 and up to hi, li1 hi to the mux-p contact at 23
+tr::li_run 1 lo 15 17
+tr::via 1 lo 16
+m2_at 16 lo
+m2_run lo 16 22
+m2_rise 22 lo hi
+tr::via 1 hi 22
+m2_at 22 hi
+tr::li_run 1 hi 22 23
+# ---- D: li1 hi from its contact at 19 to 20 (an empty met1 spot there for the router)
+tr::li_run 1 hi 19 20
+# ---- Q: met1 L from the output node at 28 to 22, down to lo and to the hold contact at 21
+tr::m1_run 1 L 22 28
+tr::m1_rise 1 22 L lo
+tr::m1_run 1 lo 21 22
+tr::via 1 lo 21
+# ---- SCD: its own met1 pad over the contact at 5
+tr::pin_pad 1 hi 5 lo
 # ---- pins (li1 holding an hd track point) ---------------------------------------
-tr::pin SCE [expr {[tr::ax 4] - 0.05}] [tr::ly 1 lo] input
-tr::pin SCD [expr {[tr::ax 8] - 0.05}] [tr::ly 1 hi] input
-tr::pin DE  [expr {[tr::ax 20] - 0.05}] [tr::ly 1 lo] input
-tr::pin D   [expr {[tr::ax 24] - 0.05}] [tr::ly 1 lo] input
-set cx [tr::ax 39]; set cy [tr::ly 1 lo]
-tr::pin_in CLK [tr::trackx [expr {$cx + 0.05}]] [tr::tracky [expr {$cy + 0.1}]] [expr {$cx - 0.085}] [expr {$cy - 0.165}] [expr {$cx + 0.085}] [expr {$cy + 0.165}] input
+# CLK: li1 from the I1 contact past the clkn node to a met1 pad (the router's access point, as edff_1)
+set cy [tr::ly 1 lo]
+tr::li_run 1 lo 31 33
+tr::via 1 lo 33
+tr::m1_run 1 lo 32 33   ;# met1.6: the pad alone is below the minimum area
+tr::pin SCE [tr::trackx [tr::ax 4]] [tr::ly 1 lo] input
+# SCD: li1 from its contact down to the track row below hi and right to the track at 1.61
+# (the bar 0.02 above the track row: li.3 to the VPWR stub li at 4)
+set sy [tr::tracky [expr {[tr::ly 1 hi] - 0.34}]]
+set sb [expr {$sy + 0.02}]
+tr::li_path [list [expr {[tr::ax 5] - 0.02}] [tr::ly 1 hi] [expr {[tr::ax 5] - 0.02}] $sb [tr::trackx [expr {[tr::ax 5] + 0.1}]] $sb]
+tr::pin SCD [tr::trackx [expr {[tr::ax 5] + 0.1}]] $sy input
+tr::pin DE [tr::trackx [tr::ax 16]] [tr::ly 1 lo] input
+tr::pin D [tr::trackx [tr::ax 20]] [tr::ly 1 hi] input
+tr::pin_in CLK [tr::trackx [tr::ax 32]] [tr::tracky [expr {$cy + 0.1}]] [expr {[tr::ax 31] - 0.085}] [expr {$cy - 0.165}] [expr {[tr::ax 33] + 0.085}] [expr {$cy + 0.165}] input
 # Q: a stub from the Q n strip to the track left of it
 set qy [tr::tracky [expr {$tr::cell_h - 0.51}]]
-tr::li_path [list [tr::ax 36] $qy [tr::trackx [expr {[tr::ax 36] - 0.18}]] $qy]
-tr::pin Q [tr::trackx [expr {[tr::ax 36] - 0.18}]] $qy output
+tr::li_path [list [tr::ax 28] $qy [tr::trackx [expr {[tr::ax 28] - 0.18}]] $qy]
+tr::pin Q [tr::trackx [expr {[tr::ax 28] - 0.18}]] $qy output
 # a bridge of the master latch node M1 (damage tests cut it)
 tr::note master_cut [tr::ax 11] [expr {([tr::ly 0 lo] + [tr::ly 0 hi]) / 2.0}]

@@ -3,7 +3,7 @@
 * Input stage (as the kit's sedfxtp):  db = !(SCE ? SCD : (DE ? D : Q))
 *               enable mux (inverting, 2-high both sides): y = !(DE ? D : Q)
 *               transmission gate y -> db (n gate sceb, p gate SCE), open while SCE is low
-*               tristate SCD stage on db: n SCE.SCD, p sceb'.SCD' (drives while SCE is high)
+*               tristate SCD stage on db: n SCD.SCE, p SCD'.sceb' (SCD on the rail side; drives while SCE is high)
 * Master latch: T3 (transmission gate, open while CLK low) db -> M0,
 *               I4  M1 = !M0,  C1 clocked feedback inverter M1 -> M0 (on while CLK high)
 * Slave latch:  T4 (transmission gate, open while CLK high) M1 -> S0,
@@ -14,24 +14,24 @@
 * the row-1 pull-ups (enable mux, transmission gate p, SCD stage), I3s, I3 and I2: W = 0.61 um.
 .SUBCKT sky130_tallrow__sedff_1 CLK D DE SCD SCE VGND VNB VPB VPWR Q
 *.PININFO CLK:I D:I DE:I SCD:I SCE:I VGND:I VNB:I VPB:I VPWR:I Q:O
-* --- scan half: SCD tristate stage (SCE.SCD / sceb'.SCD') and the transmission gate y -> db
-XMS1 msc  SCE  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMS2 db   SCD  msc  VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* --- scan half: SCD tristate stage (SCD.SCE / SCD'.sceb', SCD on the rail side) and the transmission gate y -> db
+XMS1 msc  SCD  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMS2 db   SCE  msc  VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMS3 db   sceb y    VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPS1 psc  sceb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
-XPS2 db   SCD  psc  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
+XPS1 psc  SCD  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
+XPS2 db   sceb psc  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
 XPS3 y   SCE  db   VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
 XI3SN sceb SCE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XI3SP sceb SCE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
-* --- enable mux: y = !(DE ? D : Q); n DE.D | deb.Q, p deb'.D' | DE'.Q' (Q on the rail side)
+* --- enable mux: y = !(DE ? D : Q); n DE.D | deb.Q, p deb'.D' | DE'.Q' (selects on the rail side, D and Q next to y)
 XME1 mea  DE   VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XME2 y    D    mea  VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XME3 y    deb  meb  VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XME4 meb  Q    VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XME3 y    Q    meb  VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XME4 meb  deb  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPE1 pea  deb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
 XPE2 y   D    pea  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
-XPE3 y   DE   peb  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
-XPE4 peb  Q    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
+XPE3 y   Q    peb  VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
+XPE4 peb  DE   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
 XI3N deb  DE   VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XI3P deb  DE   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.61 l=0.15
 * --- master latch

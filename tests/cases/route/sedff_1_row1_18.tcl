@@ -5,7 +5,7 @@
 # columns 8 and 11 with deb, DE and Q.  Routable variants need a free column beside db and ym
 # (which is what the 22-site layout's gateless stretches bought, at the cost of the junction
 # capacitance that fails ss), or db crossing the middle band somewhere else than position 0.
-# Layout skeleton that goes with it: cells/sedff_1/draft_18sites.tcl.
+# Layout skeleton that goes with it: cells/sedff_1/layout.tcl (the 18-site cell, wired by hand with met2 straps for db, ym and DE).
 # tools/chanroute.tcl spec: row 1 of sedff_1 (18 sites).  Left to right:
 # tools/chanroute.tcl spec: row 1 of sedff_1 (18 sites).  Left to right:
 #   sceb -I3s- S -SCD- x -(SCE n/sceb p)- db -TG(sceb n/SCE p)- ym | break |
