@@ -20,6 +20,7 @@ namespace eval tr {
         sdff_2     {flop    {CLK D SCD SCE VGND VNB VPB VPWR Q}      {Q}}
         sdffr_1    {flop    {CLK D RESET_B SCD SCE VGND VNB VPB VPWR Q} {Q}}
         edff_1     {flop    {CLK D DE VGND VNB VPB VPWR Q}           {Q}}
+        sedff_1    {flop    {CLK D DE SCD SCE VGND VNB VPB VPWR Q}   {Q}}
         accbit_1   {flop    {A B CIN CLK SCD SCE VGND VNB VPB VPWR COUT Q} {COUT Q}}
         accbit_2   {flop    {A B CIN CLK SCD SCE VGND VNB VPB VPWR COUT Q} {COUT Q}}
     }

@@ -33,6 +33,7 @@ and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout
 | `sky130_tallrow__sdff_1/2` | mux-D scan flop, CLK D SCD SCE Q (SCE high selects SCD); _2: Q inverter in two fingers |
 | `sky130_tallrow__sdffr_1` | scan flop with active-low asynchronous reset, CLK D RESET_B SCD SCE Q (pins as the kit's sdfrtp); 17 sites, RESET_B on a met2 strap |
 | `sky130_tallrow__edff_1` | enable flop, CLK D DE Q (DE low holds Q; the mux takes Q back on met1); 14 sites |
+| `sky130_tallrow__sedff_1` | scan flop with data enable, CLK D DE SCD SCE Q (pins as the kit's sedfxtp; SCE high loads SCD, DE low holds Q); 18 sites, db, ym and DE on met2 straps |
 | `sky130_tallrow__accbit_1/2` | accumulator bit (`gen/accbit.tcl`): the sdff_1/sdff_2 flop beside the fa28_1/fa28_2 adder, SUM to D inside by a met2 strap; A B CIN CLK SCD SCE -> COUT Q; chain COUT->CIN, Q->SCD (scan), Q->A (accumulate), `checks/sim/accbit_chain.tcl`; 23/27 sites |
 
 Figures beside the kit on the same bench: `reports/fa28_*_vs_fa_*.md`, `reports/seq_compare.md`;

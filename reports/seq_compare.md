@@ -63,18 +63,16 @@ on every input, **4 fF on every output**.
 
 ## sedff_1 vs sedfxtp_1
 
-Ours: **pending: cells/sedff_1/sky130_tallrow__sedff_1.v and .cdl not there yet**; kit figures below.
-
 | metric | ours sky130_tallrow__sedff_1 | kit sky130_fd_sc_hd__sedfxtp_1 |
 |---|---:|---:|
-| area (um^2) | pending | 36.2848 (13.340 x 2.720 um, kit LEF) |
-| CLK-to-Q, Q rise (ps) | pending | 352.9 (352.9-352.9, n=4) |
-| CLK-to-Q, Q fall (ps) | pending | 391.9 (391.7-392.1, n=4) |
-| C(CLK) rise / fall (fF) | pending | 1.95 / 1.94 |
-| C(D) rise / fall (fF) | pending | 2.04 / 2.08 |
-| C(DE) rise / fall (fF) | pending | 3.69 / 3.71 |
-| C(SCD) rise / fall (fF) | pending | 1.83 / 1.80 |
-| C(SCE) rise / fall (fF) | pending | 3.52 / 3.58 |
+| area (um^2) | 45.0432 (8.280 x 5.440 um, lib/lef/sky130_tallrow__sedff_1.lef) | 36.2848 (13.340 x 2.720 um, kit LEF) |
+| CLK-to-Q, Q rise (ps) | 439.6 (436.3-443.1, n=4) | 352.9 (352.9-352.9, n=4) |
+| CLK-to-Q, Q fall (ps) | 431.9 (431.3-433.5, n=4) | 391.9 (391.7-392.1, n=4) |
+| C(CLK) rise / fall (fF) | 1.81 / 1.80 | 1.95 / 1.94 |
+| C(D) rise / fall (fF) | 1.98 / 2.01 | 2.04 / 2.08 |
+| C(DE) rise / fall (fF) | 4.22 / 4.28 | 3.69 / 3.71 |
+| C(SCD) rise / fall (fF) | 2.02 / 1.99 | 1.83 / 1.80 |
+| C(SCE) rise / fall (fF) | 4.48 / 4.54 | 3.52 / 3.58 |
 
 ## edff_1 vs edfxtp_1
 
