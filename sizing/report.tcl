@@ -449,6 +449,16 @@ proc report::runtime_md {fh stats total opts} {
     }
     puts $fh ""
     set run [dict get $stats run]
+    if {[dict exists $opts -merged]} {
+        puts $fh "This report merges [llength [dict get $opts -merged]] runs made side by side on the same machine (one per adder; saved results [join [lmap f [dict get $opts -merged] {string map [list $sim::root/ {}] [file normalize $f]}] {, }]); the figures below are those of the first."
+        puts $fh ""
+    }
+    dict for {an st} $stats {
+        if {[dict exists $st replayed]} {
+            puts $fh "$an: the points were found by the run logged in `[string map [list $sim::root/ {}] [file normalize [dict get $st replayed]]]` and re-simulated for this report (identical pre-layout delays, checked to 0.05 ps)[expr {[dict exists $st replay_note] ? "; [dict get $st replay_note]" : ""}]."
+            puts $fh ""
+        }
+    }
     puts $fh "Total: $sp::nruns ngspice runs, [format %.0f $total] s wall clock on [dict get $run cores] cores (load average [join [dict get $run load0] {/}] at the start, [join [dict get $run load1] {/}] at the end: other jobs shared the machine)."
     if {[dict get $opts -mode] eq "full"} {
         puts $fh ""

@@ -19,6 +19,10 @@
 #   -out DIR     reports directory (default: full -> reports/, ci -> build/sizing/ci/reports)
 #   -drives 0|1  also lay out and simulate the library drive cells picked by the
 #                rules (adders.tcl) and the cells as committed (default full 1, ci 0)
+#   -build DIR   work directory (default build/sizing), for runs side by side
+#   -replay F    no optimisation: re-simulate the pre-layout points listed in F (one
+#                line per point: <adder> <point> <constraint s or -> <w1> ... <wn>),
+#                then lay them out and simulate them post-layout as a normal run
 #   -report F    only rewrite the reports from a saved run (F = build/sizing/<mode>/results.tcl)
 #   -check 0|1   check the loop and exit 1 on a failure (default ci 1, full 0):
 #                every adder reaches MS + the requested steps, each step meets its
@@ -33,7 +37,7 @@ foreach f {spice adders bench evaluator opt layout report} { source [file join $
 set T0 [clock milliseconds]
 
 # ---- options -----------------------------------------------------------------------
-set opts [dict create -adder fa28 -mode full -jobs "" -step 0.03 -budget "" -seed 1 -post 1 -kit 1 -out "" -drives "" -check "" -report ""]
+set opts [dict create -adder fa28 -mode full -jobs "" -step 0.03 -budget "" -seed 1 -post 1 -kit 1 -out "" -drives "" -check "" -report "" -build "" -replay ""]
 if {[llength $argv] % 2} { sim::die "sizing: options come in pairs (usage: tclsh sizing/run.tcl -adder fa28|facpl|all -mode full|ci)" }
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { sim::die "sizing: unknown option $k (known: [dict keys $opts])" }
@@ -54,8 +58,31 @@ foreach k {-jobs -budget} {
 }
 if {[dict get $opts -report] ne ""} {
     # rewrite the reports from a saved run (build/sizing/<mode>/results.tcl)
-    source [dict get $opts -report]
-    set sp::nruns [dict get $R(stats) run nruns]
+    # several saved runs (one per adder, run side by side) are merged: curves and adder
+    # stats from each, kit from the first that has it, drives of every adder
+    set M [dict create curves {} stats {} kit {} drives {} total 0 nruns 0]
+    foreach f [dict get $opts -report] {
+        if {![file readable $f]} { sim::die "sizing: -report: cannot read $f" }
+        array unset R ; source $f
+        dict set M curves [dict merge [dict get $M curves] $R(curves)]
+        dict for {k v} $R(stats) {
+            if {$k eq "run"} {
+                if {![dict exists $M stats run]} { dict set M stats run $v }
+                continue
+            }
+            if {$k eq "kit" && [dict exists $M stats kit]} continue
+            dict set M stats $k $v
+        }
+        if {![llength [dict get $M kit]]} { dict set M kit $R(kit) }
+        dict set M drives [concat [dict get $M drives] $R(drives)]
+        dict set M total [expr {max([dict get $M total], $R(total))}]
+        dict incr M nruns [dict get $R(stats) run nruns]
+        if {![info exists O]} { set O $R(opts) } else { dict set O -adder all }
+    }
+    set R(curves) [dict get $M curves] ; set R(stats) [dict get $M stats] ; set R(kit) [dict get $M kit]
+    if {[llength [dict get $opts -report]] > 1} { dict set O -merged [dict get $opts -report] }
+    set R(drives) [dict get $M drives] ; set R(total) [dict get $M total] ; set R(opts) $O
+    set sp::nruns [dict get $M nruns]
     set outdir [dict get $opts -out]
     if {$outdir eq ""} { set outdir [expr {[dict get $R(opts) -mode] eq "full" ? "$sim::root/reports" : "$sim::root/build/sizing/ci/reports"}] }
     file mkdir $outdir
@@ -92,7 +119,7 @@ set ncores 2
 catch { set ncores [exec nproc] }
 sim::need_tool ngspice ; sim::need_tool magic
 if {[auto_execok gnuplot] eq ""} { sim::die "sizing: gnuplot not found (Debian gnuplot-nox; make setup installs it)" }
-set build $sim::root/build/sizing
+set build [file normalize [expr {[dict get $opts -build] ne "" ? [dict get $opts -build] : "$sim::root/build/sizing"}]]
 file mkdir $build $outdir
 bench::init
 expr {srand([dict get $opts -seed])}
@@ -139,6 +166,37 @@ if {[dict get $opts -kit]} {
     }
 }
 
+# ---- -replay LOG: the points, end of curve and timing of an earlier run, from its log ------------
+set replay [dict create]
+if {[dict get $opts -replay] ne ""} {
+    set lf [dict get $opts -replay]
+    if {![file readable $lf]} { sim::die "sizing: -replay: cannot read $lf" }
+    set fh [open $lf r]; set lt [read $fh]; close $fh
+    foreach line [split $lt \n] {
+        if {[regexp {^sizing (\S+) point (\d+): (?:MS|constraint \S+ ps) widths \{([^\}]*)\} \((\d+) sims, (\S+) s\)} $line -> an k w sims t]} {
+            dict set replay $an log $lf
+            set pl [expr {[dict exists $replay $an points] ? [dict get $replay $an points] : {}}]
+            dict set replay $an points [lappend pl [list $k $sims $t $w ""]]
+        } elseif {[regexp {^\s+D (\S+) ps \(SUM} $line -> d] && [dict exists $replay $an points]} {
+            set pl [dict get $replay $an points]
+            if {[lindex $pl end 4] eq ""} { lset pl end 4 $d ; dict set replay $an points $pl }
+        } elseif {[regexp {^sizing (\S+) step \d+: infeasible -- (.*); MD point is point \d+$} $line -> an md]} {
+            dict set replay $an md $md
+        } elseif {[regexp {^sizing (\S+) pre-layout: \d+ points, (\d+) ngspice runs \((\d+) refused.*, (\S+) s$} $line -> an runs ref t]} {
+            dict set replay $an pre_runs $runs ; dict set replay $an refused $ref ; dict set replay $an pre_time $t
+        } elseif {[regexp {^sizing (\S+) done: (\S+) s \(pre-layout \S+ s, then waiting for layouts (\S+) s, post-layout benches (\S+) s\), (\d+) ngspice runs} $line -> an t w pt n]} {
+            dict set replay $an total_time $t ; dict set replay $an wait_time $w ; dict set replay $an post_time $pt ; dict set replay $an total_runs $n
+        } elseif {[regexp {^sizing (\S+): \d+ widths .*, (\d+) ngspice process} $line -> an j]} {
+            dict set replay $an jobs $j
+        }
+    }
+    foreach an $adders {
+        if {![dict exists $replay $an points]} { sim::die "sizing: -replay: no points of $an in $lf" }
+        if {![dict exists $replay $an md]} { dict set replay $an md "the logged run did not reach its end (MD not proven)" }
+        say "sizing $an: replaying [llength [dict get $replay $an points]] points from $lf"
+    }
+}
+
 # ---- pre-layout curve of each adder ----------------------------------------------------------
 set curves [dict create]   ;# "adder pre|post" -> list of point dicts
 set stats  [dict create]
@@ -172,13 +230,28 @@ foreach an $adders {
             [expr {[dict get $r delay]*1e12}] [expr {[dict get $r dsum]*1e12}] [expr {[dict get $r dcout]*1e12}] \
             [dict get $r worst] [expr {[dict get $r prms]*1e6}] [expr {[dict get $r energy]*1e15}]]
     }
+    set md_reason ""
+    set infeasible 0
+    if {[dict exists $replay $an]} {
+        # replay: the points of an earlier run (its log), re-simulated; must give the logged delays
+        set rp [dict get $replay $an]
+        foreach q [dict get $rp points] {
+            lassign $q k sims t w dlog
+            set r [ev::eval1 $w]
+            if {![dict get $r ok]} { sim::die "sizing $an replay point $k {$w}: [dict get $r why]" }
+            if {abs([dict get $r delay]*1e12 - $dlog) > 0.051} {
+                sim::die [format "sizing %s replay point %d {%s}: delay %.2f ps, the log says %.1f ps" $an $k $w [expr {[dict get $r delay]*1e12}] $dlog]
+            }
+            set dc [expr {$k == 0 ? "" : [dict get [lindex $pts end] r delay] * (1 - $step)}]
+            addpoint $k $dc $w $r $t $sims
+        }
+        set md_reason [dict get $rp md]
+    } else {
     # MS point
     set w [dict get $a lo]
     set r [ev::eval1 $w]
     if {![dict get $r ok]} { sim::die "sizing $an: MS point {$w} unusable: [dict get $r why] (decks in $work/pre)" }
     addpoint 0 "" $w $r [expr {([clock milliseconds] - $t_a)/1000.0}] 1
-    set md_reason ""
-    set infeasible 0
     for {set s 1} {$s <= $maxsteps} {incr s} {
         set prev [lindex $pts end]
         set dc [expr {[dict get $prev r delay] * (1 - $step)}]
@@ -195,6 +268,7 @@ foreach an $adders {
             break
         }
         addpoint $s $dc $w $r $t [expr {$ev::nevals - $e1}]
+    }
     }
     if {$md_reason eq ""} { set md_reason "stopped after $maxsteps steps (mode $mode); MD not reached" }
     ev::shutdown
@@ -268,9 +342,24 @@ foreach an $adders {
     dict set stats $an total_time [expr {($t_end - $t_a)/1000.0}]
     dict set stats $an total_runs [expr {$sp::nruns - $runs0}]
     dict set stats $an cpu [expr {$sp::cpu - $cpu0}]
+    if {[dict exists $replay $an]} {
+        # the run's own figures are those of the logged run; this run only re-simulated its points
+        set rs [dict get $stats $an]
+        foreach k {pre_time pre_runs refused total_time total_runs wait_time post_time jobs} {
+            if {[dict exists $replay $an $k]} { dict set stats $an $k [dict get $replay $an $k] }
+        }
+        if {![dict exists $replay $an total_time]} {
+            # the logged run ended before its post-layout stage: pre-layout from the log, the rest from this run
+            dict set stats $an total_time [expr {[dict get $stats $an pre_time] + [dict get $rs wait_time] + [dict get $rs post_time]}]
+            dict set stats $an total_runs [expr {[dict get $stats $an pre_runs] + [dict get $rs post_runs]}]
+            dict set stats $an replay_note "pre-layout time and runs from the log; layout wait and post-layout benches from the replay"
+        }
+        dict unset stats $an cpu
+        dict set stats $an replayed [dict get $replay $an log]
+    }
     say [format "sizing %s done: %.0f s (pre-layout %.0f s, then waiting for layouts %.0f s, post-layout benches %.0f s), %d ngspice runs" \
         $an [dict get $stats $an total_time] $t_pre [dict get $stats $an wait_time] [dict get $stats $an post_time] [dict get $stats $an total_runs]]
-    say [format "sizing %s: the ngspice processes used %.0f CPU s (%.1f min on %d cores at best with the machine to itself, Magic not counted)"         $an [dict get $stats $an cpu] [expr {[dict get $stats $an cpu] / $ncores / 60.0}] $ncores]
+    if {[dict exists $stats $an cpu]} { say [format "sizing %s: the ngspice processes used %.0f CPU s (%.1f min on %d cores at best with the machine to itself, Magic not counted)"         $an [dict get $stats $an cpu] [expr {[dict get $stats $an cpu] / $ncores / 60.0}] $ncores] }
 }
 
 # ---- kit references on the same bench ---------------------------------------------------------
