@@ -186,13 +186,19 @@ if {[dict get $opts -replay] ne ""} {
             dict set replay $an pre_runs $runs ; dict set replay $an refused $ref ; dict set replay $an pre_time $t
         } elseif {[regexp {^sizing (\S+) done: (\S+) s \(pre-layout \S+ s, then waiting for layouts (\S+) s, post-layout benches (\S+) s\), (\d+) ngspice runs} $line -> an t w pt n]} {
             dict set replay $an total_time $t ; dict set replay $an wait_time $w ; dict set replay $an post_time $pt ; dict set replay $an total_runs $n
-        } elseif {[regexp {^sizing (\S+): \d+ widths .*, (\d+) ngspice process} $line -> an j]} {
-            dict set replay $an jobs $j
+        } elseif {[regexp {^sizing (\S+): \d+ widths .*; mode (\S+), step .*, (\d+) ngspice process} $line -> an lm j]} {
+            dict set replay $an jobs $j ; dict set replay $an mode $lm
         }
     }
     foreach an $adders {
         if {![dict exists $replay $an points]} { sim::die "sizing: -replay: no points of $an in $lf" }
-        if {![dict exists $replay $an md]} { dict set replay $an md "the logged run did not reach its end (MD not proven)" }
+        if {![dict exists $replay $an md]} {
+            if {[dict exists $replay $an mode] && [dict get $replay $an mode] eq "ci"} {
+                dict set replay $an md "short (ci) run: MS point and two constraint steps only; the full curve was not finished this session, MD not reached"
+            } else {
+                dict set replay $an md "the logged run did not reach its end (MD not proven)"
+            }
+        }
         say "sizing $an: replaying [llength [dict get $replay $an points]] points from $lf"
     }
 }
