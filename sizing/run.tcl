@@ -71,6 +71,10 @@ if {[dict get $opts -report] ne ""} {
                 continue
             }
             if {$k eq "kit" && [dict exists $M stats kit]} continue
+            if {$k eq "drives" && [dict exists $M stats drives]} {
+                foreach x {runs time} { dict set M stats drives $x [expr {[dict get $M stats drives $x] + [dict get $v $x]}] }
+                continue
+            }
             dict set M stats $k $v
         }
         if {![llength [dict get $M kit]]} { dict set M kit $R(kit) }
