@@ -1,6 +1,6 @@
 # Proof block: 8-bit scannable accumulator on sky130_tallrow (issue 6)
 
-Made by `make block` (`bash block/run.sh all`): ORFS sky130hd at $FLOW_HOME, 2 cores, 634 s in all.
+Made by `make block` (`bash block/run.sh all`): ORFS sky130hd at $FLOW_HOME, 2 cores, 525 s in all.
 
 RTL `block/rtl/acc8.v` (structural: each role is a `TR_<cell>` macro, block/cellmap.tcl), reference `block/rtl/acc8_ref.v`,
 clock 5.0 ns (`block/constraint.sdc`), core sized for 0.45 utilisation of the synthesised area, core height a whole number of double rows (5.44 um).
@@ -56,19 +56,19 @@ Power: typical corner, input activity 0.1 per clock, parasitics from the routed 
 
 | step | result | s | detail |
 |---|---|---:|---|
-| pin-access | PASS | 54.9 | pin-access all 14 cells: tie2h fa28_1 fa28_2 fa28_4 facpl_1 facpl_2 ha_1 ha_2 sdff_1 sdff_2 sdffr_1 edff_1 accbit_1 accbit_2 |
+| pin-access | PASS | 62.6 | pin-access all 15 cells: tie2h fa28_1 fa28_2 fa28_4 facpl_1 facpl_2 ha_1 ha_2 sdff_1 sdff_2 sdffr_1 edff_1 sedff_1 accbit_1 accbit_2 |
 | cellmap | PASS | 0.0 | ok |
-| sim-rtl | PASS | 0.6 | tb_acc8 48 checks |
-| synth | PASS | 10.3 | ok |
+| sim-rtl | PASS | 0.4 | tb_acc8 48 checks |
+| synth | PASS | 9.7 | ok |
 | core-area | PASS | 0.0 | core-area CORE_AREA=5.52 5.44 46.00 48.96 DIE_AREA=0 0 51.52 54.40  |
-| flow | PASS | 187.7 | flow routed, 0 route violations, GDS build/block/results/sky130hd/acc8/tallrow/6_final.gds |
-| metrics | PASS | 1.1 | metrics wns 0.128 ns |
+| flow | PASS | 195.7 | flow routed, 0 route violations, GDS build/block/results/sky130hd/acc8/tallrow/6_final.gds |
+| metrics | PASS | 1.7 | metrics wns 0.128 ns |
 | sim-routed | PASS | 0.6 | tb_acc8 48 checks |
-| png | PASS | 4.7 | ok |
-| drc-magic | PASS | 4.2 | drc-magic acc8 0 errors (3.4s) |
-| drc-klayout | PASS | 10.1 | drc-klayout acc8 0 errors (9.8s) |
-| lvs | PASS | 3.4 | lvs acc8 (3.4s) build/block/tallrow/lvs/lvs.rpt |
-| cell-use | FAIL | 0.8 | cell-use no instance of facpl_1, facpl_2, sdff_2, sdffr_1, edff_1, accbit_1, accbit_2 (build/block/results/sky130hd/acc8/tallrow/6_final.def) |
+| png | PASS | 5.3 | ok |
+| drc-magic | PASS | 3.0 | drc-magic acc8 0 errors (2.5s) |
+| drc-klayout | PASS | 14.9 | drc-klayout acc8 0 errors (14.7s) |
+| lvs | PASS | 3.9 | lvs acc8 (3.9s) build/block/tallrow/lvs/lvs.rpt |
+| cell-use | FAIL | 0.8 | cell-use no instance of facpl_1, facpl_2, sdff_2, sdffr_1, edff_1, sedff_1, accbit_1, accbit_2 (build/block/results/sky130hd/acc8/tallrow/6_final.def) |
 
 ### kit
 
@@ -76,15 +76,15 @@ Power: typical corner, input activity 0.1 per clock, parasitics from the routed 
 |---|---|---:|---|
 | cellmap | PASS | 0.0 | ok |
 | sim-rtl | PASS | 0.4 | tb_acc8 48 checks |
-| synth | PASS | 8.5 | ok |
+| synth | PASS | 8.0 | ok |
 | core-area | PASS | 0.0 | core-area CORE_AREA=5.52 5.44 40.02 48.96 DIE_AREA=0 0 45.54 54.40  |
-| flow | PASS | 323.2 | flow routed, 0 route violations, GDS build/block/results/sky130hd/acc8/kit/6_final.gds |
+| flow | PASS | 197.5 | flow routed, 0 route violations, GDS build/block/results/sky130hd/acc8/kit/6_final.gds |
 | metrics | PASS | 1.0 | metrics wns 0.185 ns |
-| sim-routed | PASS | 0.5 | tb_acc8 48 checks |
+| sim-routed | PASS | 0.3 | tb_acc8 48 checks |
 | png | PASS | 3.9 | ok |
-| drc-magic | PASS | 3.4 | drc-magic acc8 0 errors (2.8s) |
-| drc-klayout | PASS | 10.8 | drc-klayout acc8 0 errors (10.6s) |
-| lvs | PASS | 3.3 | lvs acc8 (3.3s) build/block/kit/lvs/lvs.rpt |
+| drc-magic | PASS | 3.0 | drc-magic acc8 0 errors (2.4s) |
+| drc-klayout | PASS | 9.1 | drc-klayout acc8 0 errors (8.9s) |
+| lvs | PASS | 2.6 | lvs acc8 (2.6s) build/block/kit/lvs/lvs.rpt |
 
 ## Routed layout, tallrow
 
