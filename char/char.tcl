@@ -178,7 +178,15 @@ foreach cell $cells {
     }
 }
 
+set ::ch::cellerrors {}
 proc ch::char_one {cell kind ctx} {
+    if {[catch {ch::char_one_ $cell $kind $ctx} err]} {
+        lappend ::ch::cellerrors [list [dict get $ctx corner] $cell $err]
+        puts "FAIL char $cell [dict get $ctx corner]: $err"
+        flush stdout
+    }
+}
+proc ch::char_one_ {cell kind ctx} {
     set t0 [clock milliseconds]
     switch $kind {
         tap - fill { set res [dict create kind $kind leak {{"" 0.0}}] }
@@ -197,17 +205,27 @@ proc ch::char_one {cell kind ctx} {
 set cdesc [lmap c $corners {set cn [ch::corner $c]; format "%s (%s, %s V, %s C)" $c [dict get $cn lib] [dict get $cn vdd] [dict get $cn temp]}]
 puts "char: [llength $cells] cells at [join $cdesc {, }], $ch::jobs parallel ngspice"
 ch::runall $jobsl
+# a failed cell: the cells that succeeded go to <file>.partial (merge them
+# with char/merge_cells.tcl once the failed cell is fixed), exit 1
+set failed [llength $::ch::cellerrors]
 foreach corner $corners {
     set lc {}
     foreach cell $cells {
+        if {![info exists ::results($corner,$cell)]} continue
         lassign [dict get $info $cell] area fp pg
         lappend lc [list $cell $::results($corner,$cell) $area $fp $pg]
     }
     set o [dict get $outs $corner]
+    if {$failed} { set o $o.partial }
     file mkdir [file dirname $o]
     ch::lib_write $o [dict get $names $corner] $corner $lc
     set cpu [expr {[info exists ::ch::cpu($corner)] ? [format " (%.0f s CPU in ngspice)" $::ch::cpu($corner)] : ""}]
     puts "OK char $corner: [llength $cells] cells -> $o$cpu"
 }
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {$failed} {
+    foreach e $::ch::cellerrors { puts stderr "FAIL char: [lindex $e 1] [lindex $e 0]: [lindex $e 2]" }
+    puts stderr "FAIL char: $failed cell/corner run(s) failed; the others are in *.lib.partial"
+    exit 1
+}
 puts [format "OK char: %d cells x %d corners (%.1f s wall, %d ngspice runs, %.1f s in ngspice)" [llength $cells] [llength $corners] $dt $ch::nruns $ch::tsim]

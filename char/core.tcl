@@ -35,7 +35,12 @@ source [file join [file dirname [info script]] spec.tcl]
 # bad input: clear message, exit 2, nothing written
 proc ch::bad {msg} { puts stderr "FAIL char: $msg"; exit 2 }
 # a failed characterisation step: exit 1
-proc ch::die {msg} { puts stderr "FAIL char: $msg"; exit 1 }
+# (inside a cell's coroutine it raises an error instead, so char.tcl can
+# report the cell and still write the cells that succeeded)
+proc ch::die {msg} {
+    if {[info coroutine] ne "" && [info exists ::ch::cellerrors]} { error $msg }
+    puts stderr "FAIL char: $msg"; exit 1
+}
 
 proc ch::need_tool {t} {
     if {[auto_execok $t] eq ""} { ch::bad "tool $t not found in PATH" }

@@ -387,7 +387,9 @@ proc ch::seq_qdeck {ctx kind loads slews name} {
                 # falls (slew sl) at t2 and stays
                 lassign [dict get $sp async] ap lev
                 set tA 0.2e-9
-                set t2 [expr {$tA + $r0 + 1.5e-9 * $k}]
+                # the clear comes after the preset Q rise has settled at this
+                # load (the largest load needs ~3 ns more than the smallest)
+                set t2 [expr {$tA + $r0 + 1.5e-9 * $k + 3.0 * $::ch::maxtran * $c / [lindex $loads end] * 1e-9}]
                 set tend [expr {$t2 + $r + $W}]
                 append d "alter @v_$clk\[pwl\] = [ch::pwl [list 0 0 $tA 0 [expr {$tA + $r0}] $vdd [expr {$tA + $r0 + 0.5e-9 * $k}] $vdd [expr {$tA + 2 * $r0 + 0.5e-9 * $k}] 0 $tend 0]]\n"
                 foreach pp [dict get $sp inputs] { append d "alter @v_$pp\[pwl\] = [ch::pwl [list 0 [expr {[dict get $p1 $pp] * $vdd}] $tend [expr {[dict get $p1 $pp] * $vdd}]]]\n" }
@@ -401,6 +403,7 @@ proc ch::seq_qdeck {ctx kind loads slews name} {
                 append d "meas tran iaf_$id FIND i(vp) AT=[expr {$t2 - 20e-12}]\n"
                 append d "meas tran ibf_$id FIND i(vp) AT=[expr {$tend - 20e-12}]\n"
                 append d "meas tran vf_$id FIND v(q_$q) AT=[expr {$tend - 20e-12}]\n"
+                append d "meas tran vp_$id FIND v(q_$q) AT=[expr {$t2 - 20e-12}]\n"
                 append d "let wf_$id = [expr {$tend - $t2}]\nprint wf_$id\n"
             }
             append d "destroy all\n"
@@ -424,6 +427,11 @@ proc ch::seq_qread {ctx deck kind loads slews} {
         set li 0
         foreach c $loads {
             set id ${si}_$li
+            if {$kind eq "clear"} {
+                # Q must be high (preset) when the clear comes
+                set vp [ch::get $m vp_$id $deck "$cell Q before the clear"]
+                if {$vp < 0.98 * $vdd} { ch::die "$cell $corner: Q at $vp V, not preset high before the clear ($id; deck $deck)" }
+            }
             foreach e $edges {
                 set dl [ch::get $m dl${e}_$id $deck "$cell $kind-to-Q delay"]
                 set tr [ch::get $m tr${e}_$id $deck "$cell $kind-to-Q transition"]
