@@ -17,6 +17,10 @@ klayout, ngspice, iverilog, yosys and the kit under `$PDK_ROOT` (default
 
 Plain stages: `make layout | arrays | drc | lvs | extract | sim | lef | xor | compare | sizing | block`,
 and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout change.
+Liberty and datasheets (`char/README.md`): `make liberty` (tt_025C_1v80 and ss_125C_1v60 into `lib/`),
+`make corners` (all four corners, with the adders' function and the facpl swing at each),
+`make datasheets` (`docs/cells/`). A cell added to `tech/cells.tcl` needs its line in `char/spec.tcl`
+and a `make liberty` before it lands: `make test` regenerates both CI corners and compares them with `lib/`.
 
 ## Cells (so far)
 
@@ -39,8 +43,7 @@ and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout
 Figures beside the kit on the same bench: `reports/fa28_*_vs_fa_*.md`, `reports/seq_compare.md`;
 sizing curves: `reports/sizing.md` (`make sizing`).
 
-In progress (not in `make test` yet): Liberty (`char/`) and the proof block (`make block`, `block/`;
-it routes and signs off, but its every-cell-used check waits for the Liberty with every cell).
+In progress (not in `make test` yet): the other flops and accbit, the proof block (`make block`, `block/`).
 
 ## Layout of the repository
 
@@ -49,7 +52,7 @@ it routes and signs off, but its every-cell-used check waits for the Liberty wit
 - `tech/cells.tcl` — the cell table (class, port order).
 - `cells/<cell>/` — `layout.tcl` (Magic Tcl), hand CDL, Verilog model.
 - `lib/lef/` — committed LEF, regenerated and compared by the harness.
-- `gen/` — parameterised generators (fa28, facpl, ha, accbit) and their CDL templates; `sizing/` — the sizing loop; `block/` — the proof block.
+- `gen/` — parameterised generators (fa28, ha) and their CDL templates; `sizing/` — the sizing loop; `block/` — the proof block.
 - `checks/` — sign-off harness: Magic DRC, kit KLayout deck, netgen LVS, RC extraction,
   ngspice function / DC tests, LEF writer and pin check, XOR against every kit cell,
   `run_tests.tcl` (the test runner), `sim/compare.tcl` (fa28_1 beside the kit's fa_1).
