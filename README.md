@@ -20,7 +20,7 @@ and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout
 Liberty and datasheets (`char/README.md`): `make liberty` (tt_025C_1v80 and ss_125C_1v60 into `lib/`),
 `make corners` (all four corners, with the adders' function and the facpl swing at each),
 `make datasheets` (`docs/cells/`). A cell added to `tech/cells.tcl` needs its line in `char/spec.tcl`
-and a `make liberty` before it lands: `make test` regenerates both CI corners and compares them with `lib/`.
+and a `make liberty` before it lands (the CI steps that regenerate and compare, `char/ci_steps.diff`, are not wired yet).
 
 ## Cells (so far)
 
