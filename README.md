@@ -43,7 +43,8 @@ and a `make liberty` before it lands (the CI steps that regenerate and compare, 
 Figures beside the kit on the same bench: `reports/fa28_*_vs_fa_*.md`, `reports/seq_compare.md`;
 sizing curves: `reports/sizing.md` (`make sizing`).
 
-In progress (not in `make test` yet): the other flops and accbit, the proof block (`make block`, `block/`).
+In progress (not in `make test` yet): Liberty CI steps (`char/ci_steps.diff`) and the proof block (`make block`, `block/`;
+it routes and signs off, but its every-cell-used check waits for the Liberty with every cell).
 
 ## Layout of the repository
 
