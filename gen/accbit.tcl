@@ -1,6 +1,6 @@
 # accbit generator: one accumulator bit in one double-height frame.
-#   left  (13/14 sites): the scan flop of sdff_1 or sdff_2 (same devices, poly and wiring), its D input
-#                     internal: Q <= SCE ? SCD : SUM at the rising edge of CLK
+#   left  (13/14 sites): the scan flop of sdff_1 or sdff_2 (the sdff generator, gen/sdff.tcl, with
+#                     its D input internal): Q <= SCE ? SCD : SUM at the rising edge of CLK
 #   right (fa28 sites): the fa28 full adder at a chosen sizing; its SUM is not a pin
 #   SUM -> D: a met1 island on D's met1 pad and an mcon + met1 island on SUM's p strip, via1
 #             on each, one met2 strap between them (the only met2 of the cell; the flop's
@@ -10,18 +10,19 @@
 # it an accumulator of B.
 # Inputs (set by the cell script):
 #   acc_name        cell base name
-#   acc_flop        sdff_1 | sdff_2 (the flop's layout, gen/accbit_flops.tcl)
+#   acc_flop        sdff_1 | sdff_2 (the flop's drive in gen/sdff.tcl)
 #   acc_fa28_sizes  fa28 sizing {Wcn Wcp Wsn Wsp Win Wip} (um)
-source [file join $::root gen accbit_flops.tcl]
+source [file join $::root gen sdff.tcl]     ;# procedures only (no sdff_name set)
 source [file join $::root gen fa28_plan.tcl]
-if {![dict exists $acc_flop_sites $acc_flop]} { tr::fail "accbit: unknown flop '$acc_flop' ([dict keys $acc_flop_sites])" }
-set flop_sites [dict get $acc_flop_sites $acc_flop]
+set acc_flops {sdff_1 1 sdff_2 2}          ;# flop cell -> the generator's drive
+if {![dict exists $acc_flops $acc_flop]} { tr::fail "accbit: unknown flop '$acc_flop' ([dict keys $acc_flops])" }
+set flop_sites [sdff::sites [dict get $acc_flops $acc_flop]]
 set acc_plan [fa28_plan $acc_fa28_sizes]
 tr::frame $acc_name [expr {$flop_sites + [dict get $acc_plan sites]}]
 
-# ---- the flop ------------------------------------------------------------------------------
+# ---- the flop, D internal (d_x d_y: the centre of D's met1 island) -----------------------------
 set tr::x_org 0
-lassign [acc_flop_$acc_flop] d_x d_y
+lassign [sdff::draw $acc_name [dict get $acc_flops $acc_flop] 1] d_x d_y
 
 # ---- the adder, right of the flop ------------------------------------------------------------
 set tr::nodes {}; set tr::devs {}; set tr::rowlev {}
