@@ -129,3 +129,11 @@ proc flop::latch_wiring {m s} {
     tr::ntap 0 0 lo
     tr::li_rise 0 0 lo hi
 }
+
+# ---- met2 for flops whose met1 is full (sdffr_1, sedff_1) ----------------------------------
+# via1 on a met1 island around an mcon (island 0.33 along `dir` (h|v) x 0.26; met2 pad 0.32 x 0.26)
+proc flop::via1_island {x y dir} {
+    if {$dir eq "h"} { tr::crect metal1 $x $y 0.33 0.26 } else { tr::crect metal1 $x $y 0.26 0.33 }
+    tr::crect via1 $x $y 0.26 0.26
+    tr::crect metal2 $x $y 0.32 0.26
+}

@@ -1,6 +1,7 @@
 # sky130_tallrow__edff_1: rising-edge flip-flop with data enable (CLK D DE -> Q; DE low holds Q).
-#   bottom row (row 0): master and slave latches, as sdff_1, with the gateless M1
-#     stretch four positions longer (columns 5-7 carry no gate)
+#   bottom row (row 0): master and slave latches of gen/flop_latches.tcl (T3 in column 1,
+#     T4 in 8: the gateless M1 stretch four positions longer than sdff_1's, columns 5-7
+#     carry no gate)
 #     db =T3= M0 -C1clk- x -C1d- S -I4- M1 ~~~~~~ M1 -T4- S0 -C2clk- y -C2d- S -I5- S1
 #   top row (row 1): enable mux, buffers
 #     deb -I3- S -mux(DE n / deb p)- a -D- db ~ db ~ db -mux(deb n / DE p)- b -Q- S -I2- clkp | Q -I6- S -I1- clkn
@@ -18,13 +19,8 @@ tr::frame edff_1 14
 tr::slots 26 [dict create 19 0.065 20 0.065]   ;# row-1 break at column 9 passes the C2clk-p poly; slot 25: CLK's pad
 set W 0.42
 # ---- devices ---------------------------------------------------------------
-# row 0: latches
-tr::strip 0 n    1 [list - $W M0 $W - $W VGND $W M1]
-tr::strip 0 phvt 1 [list - $W M0 $W - $W VPWR $W M1]
-tr::strip 0 n    8 [list M1 $W S0 $W - $W VGND $W S1]
-tr::strip 0 phvt 8 [list M1 $W S0 $W - $W VPWR $W S1]
-tr::diff_node 0 n 0 db $W; tr::diff_node 0 phvt 0 db $W
-tr::diff_bridge 0 n 5 8 $W; tr::diff_bridge 0 phvt 5 8 $W
+source [file join $::root gen flop_latches.tcl]
+flop::latch_devices 1 8 $W
 # row 1: I3, mux, I2 (one strip with the db stretch), then I6, I1
 tr::strip 1 n    1 [list deb $W VGND $W - $W db]
 tr::strip 1 phvt 1 [list deb $W VPWR $W - $W db]
@@ -34,38 +30,19 @@ tr::strip 1 n    6 [list - $W - $W VGND $W clkp]
 tr::strip 1 phvt 6 [list - $W - $W VPWR $W clkp]
 tr::strip 1 n    10 [list Q $W VGND $W clkn]
 tr::strip 1 phvt 10 [list Q $W VPWR $W clkn]
-foreach k {4 11} { tr::node_rail 0 n $k }
+flop::latch_vgnd 1 8
 foreach k {2 8 11} { tr::node_rail 1 n $k }
 # ---- gate poly -------------------------------------------------------------
-# row 0 (sdff_1 columns 6-9 are 8-11 here)
-tr::poly_gate 0 n 1 0.97
-tr::poly_gate 0 p 1 1.51
-tr::poly_gate 0 n 2 0.97; tr::poly_gate 0 p 2 1.51
-tr::gate_np 0 3
-tr::gate_np 0 4
-tr::poly_gate 0 n 8 0.97
-tr::gate_np 1 8; tr::gate_mid 8
-tr::poly_gate 0 p 8 1.51; tr::poly_h 0 1.51 8 9; tr::poly_gate 0 n 9 1.51
-tr::poly_feed 9 0.97
-tr::gate_np 0 10; tr::gate_mid 10; tr::gate_np 1 10
-tr::gate_np 0 11
+flop::latch_poly 1 8
 # row 1
+tr::gate_np 1 8; tr::gate_np 1 10   ;# I2, I6 (joined to T4p, C2d below)
 tr::gate_np 1 1; tr::gate_np 1 3; tr::gate_np 1 7; tr::gate_np 1 11
 tr::poly_gate 1 n 2 0.97; tr::poly_gate 1 p 2 1.51
 tr::poly_gate 1 n 6 0.97; tr::poly_gate 1 p 6 1.51
 # ---- gate contacts (dx keeps poly pads of neighbouring columns 0.21 apart) -------
-tr::gate_contact 0 1 lo -0.01   ;# clkn T3n
-tr::gate_contact 0 1 hi -0.02   ;# clkp T3p
-tr::gate_contact 0 2 lo 0.01    ;# clkp C1clkn
-tr::gate_contact 0 2 hi 0.0     ;# clkn C1clkp
-tr::gate_contact 0 3 hi 0.02    ;# M1 C1d
-tr::gate_contact 0 4 lo 0.0     ;# M0 I4
-tr::gate_contact 0 8 lo -0.02   ;# clkp T4n
+flop::latch_contacts 1 8
 tr::gate_contact 1 8 hi 0.01    ;# clkn I2
-tr::gate_contact 0 9 lo 0.0     ;# clkn C2clkn
 tr::gate_contact 1 9 lo 0.0     ;# clkp C2clkp
-tr::gate_contact 0 10 lo 0.02   ;# S1 C2d
-tr::gate_contact 0 11 hi 0.0    ;# S0 I5
 tr::gate_contact 1 1 lo -0.01   ;# DE I3
 tr::gate_contact 1 2 lo 0.01    ;# DE mux n (with D)
 tr::gate_contact 1 2 hi -0.01   ;# deb mux p (with D)
@@ -74,87 +51,31 @@ tr::gate_contact 1 6 lo -0.01   ;# deb mux n (with Q)
 tr::gate_contact 1 6 hi 0.0     ;# DE mux p (with Q)
 tr::gate_contact 1 7 lo 0.01    ;# Q (hold)
 tr::gate_contact 1 11 lo 0.0    ;# CLK I1
-# ---- wiring: row 0 and the middle band (sdff_1, columns 6-9 -> 8-11) -----------
+# ---- wiring: row 0 and the middle band (gen/flop_latches.tcl) --------------------
 tr::band_cut [expr {[tr::ax 2] - 0.255}] [expr {[tr::ax 20] + 0.255}]   ;# clkp
 tr::band_cut [expr {[tr::ax 0] - 0.255}] [expr {[tr::ax 0] + 0.255}]   ;# db
-# ---- M0
-tr::ptap 0 2 U
-tr::ntap 0 2 L
-tr::m1_run 0 L 1 9
-tr::m1_run 0 U 1 4
-tr::m1_rise 0 1 L U
-tr::m1_rise 0 9 L lo
-tr::via 0 lo 9
-# ---- M1
-tr::ptap 0 5 hi
-tr::ntap 0 8 L
-tr::li_run 0 hi 7 11
-tr::li_rise 0 11 lo hi
-tr::m1_run 0 L 11 16
-tr::m1_rise 0 11 L lo
-tr::via 0 lo 11
-# ---- S0
-tr::ptap 0 9 U
-tr::ntap 0 9 L
-tr::li_run 0 hi 22 23
-tr::m1_run 0 L 18 22
-tr::m1_run 0 hi 21 22
-tr::m1_run 0 U 18 21
-tr::m1_rise 0 21 hi U
-tr::m1_rise 0 22 L hi
-tr::via 0 hi 22
-# ---- S1
-tr::ntap 0 12 lo
-tr::ntap 0 12 L
-tr::ptap 0 12 U
-tr::li_run 0 lo 21 24
-tr::m1_rise 0 24 L U
-tr::via 0 lo 24
-# ---- VPWR
-tr::vpwr_stub 0 4
-tr::node_rail 0 phvt 11
+flop::latch_wiring 1 8
+# ---- VPWR (row 1)
 tr::vpwr_stub 1 2
 tr::vpwr_stub 1 8
 tr::node_rail 1 phvt 11
 # ---- clkn (row 1: I1 -> I2 gate along li1 hi; the n strip over met1 L to position 22 and
-#      up there, so that CLK's met1 pad right of the clkn node has room; row 0 through the
-#      column-8 poly)
+#      up there, so that CLK's met1 pad right of the clkn node has room; row 0 joins through
+#      the column-8 poly)
 tr::ptap 1 12 hi
 tr::ntap 1 12 L
 tr::li_run 1 hi 17 24
 tr::m1_run 1 L 22 24
 tr::m1_rise 1 22 L hi
 tr::via 1 hi 22
-tr::m1_run 0 lo 3 5
-tr::m1_run 0 H2 5 19
-tr::m1_rise 0 5 lo H2
-tr::m1_rise 0 19 lo H2
-tr::via 0 lo 3
-tr::via 0 hi 5
-tr::via 0 lo 19
-# ---- clkp
+# ---- clkp (row 1)
 tr::ntap 1 9 lo
 tr::ptap 1 9 U
 tr::ptap 1 9 band
-tr::li_run 0 lo 5 7
-tr::li_run 0 hi 2 3
-tr::li_run 0 hi 17 20
-tr::li_rise 0 17 lo hi
 tr::li_run 1 lo 18 19
-tr::band_pass 0 2
-tr::band_pass 0 20
-tr::band_run 2 20
-tr::m1_run 0 hi 7 17
-tr::m1_rise 0 7 lo hi
-tr::via 0 lo 7
-tr::via 0 hi 17
 tr::m1_rise 1 18 lo U   ;# row-1 strips joined over the node itself (met1 stays off position 19)
 tr::via 1 lo 18
-# ---- db (row 0 node 0 to the band; row 1 reaches it at position 0)
-tr::ptap 0 0 hi
-tr::ptap 0 0 band
-tr::ntap 0 0 lo
-tr::li_rise 0 0 lo hi
+# ---- db (row 1 reaches row 0's db at position 0 through the band)
 tr::band_pass 1 0
 # ---- wiring: row 1 (router output; an empty met1 spot is kept over the D pin) ------
 # ---- db

@@ -9,16 +9,18 @@
 #     column 6: c1p carries three devices), joined by a poly bar at the lo level.
 #     c1p and c1p' are joined by a met2 strap; RESET_B's two gates (columns 5 and 12) by
 #     another (the RESET_B pin is that met2 strap).
-#   top row (row 1): sdff_1's top row moved two columns right (its db stretch kept at one
-#     gateless column: a longer one loads db and fails ss), so I2 / the
-#     C2clk-p poly feed / I6 sit over T4 / C2clk / C2d (columns 9, 10, 11); I1 in column 12.
-# Wiring: the tr::ax channel grid of tech/painter.tcl, by hand.
+#   top row (row 1): sdff_1's top row (gen/sdff.tcl, drawn with column offset sdff::o = 2) moved
+#     two columns right (its db stretch kept at one gateless column: a longer one loads db
+#     and fails ss), so I2 / the C2clk-p poly feed / I6 sit over T4 / C2clk / C2d (columns 9,
+#     10, 11); I1 in column 12.
+# Wiring: the tr::ax channel grid of tech/painter.tcl, row 0 by hand.
 tr::frame sdffr_1 17
 # slot 14 (row-0 node 7): p diffusion break c1p' | VPWR; slots 21/22: the row-1 break at
 # column 10 passes the C2clk-p poly
 tr::slots 32 [dict create 14 0.10 21 0.065 22 0.065]
 set W 0.42
-proc R1 {P} { expr {$P >= 1 ? $P + 4 : $P} }   ;# sdff_1 row-1 position -> this cell
+source [file join $::root gen sdff.tcl]     ;# procedures only (gen/flop_latches.tcl with them)
+set sdff::o 2                               ;# sdff_1's top row, two columns right
 # a lone contacted node k (a strip's bridged end): diffusion around its contact, as tr::diff_node
 proc lone_node {row kind k net W} {
     set hc [expr {$tr::licon/2.0 + $tr::diff_enc_licon}]
@@ -48,15 +50,8 @@ tr::strip 0 phvt 9 [list - $W S0 $W - $W VPWR $W S1 $W VPWR]
 tr::diff_bridge 0 n 14 15 $W
 lone_node 0 n 15 S1 $W
 # ---- devices: row 1 (sdff_1's, two columns right; nodes 0..2 left free) -----------------
-tr::strip 1 n    3 [list sceb $W VGND $W - $W db]
-tr::strip 1 phvt 3 [list sceb $W VPWR $W - $W db]
-tr::diff_bridge 1 n 6 7 $W; tr::diff_bridge 1 phvt 6 7 $W
-tr::strip 1 n    7 [list db $W - $W VGND $W clkp]
-tr::strip 1 phvt 7 [list db $W - $W VPWR $W clkp]
-tr::strip 1 n   11 [list Q $W VGND $W clkn]
-tr::strip 1 phvt 11 [list Q $W VPWR $W clkn]
+sdff::mux_devices 1 $W
 foreach k {6 12} { tr::node_rail 0 n $k }
-foreach k {4 9 12} { tr::node_rail 1 n $k }
 # ---- gate poly -----------------------------------------------------------------------
 tr::poly_gate 0 n 2 0.97; tr::poly_gate 0 p 2 1.51        ;# T3
 tr::poly_gate 0 n 3 0.97; tr::poly_gate 0 p 3 1.51        ;# C1clk
@@ -71,9 +66,7 @@ tr::poly_feed 10 0.97                                      ;# C2clk-p up to row 
 tr::gate_np 0 11; tr::gate_mid 11                          ;# C2d = I6 (S1)
 tr::gate_np 0 12                                           ;# RESET_B (slave NAND)
 tr::gate_np 0 13                                           ;# S0 (slave NAND)
-tr::gate_np 1 3; tr::gate_np 1 5; tr::gate_np 1 7; tr::gate_np 1 9; tr::gate_np 1 11; tr::gate_np 1 12
-tr::poly_gate 1 n 4 0.97; tr::poly_gate 1 p 4 1.51
-tr::poly_gate 1 n 8 0.97; tr::poly_gate 1 p 8 1.51
+sdff::mux_poly 1                                           ;# row 1
 # ---- gate contacts -------------------------------------------------------------------
 tr::gate_contact 0 2 lo -0.01   ;# clkn T3n
 tr::gate_contact 0 2 hi -0.02   ;# clkp T3p
@@ -87,23 +80,8 @@ tr::gate_contact 0 10 lo 0.0    ;# clkn C2clk-n
 tr::gate_contact 0 11 hi 0.0    ;# S1 C2d
 tr::gate_contact 0 12 lo -0.01  ;# RESET_B slave
 tr::gate_contact 0 13 lo 0.01   ;# S0 NAND
-tr::gate_contact 1 3 hi -0.02   ;# SCE I3
-tr::gate_contact 1 4 lo -0.01   ;# sceb mux1n
-tr::gate_contact 1 4 hi 0.0     ;# SCE mux1p
-tr::gate_contact 1 5 lo 0.01    ;# D muxD
-tr::gate_contact 1 7 hi -0.02   ;# SCD muxS
-tr::gate_contact 1 8 lo 0.0     ;# SCE mux4n
-tr::gate_contact 1 8 hi 0.0     ;# sceb mux4p
-tr::gate_contact 1 9 hi 0.02    ;# clkn I2
-tr::gate_contact 1 10 lo 0.0    ;# clkp C2clk-p
-tr::gate_contact 1 12 lo 0.0    ;# CLK I1
-# ---- met2 helpers --------------------------------------------------------------------------
-# via1 on a met1 island around an mcon (island 0.33 along `dir` x 0.26; met2 pad 0.32 x 0.26)
-proc via1_island {x y dir} {
-    if {$dir eq "h"} { tr::crect metal1 $x $y 0.33 0.26 } else { tr::crect metal1 $x $y 0.26 0.33 }
-    tr::crect via1 $x $y 0.26 0.26
-    tr::crect metal2 $x $y 0.32 0.26
-}
+sdff::mux_contacts 1   ;# row 1
+# ---- met2: via1 on a met1 island around an mcon (flop::via1_island, gen/flop_latches.tcl) ---
 # ---- wiring: row 0 -------------------------------------------------------------------------
 tr::band_cut [expr {[tr::ax 0] - 0.255}] [expr {[tr::ax 20] + 0.255}]   ;# db at 0, clkp 4..20
 # ---- db (row 0 node 0 to the band, down into row 1 at position 0)
@@ -126,8 +104,8 @@ tr::node_np 0 8
 tr::ptap 0 4 U
 tr::ptap 0 6 U
 set yc1p [tr::Y 0 [expr {$tr::lev_U + 0.01}]]
-via1_island [tr::ax 8] $yc1p h
-via1_island [tr::ax 12] $yc1p h
+flop::via1_island [tr::ax 8] $yc1p h
+flop::via1_island [tr::ax 12] $yc1p h
 tr::path_draw metal2 [list [tr::ax 8] $yc1p [tr::ax 12] $yc1p] 0.14
 # ---- VPWR / VGND
 tr::vpwr_stub 0 5
@@ -171,73 +149,16 @@ tr::li_rise 0 30 lo hi
 set ylo [tr::ly 0 lo]
 tr::via 0 lo 11
 tr::via 0 lo 25
-via1_island [tr::ax 11] $ylo v
-via1_island [tr::ax 25] $ylo v
+flop::via1_island [tr::ax 11] $ylo v
+flop::via1_island [tr::ax 25] $ylo v
 tr::path_draw metal2 [list [tr::ax 11] $ylo [tr::ax 25] $ylo] 0.14
-# ---- wiring: row 1 (sdff_1's, positions shifted by R1) ------------------------------------
-tr::vpwr_stub 1 4
-tr::vpwr_stub 1 9
-tr::node_rail 1 phvt 12
-# ---- clkn (row 1): I2 gate at hi, li1 along hi to the p strip; n strip over met1 L
-tr::ptap 1 13 hi
-tr::ntap 1 13 L
-tr::li_run 1 hi [R1 15] [R1 22]
-tr::m1_run 1 L [R1 20] [R1 22]
-tr::m1_rise 1 [R1 20] L hi
-tr::via 1 hi [R1 20]
-# ---- clkp (row 1): p strip on the band, n strip to the C2clk-p contact
-tr::ptap 1 10 band
-tr::ptap 1 10 U
-tr::ntap 1 10 lo
-tr::ntap 1 10 L
-tr::li_run 1 lo [R1 16] [R1 17]
-tr::m1_rise 1 [R1 16] L U
-# ---- Q
-tr::ntap 1 11 L
-tr::ptap 1 11 U
-tr::m1_rise 1 [R1 18] L U
-# ---- db: band down to row 1 at 0, met1 L to the n strip; n and p strips joined in li1
-tr::band_pass 1 0
-tr::li_rise 1 0 lo hi
-tr::via 1 lo 0
-tr::m1_rise 1 0 L lo
-tr::m1_run 1 L 0 [R1 10]
-tr::ntap 1 7 L
-tr::ntap 1 7 lo
-tr::li_run 1 lo [R1 9] [R1 10]
-tr::li_rise 1 [R1 9] lo hi
-tr::li_run 1 hi [R1 8] [R1 9]
-tr::ptap 1 6 hi
-# ---- sceb
-tr::ntap 1 3 lo
-tr::ptap 1 3 U
-tr::li_run 1 lo [R1 2] [R1 5]
-tr::m1_rise 1 [R1 2] lo U
-tr::via 1 lo [R1 2]
-tr::m1_run 1 H2 [R1 2] [R1 13]
-tr::m1_rise 1 [R1 13] H2 hi
-tr::via 1 hi [R1 13]
-# ---- SCE
-tr::li_run 1 hi [R1 3] [R1 5]
-tr::via 1 hi [R1 5]
-tr::m1_run 1 hi [R1 5] [R1 9]
-tr::m1_rise 1 [R1 9] hi lo
-tr::m1_run 1 lo [R1 9] [R1 13]
-tr::via 1 lo [R1 13]
-# ---- D, SCD, CLK pads
-tr::pin_pad 1 lo [R1 7] hi
-tr::pin_pad 1 hi [R1 11] lo
-tr::li_run 1 lo [R1 21] [R1 23]
-tr::pin_pad 1 lo [R1 23] hi
+# ---- wiring: row 1 (sdff_1's, two columns right) ------------------------------------------
+sdff::mux_wiring 1 0
 # ---- pins ------------------------------------------------------------------------------------
-tr::pin SCE [tr::ax [R1 4]] [tr::ly 1 hi] input
-tr::label_port D   locali [expr {[tr::ax [R1 7]] + 0.01}] [tr::ly 1 lo] signal input
-tr::label_port SCD locali [expr {[tr::ax [R1 11]] - 0.02}] [tr::ly 1 hi] signal input
+sdff::mux_pins 0                                                 ;# SCE D SCD
 tr::label_port RESET_B locali [tr::ax 25] $ylo signal input
-set cy [tr::ly 1 lo]
-tr::pin_in CLK [tr::trackx [tr::ax [R1 22]]] [tr::tracky [expr {$cy + 0.1}]] [expr {[tr::ax [R1 21]] - 0.085}] [expr {$cy - 0.165}] [expr {[tr::ax [R1 23]] + 0.085}] [expr {$cy + 0.165}] input
 # Q: labelled on its n strip's li1 at the L level (a stub to the track left of it would come
 # too close to clkp's n strip)
-tr::label_port Q locali [tr::ax [R1 18]] [tr::ly 1 L] signal output
+sdff::clk_q_pins 1 strip
 tr::note master_bar [expr {([tr::ax 13] + [tr::ax 15]) / 2.0}] [tr::ly 0 lo]
 tr::note rb_strap [expr {([tr::ax 11] + [tr::ax 25]) / 2.0}] $ylo
