@@ -59,7 +59,7 @@ orfs() {  # orfs <flavor> <make args...>: ORFS in a clean make environment
 
 sim() {   # sim <flavor> <dut netlist> <name>: Icarus, tb_acc8 against the behavioural reference
     local fl=$1 dut=$2 name=$3
-    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I"$W/$fl" -o "$W/$fl/$name.vvp" \
+    iverilog -g2012 -grelative-include -DFUNCTIONAL -DUNIT_DELAY=#1 -I"$W/$fl" -o "$W/$fl/$name.vvp" \
         "$repo/block/signoff/tb_acc8.v" "$dut" "$repo/block/rtl/acc8_ref.v" \
         "$KIT/verilog/primitives.v" "$KIT/verilog/sky130_fd_sc_hd.v" "$repo"/cells/*/sky130_tallrow__*.v || return 2
     vvp -n "$W/$fl/$name.vvp" | tee "$W/$fl/$name.out"

@@ -19,52 +19,9 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
-// ---- library primitives (shared by the sky130_tallrow flops; each guarded so any set of
-// ---- cell models compiles together)
-`ifndef SKY130_TALLROW__UDP_MUX_2TO1_V
-`define SKY130_TALLROW__UDP_MUX_2TO1_V
-// X = S ? A1 : A0
-primitive sky130_tallrow__udp_mux_2to1 (X, A0, A1, S);
-    output X;
-    input  A0, A1, S;
-    table
-    //  A0 A1 S : X
-        0  ?  0 : 0 ;
-        1  ?  0 : 1 ;
-        ?  0  1 : 0 ;
-        ?  1  1 : 1 ;
-        0  0  ? : 0 ;
-        1  1  ? : 1 ;
-    endtable
-endprimitive
-`endif
-
-`ifndef SKY130_TALLROW__UDP_DFF_P_PP_PG_N_V
-`define SKY130_TALLROW__UDP_DFF_P_PP_PG_N_V
-// rising-edge D flip-flop; NOTIFIER toggles or a supply other than VPWR=1/VGND=0 give x
-primitive sky130_tallrow__udp_dff$P_pp$PG$N (Q, D, CLK, NOTIFIER, VPWR, VGND);
-    output Q;
-    input  D, CLK, NOTIFIER, VPWR, VGND;
-    reg    Q;
-    table
-    //  D  CLK   NOTIFIER VPWR VGND : Qt : Qt+1
-        0  (01)  ?        1    0    : ?  : 0 ;
-        1  (01)  ?        1    0    : ?  : 1 ;
-        0  (x1)  ?        1    0    : 0  : 0 ;
-        1  (x1)  ?        1    0    : 1  : 1 ;
-        0  (0x)  ?        1    0    : 0  : 0 ;
-        1  (0x)  ?        1    0    : 1  : 1 ;
-        ?  (?0)  ?        1    0    : ?  : - ;
-        ?  (1x)  ?        1    0    : ?  : - ;
-        *  b     ?        1    0    : ?  : - ;
-        ?  ?     *        1    0    : ?  : x ;
-        ?  ?     ?        0    ?    : ?  : x ;
-        ?  ?     ?        x    ?    : ?  : x ;
-        ?  ?     ?        ?    1    : ?  : x ;
-        ?  ?     ?        ?    x    : ?  : x ;
-    endtable
-endprimitive
-`endif
+// ---- library primitives (verilog/sky130_tallrow__udp.vh, shared by the sky130_tallrow flops;
+// ---- Icarus needs -grelative-include: include paths are relative to this file)
+`include "../../verilog/sky130_tallrow__udp.vh"
 
 `ifdef USE_POWER_PINS
 /*********************************************************/
@@ -99,40 +56,8 @@ module sky130_tallrow__accbit_1 (
     input  VPB ;
     input  VNB ;
 
-    // Local signals
-    wire buf_Q      ;
-    wire sum        ;
-    wire mux_out    ;
-    wire ab_and, ab_or, c_and, cout_i;
-    reg  notifier   ;
-    wire A_delayed  ;
-    wire B_delayed  ;
-    wire CIN_delayed;
-    wire SCD_delayed;
-    wire SCE_delayed;
-    wire CLK_delayed;
-    wire awake      ;
-    wire pwrgood    ;
-    wire cond1      ;
-    wire cond2      ;
-    wire cond3      ;
-
-    // adder: carry out (combinational) and SUM, the flop's data input
-    and  and0 (ab_and , A, B       );
-    or   or0  (ab_or  , A, B       );
-    and  and1 (c_and  , CIN, ab_or );
-    or   or1  (cout_i , ab_and, c_and);
-    xor  xor0 (sum    , A_delayed, B_delayed, CIN_delayed);
-    //                                   Name       Output   Other arguments
-    sky130_tallrow__udp_mux_2to1         mux_2to10 (mux_out, sum, SCD_delayed, SCE_delayed             );
-    sky130_tallrow__udp_dff$P_pp$PG$N    dff0      (buf_Q  , mux_out, CLK_delayed, notifier, VPWR, VGND);
-    assign awake   = ( VPWR === 1'b1 );
-    assign pwrgood = ( VPWR === 1'b1 ) && ( VGND === 1'b0 );
-    assign cond1 = ( ( SCE_delayed === 1'b0 ) && awake );
-    assign cond2 = ( ( SCE_delayed === 1'b1 ) && awake );
-    assign cond3 = ( ( sum !== SCD_delayed ) && awake );
-    buf                                  buf0      (Q      , buf_Q                                     );
-    assign COUT = pwrgood ? cout_i : 1'bx;
+    // Local signals and gates shared by the accbit family: verilog/sky130_tallrow__accbit.vh
+`include "../../verilog/sky130_tallrow__accbit.vh"
 
     specify
         ( A   => COUT ) = ( 0:0:0 , 0:0:0 ) ;
@@ -188,40 +113,8 @@ module sky130_tallrow__accbit_1 (
     supply1 VPB ;
     supply0 VNB ;
 
-    // Local signals
-    wire buf_Q      ;
-    wire sum        ;
-    wire mux_out    ;
-    wire ab_and, ab_or, c_and, cout_i;
-    reg  notifier   ;
-    wire A_delayed  ;
-    wire B_delayed  ;
-    wire CIN_delayed;
-    wire SCD_delayed;
-    wire SCE_delayed;
-    wire CLK_delayed;
-    wire awake      ;
-    wire pwrgood    ;
-    wire cond1      ;
-    wire cond2      ;
-    wire cond3      ;
-
-    // adder: carry out (combinational) and SUM, the flop's data input
-    and  and0 (ab_and , A, B       );
-    or   or0  (ab_or  , A, B       );
-    and  and1 (c_and  , CIN, ab_or );
-    or   or1  (cout_i , ab_and, c_and);
-    xor  xor0 (sum    , A_delayed, B_delayed, CIN_delayed);
-    //                                   Name       Output   Other arguments
-    sky130_tallrow__udp_mux_2to1         mux_2to10 (mux_out, sum, SCD_delayed, SCE_delayed             );
-    sky130_tallrow__udp_dff$P_pp$PG$N    dff0      (buf_Q  , mux_out, CLK_delayed, notifier, VPWR, VGND);
-    assign awake   = ( VPWR === 1'b1 );
-    assign pwrgood = ( VPWR === 1'b1 ) && ( VGND === 1'b0 );
-    assign cond1 = ( ( SCE_delayed === 1'b0 ) && awake );
-    assign cond2 = ( ( SCE_delayed === 1'b1 ) && awake );
-    assign cond3 = ( ( sum !== SCD_delayed ) && awake );
-    buf                                  buf0      (Q      , buf_Q                                     );
-    assign COUT = pwrgood ? cout_i : 1'bx;
+    // Local signals and gates shared by the accbit family: verilog/sky130_tallrow__accbit.vh
+`include "../../verilog/sky130_tallrow__accbit.vh"
 
     specify
         ( A   => COUT ) = ( 0:0:0 , 0:0:0 ) ;

@@ -45,27 +45,8 @@ module sky130_tallrow__fa28_2 (
     input  VPB ;
     input  VNB ;
 
-    // Local signals
-    wire ab_and, ab_or, c_and, cout_n, abc_and, abc_or, c_or, sum_n;
-    wire cout_i, sum_i, pwrgood;
-
-    // mirror carry stage: cout_n = !(A&B | CIN&(A|B))
-    and  and0 (ab_and , A, B          );
-    or   or0  (ab_or  , A, B          );
-    and  and1 (c_and  , CIN, ab_or    );
-    nor  nor0 (cout_n , ab_and, c_and );
-    // mirror sum stage: sum_n = !(A&B&CIN | cout_n&(A|B|CIN))
-    and  and2 (abc_and, A, B, CIN     );
-    or   or1  (abc_or , A, B, CIN     );
-    and  and3 (c_or   , cout_n, abc_or);
-    nor  nor1 (sum_n  , abc_and, c_or );
-    // output inverters
-    not  inv0 (cout_i , cout_n        );
-    not  inv1 (sum_i  , sum_n         );
-    // supply check
-    assign pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
-    assign COUT = pwrgood ? cout_i : 1'bx;
-    assign SUM  = pwrgood ? sum_i  : 1'bx;
+    // Local signals and gates shared by the fa28 family: verilog/sky130_tallrow__fa28.vh
+`include "../../verilog/sky130_tallrow__fa28.vh"
 
     specify
         (A   => SUM ) = (0:0:0, 0:0:0);
@@ -105,22 +86,8 @@ module sky130_tallrow__fa28_2 (
     supply1 VPB ;
     supply0 VNB ;
 
-    // Local signals
-    wire ab_and, ab_or, c_and, cout_n, abc_and, abc_or, c_or, sum_n;
-
-    // mirror carry stage: cout_n = !(A&B | CIN&(A|B))
-    and  and0 (ab_and , A, B          );
-    or   or0  (ab_or  , A, B          );
-    and  and1 (c_and  , CIN, ab_or    );
-    nor  nor0 (cout_n , ab_and, c_and );
-    // mirror sum stage: sum_n = !(A&B&CIN | cout_n&(A|B|CIN))
-    and  and2 (abc_and, A, B, CIN     );
-    or   or1  (abc_or , A, B, CIN     );
-    and  and3 (c_or   , cout_n, abc_or);
-    nor  nor1 (sum_n  , abc_and, c_or );
-    // output inverters
-    not  inv0 (COUT   , cout_n        );
-    not  inv1 (SUM    , sum_n         );
+    // Local signals and gates shared by the fa28 family: verilog/sky130_tallrow__fa28.vh
+`include "../../verilog/sky130_tallrow__fa28.vh"
 
     specify
         (A   => SUM ) = (0:0:0, 0:0:0);

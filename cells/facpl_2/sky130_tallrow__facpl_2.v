@@ -49,30 +49,8 @@ module sky130_tallrow__facpl_2 (
     input  VPB ;
     input  VNB ;
 
-    // Local signals
-    wire a_n, b_n, c_n, x, xn, sum_n, ab_nor, ab_nand, cout_n;
-    wire cout_i, sum_i, pwrgood;
-
-    // input stage (inverters making the complements)
-    not  inv2 (a_n    , A               );
-    not  inv3 (b_n    , B               );
-    not  inv4 (c_n    , CIN             );
-    // Matrix, level 1 (selected by B): x = A^B, xn = !(A^B), !(A|B), !(A&B)
-    xor  xor0 (x      , A, B            );
-    not  inv5 (xn     , x               );
-    nor  nor0 (ab_nor , A, B            );
-    nand nand0(ab_nand, A, B            );
-    // Matrix, level 2 (selected by CIN): sum_n = CIN ? x : xn
-    //   cout_n = CIN ? !(A|B) : !(A&B)
-    assign sum_n  = CIN ? x      : xn;
-    assign cout_n = CIN ? ab_nor : ab_nand;
-    // Inverter block (output inverters)
-    not  inv0 (cout_i , cout_n          );
-    not  inv1 (sum_i  , sum_n           );
-    // supply check
-    assign pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
-    assign COUT = pwrgood ? cout_i : 1'bx;
-    assign SUM  = pwrgood ? sum_i  : 1'bx;
+    // Local signals and gates shared by the facpl family: verilog/sky130_tallrow__facpl.vh
+`include "../../verilog/sky130_tallrow__facpl.vh"
 
     specify
         (A   => SUM ) = (0:0:0, 0:0:0);
@@ -112,25 +90,8 @@ module sky130_tallrow__facpl_2 (
     supply1 VPB ;
     supply0 VNB ;
 
-    // Local signals
-    wire a_n, b_n, c_n, x, xn, sum_n, ab_nor, ab_nand, cout_n;
-
-    // input stage (inverters making the complements)
-    not  inv2 (a_n    , A               );
-    not  inv3 (b_n    , B               );
-    not  inv4 (c_n    , CIN             );
-    // Matrix, level 1 (selected by B): x = A^B, xn = !(A^B), !(A|B), !(A&B)
-    xor  xor0 (x      , A, B            );
-    not  inv5 (xn     , x               );
-    nor  nor0 (ab_nor , A, B            );
-    nand nand0(ab_nand, A, B            );
-    // Matrix, level 2 (selected by CIN): sum_n = CIN ? x : xn
-    //   cout_n = CIN ? !(A|B) : !(A&B)
-    assign sum_n  = CIN ? x      : xn;
-    assign cout_n = CIN ? ab_nor : ab_nand;
-    // Inverter block (output inverters)
-    not  inv0 (COUT   , cout_n          );
-    not  inv1 (SUM    , sum_n           );
+    // Local signals and gates shared by the facpl family: verilog/sky130_tallrow__facpl.vh
+`include "../../verilog/sky130_tallrow__facpl.vh"
 
     specify
         (A   => SUM ) = (0:0:0, 0:0:0);

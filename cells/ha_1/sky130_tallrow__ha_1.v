@@ -43,23 +43,8 @@ module sky130_tallrow__ha_1 (
     input  VPB ;
     input  VNB ;
 
-    // Local signals
-    wire cout_n, ab_or, sum_and, sum_n;
-    wire cout_i, sum_i, pwrgood;
-
-    // NAND2: cout_n = !(A&B)
-    nand nand0 (cout_n , A, B          );
-    // OAI21: sum_n = !(cout_n&(A|B))
-    or   or0   (ab_or  , A, B          );
-    and  and0  (sum_and, cout_n, ab_or );
-    not  inv0  (sum_n  , sum_and       );
-    // output inverters
-    not  inv1  (cout_i , cout_n        );
-    not  inv2  (sum_i  , sum_n         );
-    // supply check
-    assign pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
-    assign COUT = pwrgood ? cout_i : 1'bx;
-    assign SUM  = pwrgood ? sum_i  : 1'bx;
+    // Local signals and gates shared by the ha family: verilog/sky130_tallrow__ha.vh
+`include "../../verilog/sky130_tallrow__ha.vh"
 
     specify
         (A +=> COUT) = (0:0:0, 0:0:0);
@@ -97,18 +82,8 @@ module sky130_tallrow__ha_1 (
     supply1 VPB ;
     supply0 VNB ;
 
-    // Local signals
-    wire cout_n, ab_or, sum_and, sum_n;
-
-    // NAND2: cout_n = !(A&B)
-    nand nand0 (cout_n , A, B          );
-    // OAI21: sum_n = !(cout_n&(A|B))
-    or   or0   (ab_or  , A, B          );
-    and  and0  (sum_and, cout_n, ab_or );
-    not  inv0  (sum_n  , sum_and       );
-    // output inverters
-    not  inv1  (COUT   , cout_n        );
-    not  inv2  (SUM    , sum_n         );
+    // Local signals and gates shared by the ha family: verilog/sky130_tallrow__ha.vh
+`include "../../verilog/sky130_tallrow__ha.vh"
 
     specify
         (A +=> COUT) = (0:0:0, 0:0:0);

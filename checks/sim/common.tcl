@@ -44,7 +44,7 @@ proc sim::model {dir cell} {
         set v [sim::pdk]/libs.ref/sky130_fd_sc_hd/verilog
         return [list [list $v/primitives.v $v/sky130_fd_sc_hd.v] {-DFUNCTIONAL -DUNIT_DELAY=#1}]
     }
-    return [list [list $root/cells/$dir/$cell.v] {}]
+    return [list [list $root/cells/$dir/$cell.v] {-grelative-include}]   ;# models include verilog/*.vh relative to themselves
 }
 
 # Simulate the Verilog model in Icarus for all 2^n codes of the inputs

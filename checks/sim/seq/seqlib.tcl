@@ -41,7 +41,7 @@ proc seq::views {dir cell} {
     } else {
         if {![file isdir $sim::root/cells/$dir]} { seq::bad "$cell: no cell directory cells/$dir" }
         set vfiles [list $sim::root/cells/$dir/$cell.v]
-        set vflags {}
+        set vflags {-grelative-include}   ;# models include verilog/*.vh relative to themselves
         # a model built on the kit's UDPs (udp_dff$P, udp_mux_2to1, ...) gets the kit primitives file
         if {[file readable [lindex $vfiles 0]]} {
             set fh [open [lindex $vfiles 0]]; set t [read $fh]; close $fh

@@ -6,8 +6,8 @@ cd "$(dirname "$0")/../../.."
 out=build/tests/verilog; mkdir -p $out
 models=$(for c in $(tclsh tech/cells.tcl -list); do echo cells/$c/sky130_tallrow__$c.v; done)
 for d in "" -DUSE_POWER_PINS; do
-  iverilog -g2012 -Wall -Ttyp $d -o $out/tb$d.vvp tests/cases/verilog/tb_fa28.v $models
+  iverilog -g2012 -grelative-include -Wall -Ttyp $d -o $out/tb$d.vvp tests/cases/verilog/tb_fa28.v $models
   vvp -N $out/tb$d.vvp
-  iverilog -g2012 -Wall -Ttyp $d -o $out/tb_facpl$d.vvp tests/cases/verilog/tb_facpl.v $models
+  iverilog -g2012 -grelative-include -Wall -Ttyp $d -o $out/tb_facpl$d.vvp tests/cases/verilog/tb_facpl.v $models
   vvp -N $out/tb_facpl$d.vvp
 done

@@ -52,8 +52,11 @@ it routes and signs off, but its every-cell-used check waits for the Liberty wit
 - `tech/painter.tcl` — Magic Tcl procedures: frame, transistor strips, gate contacts, wires, pins.
 - `tech/cells.tcl` — the cell table (class, port order).
 - `cells/<cell>/` — `layout.tcl` (Magic Tcl), hand CDL, Verilog model.
+- `verilog/` — what the Verilog models share: the flops' UDPs (`sky130_tallrow__udp.vh`) and one body per family
+  (`sky130_tallrow__<family>.vh`: sdff, accbit, fa28, facpl, ha), `include`d relative to the cell's file: Icarus needs
+  `-grelative-include` (the harness and `block/run.sh` pass it; Yosys finds them without a flag).
 - `lib/lef/` — committed LEF, regenerated and compared by the harness.
-- `gen/` — parameterised generators (fa28, ha) and their CDL templates; `sizing/` — the sizing loop; `block/` — the proof block.
+- `gen/` — parameterised generators (fa28, facpl, ha, sdff with `flop_latches.tcl`, accbit) and their CDL templates; `sizing/` — the sizing loop; `block/` — the proof block.
 - `checks/` — sign-off harness: Magic DRC, kit KLayout deck, netgen LVS, RC extraction,
   ngspice function / DC tests, LEF writer and pin check, XOR against every kit cell,
   `run_tests.tcl` (the test runner), `sim/compare.tcl` (fa28_1 beside the kit's fa_1).
