@@ -53,7 +53,7 @@ it routes and signs off, but its every-cell-used check waits for the Liberty wit
 - `tech/cells.tcl` — the cell table (class, port order).
 - `cells/<cell>/` — `layout.tcl` (Magic Tcl), hand CDL, Verilog model.
 - `verilog/` — what the Verilog models share: the flops' UDPs (`sky130_tallrow__udp.vh`) and one body per family
-  (`sky130_tallrow__<family>.vh`: sdff, accbit, fa28, facpl, ha), `include`d relative to the cell's file: Icarus needs
+  (`sky130_tallrow__<family>.vh`: sdff, accbit, fa28, facpl, ha; edff, sedff, sdffr for their two module variants), `include`d relative to the cell's file: Icarus needs
   `-grelative-include` (the harness and `block/run.sh` pass it; Yosys finds them without a flag).
 - `lib/lef/` — committed LEF, regenerated and compared by the harness.
 - `gen/` — parameterised generators (fa28, facpl, ha, sdff with `flop_latches.tcl`, accbit) and their CDL templates; `sizing/` — the sizing loop; `block/` — the proof block.
