@@ -137,3 +137,62 @@ proc flop::via1_island {x y dir} {
     tr::crect via1 $x $y 0.26 0.26
     tr::crect metal2 $x $y 0.32 0.26
 }
+
+# ---- top row over the slave, as edff_1 and sedff_1 draw it ---------------------------------
+#   ... -I2- clkp | Q -I6- S -I1- clkn     (I2 in column s, the caller's strip ends with clkp at
+#   node s+1; I6 in column s+2, I1 in column s+3).  CLK: li1 from the I1 contact past the
+#   clkn node to a met1 pad (the block router's access point), Q: a li1 stub to the track
+#   left of the Q node.  (sdff's buffers are gen/sdff.tcl's, joined differently.)
+proc flop::buffers_devices {s W} {
+    set k [expr {$s+2}]
+    tr::strip 1 n    $k [list Q $W VGND $W clkn]
+    tr::strip 1 phvt $k [list Q $W VPWR $W clkn]
+    tr::node_rail 1 n [expr {$s+3}]
+}
+proc flop::buffers_poly {s} {
+    tr::gate_np 1 $s; tr::gate_np 1 [expr {$s+2}]   ;# I2, I6 (joined to T4p, C2d below)
+    tr::gate_np 1 [expr {$s+3}]                      ;# I1
+}
+proc flop::buffers_contacts {s} {
+    tr::gate_contact 1 $s hi 0.01                    ;# clkn I2
+    tr::gate_contact 1 [expr {$s+1}] lo 0.0          ;# clkp C2clkp
+    tr::gate_contact 1 [expr {$s+3}] lo 0.0          ;# CLK I1
+}
+proc flop::buffers_wiring {s} {
+    set Q [expr {2*$s}]
+    tr::node_rail 1 phvt [expr {$s+3}]
+    # ---- clkn (I1 -> I2 gate along li1 hi; the n strip over met1 L to position 2s+6 and up
+    #      there, so that CLK's met1 pad right of the clkn node has room; row 0 joins through
+    #      the column-s poly)
+    tr::ptap 1 [expr {$s+4}] hi
+    tr::ntap 1 [expr {$s+4}] L
+    tr::li_run 1 hi [expr {$Q+1}] [expr {$Q+8}]
+    tr::m1_run 1 L [expr {$Q+6}] [expr {$Q+8}]
+    tr::m1_rise 1 [expr {$Q+6}] L hi
+    tr::via 1 hi [expr {$Q+6}]
+    # ---- clkp (row 1): strips joined over the node itself (met1 stays off position 2s+3)
+    tr::ntap 1 [expr {$s+1}] lo
+    tr::ptap 1 [expr {$s+1}] U
+    tr::ptap 1 [expr {$s+1}] band
+    tr::li_run 1 lo [expr {$Q+2}] [expr {$Q+3}]
+    tr::m1_rise 1 [expr {$Q+2}] lo U
+    tr::via 1 lo [expr {$Q+2}]
+    # ---- Q: output node strips joined over met1 at position 2s+4
+    tr::ptap 1 [expr {$s+2}] U
+    tr::ntap 1 [expr {$s+2}] L
+    tr::m1_rise 1 [expr {$Q+4}] L U
+    # ---- CLK's pad
+    tr::li_run 1 lo [expr {$Q+7}] [expr {$Q+9}]
+    tr::via 1 lo [expr {$Q+9}]
+    tr::m1_run 1 lo [expr {$Q+8}] [expr {$Q+9}]   ;# met1.6: the pad alone is below the minimum area
+}
+proc flop::buffers_pins {s} {
+    set Q [expr {2*$s}]
+    set cy [tr::ly 1 lo]
+    tr::pin_in CLK [tr::trackx [tr::ax [expr {$Q+8}]]] [tr::tracky [expr {$cy + 0.1}]] [expr {[tr::ax [expr {$Q+7}]] - 0.085}] [expr {$cy - 0.165}] [expr {[tr::ax [expr {$Q+9}]] + 0.085}] [expr {$cy + 0.165}] input
+    # Q: a stub from the Q n strip to the track left of it
+    set qx [tr::ax [expr {$Q+4}]]
+    set qy [tr::tracky [expr {$tr::cell_h - 0.51}]]
+    tr::li_path [list $qx $qy [tr::trackx [expr {$qx - 0.18}]] $qy]
+    tr::pin Q [tr::trackx [expr {$qx - 0.18}]] $qy output
+}

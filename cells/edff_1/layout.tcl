@@ -28,21 +28,19 @@ tr::diff_bridge 1 n 4 5 $W; tr::diff_bridge 1 phvt 4 5 $W
 tr::diff_node 1 n 5 db $W; tr::diff_node 1 phvt 5 db $W
 tr::strip 1 n    6 [list - $W - $W VGND $W clkp]
 tr::strip 1 phvt 6 [list - $W - $W VPWR $W clkp]
-tr::strip 1 n    10 [list Q $W VGND $W clkn]
-tr::strip 1 phvt 10 [list Q $W VPWR $W clkn]
+flop::buffers_devices 8 $W
 flop::latch_vgnd 1 8
-foreach k {2 8 11} { tr::node_rail 1 n $k }
+foreach k {2 8} { tr::node_rail 1 n $k }
 # ---- gate poly -------------------------------------------------------------
 flop::latch_poly 1 8
 # row 1
-tr::gate_np 1 8; tr::gate_np 1 10   ;# I2, I6 (joined to T4p, C2d below)
-tr::gate_np 1 1; tr::gate_np 1 3; tr::gate_np 1 7; tr::gate_np 1 11
+flop::buffers_poly 8
+tr::gate_np 1 1; tr::gate_np 1 3; tr::gate_np 1 7
 tr::poly_gate 1 n 2 0.97; tr::poly_gate 1 p 2 1.51
 tr::poly_gate 1 n 6 0.97; tr::poly_gate 1 p 6 1.51
 # ---- gate contacts (dx keeps poly pads of neighbouring columns 0.21 apart) -------
 flop::latch_contacts 1 8
-tr::gate_contact 1 8 hi 0.01    ;# clkn I2
-tr::gate_contact 1 9 lo 0.0     ;# clkp C2clkp
+flop::buffers_contacts 8
 tr::gate_contact 1 1 lo -0.01   ;# DE I3
 tr::gate_contact 1 2 lo 0.01    ;# DE mux n (with D)
 tr::gate_contact 1 2 hi -0.01   ;# deb mux p (with D)
@@ -50,7 +48,6 @@ tr::gate_contact 1 3 hi 0.01    ;# D
 tr::gate_contact 1 6 lo -0.01   ;# deb mux n (with Q)
 tr::gate_contact 1 6 hi 0.0     ;# DE mux p (with Q)
 tr::gate_contact 1 7 lo 0.01    ;# Q (hold)
-tr::gate_contact 1 11 lo 0.0    ;# CLK I1
 # ---- wiring: row 0 and the middle band (gen/flop_latches.tcl) --------------------
 tr::band_cut [expr {[tr::ax 2] - 0.255}] [expr {[tr::ax 20] + 0.255}]   ;# clkp
 tr::band_cut [expr {[tr::ax 0] - 0.255}] [expr {[tr::ax 0] + 0.255}]   ;# db
@@ -58,23 +55,8 @@ flop::latch_wiring 1 8
 # ---- VPWR (row 1)
 tr::vpwr_stub 1 2
 tr::vpwr_stub 1 8
-tr::node_rail 1 phvt 11
-# ---- clkn (row 1: I1 -> I2 gate along li1 hi; the n strip over met1 L to position 22 and
-#      up there, so that CLK's met1 pad right of the clkn node has room; row 0 joins through
-#      the column-8 poly)
-tr::ptap 1 12 hi
-tr::ntap 1 12 L
-tr::li_run 1 hi 17 24
-tr::m1_run 1 L 22 24
-tr::m1_rise 1 22 L hi
-tr::via 1 hi 22
-# ---- clkp (row 1)
-tr::ntap 1 9 lo
-tr::ptap 1 9 U
-tr::ptap 1 9 band
-tr::li_run 1 lo 18 19
-tr::m1_rise 1 18 lo U   ;# row-1 strips joined over the node itself (met1 stays off position 19)
-tr::via 1 lo 18
+# ---- clkn, clkp, Q and CLK's pad over the slave (gen/flop_latches.tcl)
+flop::buffers_wiring 8
 # ---- db (row 1 reaches row 0's db at position 0 through the band)
 tr::band_pass 1 0
 # ---- wiring: row 1 (router output; an empty met1 spot is kept over the D pin) ------
@@ -110,10 +92,7 @@ tr::via 1 hi 14
 tr::li_run 1 hi 13 14
 # ---- D
 tr::li_run 1 hi 7 8
-# ---- Q (output inverter node to the hold gate, met1 over the n strip)
-tr::ptap 1 10 U
-tr::ntap 1 10 L
-tr::m1_rise 1 20 L U
+# ---- Q (output inverter node at 20 to the hold gate, met1 over the n strip)
 tr::m1_run 1 L 16 20
 tr::m1_rise 1 16 L lo
 tr::via 1 lo 16
@@ -121,15 +100,6 @@ tr::li_run 1 lo 15 16
 # ---- pins (li1 holding an hd track point) ---------------------------------------
 tr::pin DE  [expr {[tr::ax 4] - 0.05}] [tr::ly 1 lo] input
 tr::pin D   [expr {[tr::ax 8] - 0.05}] [tr::ly 1 hi] input
-# CLK: li1 from the I1 contact past the clkn node to a met1 pad (the router's access point, as sdff_1)
-set cy [tr::ly 1 lo]
-tr::li_run 1 lo 23 25
-tr::via 1 lo 25
-tr::m1_run 1 lo 24 25   ;# met1.6: the pad alone is below the minimum area
-tr::pin_in CLK [tr::trackx [tr::ax 24]] [tr::tracky [expr {$cy + 0.1}]] [expr {[tr::ax 23] - 0.085}] [expr {$cy - 0.165}] [expr {[tr::ax 25] + 0.085}] [expr {$cy + 0.165}] input
-# Q: a stub from the Q n strip to the track left of it
-set qy [tr::tracky [expr {$tr::cell_h - 0.51}]]
-tr::li_path [list [tr::ax 20] $qy [tr::trackx [expr {[tr::ax 20] - 0.18}]] $qy]
-tr::pin Q [tr::trackx [expr {[tr::ax 20] - 0.18}]] $qy output
+flop::buffers_pins 8   ;# CLK (on its pad's li1), Q (stub to a track)
 # a bridge of the master latch node M1 (damage tests cut it)
 tr::note master_cut [tr::ax 11] [expr {([tr::ly 0 lo] + [tr::ly 0 hi]) / 2.0}]

@@ -35,20 +35,18 @@ tr::strip 1 n    1 [list sceb $W VGND $W - $W db $W ym]
 tr::strip 1 phvt 1 [list sceb $Wp VPWR $Wp - $Wp db $Wp ym]
 tr::strip 1 n    7 [list deb $W VGND $W - $W ym $W - $W VGND $W clkp]
 tr::strip 1 phvt 7 [list deb $Wp VPWR $Wp - $Wp ym $Wp - $Wp VPWR $Wp clkp]
-tr::strip 1 n    14 [list Q $W VGND $W clkn]
-tr::strip 1 phvt 14 [list Q $W VPWR $W clkn]
+flop::buffers_devices 12 $W
 flop::latch_vgnd 1 12
-foreach k {2 8 12 15} { tr::node_rail 1 n $k }
+foreach k {2 8 12} { tr::node_rail 1 n $k }
 # ---- gate poly -------------------------------------------------------------
 flop::latch_poly 1 12
 # row 1
-tr::gate_np 1 12; tr::gate_np 1 14   ;# I2, I6 (joined to T4p, C2d below)
-tr::gate_np 1 1; tr::gate_np 1 2; tr::gate_np 1 7; tr::gate_np 1 9; tr::gate_np 1 10; tr::gate_np 1 15
+flop::buffers_poly 12
+tr::gate_np 1 1; tr::gate_np 1 2; tr::gate_np 1 7; tr::gate_np 1 9; tr::gate_np 1 10
 foreach c {3 4 8 11} { tr::poly_gate 1 n $c 0.97; tr::poly_gate 1 p $c 1.51 }
 # ---- gate contacts (dx keeps poly pads of neighbouring columns 0.21 apart) -------
 flop::latch_contacts 1 12
-tr::gate_contact 1 12 hi 0.01   ;# clkn I2
-tr::gate_contact 1 13 lo 0.0    ;# clkp C2clkp
+flop::buffers_contacts 12
 tr::gate_contact 1 1 lo 0.0     ;# SCE I3s
 tr::gate_contact 1 2 hi -0.02   ;# SCD
 tr::gate_contact 1 3 lo -0.01   ;# SCE scan n
@@ -62,7 +60,6 @@ tr::gate_contact 1 9 hi 0.01    ;# D
 tr::gate_contact 1 10 lo -0.01  ;# Q (hold)
 tr::gate_contact 1 11 lo 0.01   ;# deb mux n (with Q)
 tr::gate_contact 1 11 hi -0.01  ;# DE mux p (with Q)
-tr::gate_contact 1 15 lo 0.0    ;# CLK I1
 # ---- wiring: row 0 and the middle band (gen/flop_latches.tcl) --------------------
 tr::band_cut [expr {[tr::ax 2] - 0.255}] [expr {[tr::ax 28] + 0.255}]   ;# clkp
 tr::band_cut [expr {[tr::ax 0] - 0.255}] [expr {[tr::ax 0] + 0.255}]   ;# db
@@ -71,29 +68,11 @@ flop::latch_wiring 1 12
 tr::vpwr_stub 1 2
 tr::vpwr_stub 1 8
 tr::vpwr_stub 1 12
-tr::node_rail 1 phvt 15
-# ---- clkn (row 1: I1 -> I2 gate along li1 hi; the n strip over met1 L to position 30 and
-#      up there, so that CLK's met1 pad right of the clkn node has room; row 0 joins through
-#      the column-12 poly)
-tr::ptap 1 16 hi
-tr::ntap 1 16 L
-tr::li_run 1 hi 25 32
-tr::m1_run 1 L 30 32
-tr::m1_rise 1 30 L hi
-tr::via 1 hi 30
-# ---- clkp (row 1)
-tr::ntap 1 13 lo
-tr::ptap 1 13 U
-tr::ptap 1 13 band
-tr::li_run 1 lo 26 27
-tr::m1_rise 1 26 lo U   ;# row-1 strips joined over the node itself (met1 stays off position 27)
-tr::via 1 lo 26
+# ---- clkn, clkp, Q (joined over met1 at 28, the hold route below) and CLK's pad over the
+#      slave (gen/flop_latches.tcl, as edff_1)
+flop::buffers_wiring 12
 # ---- db (row 1 reaches row 0's db at position 0 through the band)
 tr::band_pass 1 0
-# ---- Q: output node strips joined over met1 at position 28 (the hold route below)
-tr::ptap 1 14 U
-tr::ntap 1 14 L
-tr::m1_rise 1 28 L U
 # ---- wiring: row 1, by hand (met2 for db, ym and DE; see the header) -------------------
 # via1 on a met1 island around an mcon: flop::via1_island (gen/flop_latches.tcl)
 proc m2_at {p lev} { flop::via1_island [tr::ax $p] [tr::ly 1 $lev] h }
@@ -172,11 +151,6 @@ tr::via 1 lo 21
 # ---- SCD: its own met1 pad over the contact at 5
 tr::pin_pad 1 hi 5 lo
 # ---- pins (li1 holding an hd track point) ---------------------------------------
-# CLK: li1 from the I1 contact past the clkn node to a met1 pad (the router's access point, as edff_1)
-set cy [tr::ly 1 lo]
-tr::li_run 1 lo 31 33
-tr::via 1 lo 33
-tr::m1_run 1 lo 32 33   ;# met1.6: the pad alone is below the minimum area
 tr::pin SCE [tr::trackx [tr::ax 4]] [tr::ly 1 lo] input
 # SCD: li1 from its contact down to the track row below hi and right to the track at 1.61
 # (the bar 0.02 above the track row: li.3 to the VPWR stub li at 4)
@@ -186,10 +160,6 @@ tr::li_path [list [expr {[tr::ax 5] - 0.02}] [tr::ly 1 hi] [expr {[tr::ax 5] - 0
 tr::pin SCD [tr::trackx [expr {[tr::ax 5] + 0.1}]] $sy input
 tr::pin DE [tr::trackx [tr::ax 16]] [tr::ly 1 lo] input
 tr::pin D [tr::trackx [tr::ax 20]] [tr::ly 1 hi] input
-tr::pin_in CLK [tr::trackx [tr::ax 32]] [tr::tracky [expr {$cy + 0.1}]] [expr {[tr::ax 31] - 0.085}] [expr {$cy - 0.165}] [expr {[tr::ax 33] + 0.085}] [expr {$cy + 0.165}] input
-# Q: a stub from the Q n strip to the track left of it
-set qy [tr::tracky [expr {$tr::cell_h - 0.51}]]
-tr::li_path [list [tr::ax 28] $qy [tr::trackx [expr {[tr::ax 28] - 0.18}]] $qy]
-tr::pin Q [tr::trackx [expr {[tr::ax 28] - 0.18}]] $qy output
+flop::buffers_pins 12   ;# CLK (on its pad's li1), Q (stub to a track)
 # a bridge of the master latch node M1 (damage tests cut it)
 tr::note master_cut [tr::ax 11] [expr {([tr::ly 0 lo] + [tr::ly 0 hi]) / 2.0}]
