@@ -53,6 +53,9 @@ proc main {} {
         if {![file readable $mag]} { fail "cell $c: layout $mag not found" }
         addpath $dir
     }
+    # no file lock: make test runs Magic steps side by side on the same build/ layouts, and a
+    # locked .mag would open read-only (not editable); nothing here writes the source layout back
+    locking disable
     foreach c $need {
         set top sky130_tallrow__$c
         if {[catch {load $top -silent} err]} { fail "cell $c: cannot load $top: $err" }

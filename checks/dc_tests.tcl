@@ -24,6 +24,9 @@ source [file join $root tech template.tcl]
 source [file join $root tech cells.tcl]
 
 proc bad {msg} { puts "FAIL dc $msg"; exit 2 }
+# sim::models: the kit's corner section as a flat include (as .lib sky130.lib.spice <corner>, ~9 s CPU faster)
+source [file join $root checks sim common.tcl]
+proc ::sim::die {msg} { bad $msg }
 if {[llength $argv] != 3} { bad "usage: tclsh checks/dc_tests.tcl <cell> <tt|ss> <netlist.spice>" }
 lassign $argv cell corner net
 if {[catch {tr::cell_class $cell} class]} { bad $class }
@@ -70,7 +73,7 @@ switch $class {
         set ports [list VGND VNB VPB VPWR HI LO]
         # power-up ramp, then 1 uA loads applied once the supply is up
         set ::decktext "* tie2h power-up and DC load, $corner
-.lib $lib $corner
+[sim::models $corner]
 .include $net
 .temp $TEMP($corner)
 Vp vpwr 0 pwl(0 0 100n $vdd)
@@ -101,10 +104,11 @@ meas tran vlo find v(lo) at=600n
         # extraction without parasitics of this cell and of the fill2h_1 control
         set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
         foreach c [list $cell fill2h_1] {
+            # (locking disable: other harness steps may have the same .mag open)
             set d [file join $root build cells $c dcx]
             file delete -force $d; file mkdir $d
             set f [open $d/x.tcl w]
-            puts $f "load [file join $root build cells $c sky130_tallrow__$c.mag]\nextract path $d\nextract all\next2spice lvs\next2spice -p $d -o $d/x.spice\nquit -noprompt"
+            puts $f "locking disable\nload [file join $root build cells $c sky130_tallrow__$c.mag]\nextract path $d\nextract all\next2spice lvs\next2spice -p $d -o $d/x.spice\nquit -noprompt"
             close $f
             if {[catch {exec {*}$magic $d/x.tcl < /dev/null >& $d/x.log}] && ![file exists $d/x.spice]} {
                 puts "FAIL dc-$corner $cell extraction of $c failed: see $d/x.log"; exit 1

@@ -43,6 +43,9 @@ proc main {} {
             if {$top ne [file rootname [file tail $layout]]} {
                 fail_input "TOP $top differs from the .mag file name [file tail $layout]"
             }
+            # no file lock: make test runs Magic steps side by side on the same build/ layouts, and a
+            # locked .mag would open read-only (not editable); nothing here writes the source layout back
+            locking disable
             addpath [file dirname $layout]
             load $layout -silent
         }

@@ -41,6 +41,9 @@ set final [file join $out ${cell}.rc.spice]
 set tmp   [file join $work ${cell}.rc.spice.tmp]
 file delete -force $final
 
+# no file lock: make test runs Magic steps side by side on the same build/ layouts, and a
+# locked .mag would open read-only (not editable); nothing here writes the source layout back
+locking disable
 switch -- [string tolower [file extension $layout]] {
     .gds {
         gds readonly true

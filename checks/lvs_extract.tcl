@@ -22,6 +22,9 @@ proc main {} {
     if {[file rootname [file tail $layout]] ne $top} { bad "layout file [file tail $layout] is not cell $top" }
     if {![file isdirectory $out]} { bad "output directory $out missing" }
 
+    # no file lock: make test runs Magic steps side by side on the same build/ layouts, and a
+    # locked .mag would open read-only (not editable); nothing here writes the source layout back
+    locking disable
     addpath [file dirname $layout]
     cd $out
     load $top -silent

@@ -81,7 +81,7 @@ proc bench::deck {work dutf dut params} {
     set fh [open $deck.tmp w]
     puts $fh "* sizing bench: $dut, tt [dict get $cn vdd] V [dict get $cn temp] C"
     puts $fh "* code sequence (A B CIN as 3-bit code): $seq"
-    puts $fh ".lib [sim::pdk]/libs.tech/combined/sky130.lib.spice [dict get $cn lib]"
+    puts $fh [sim::models [dict get $cn lib]]   ;# = .lib sky130.lib.spice <corner> (checks/sim/common.tcl), ~9 s CPU less per deck
     dict for {p v} $params { puts $fh ".param $p=$v" }
     puts $fh ".include $invf"
     puts $fh ".include [file normalize $dutf]"

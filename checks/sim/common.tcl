@@ -36,6 +36,53 @@ proc sim::corner {c} {
     }
 }
 
+# The deck line that loads the kit's models for one corner section <lib> (tt, ss, ff) of
+# libs.tech/combined/sky130.lib.spice.  ngspice spends ~9 s CPU on `.lib <that file> <lib>`
+# (measured: 9-10 s for a deck with one nfet, against 0.35 s for the same section's lines
+# included directly; same operating point to the last digit), which made the model load most of
+# every func/func-seq/compare run.  So the section is copied line by line into
+# build/sim/models/sky130_<lib>.spice -- every .param line and every .include line of the
+# section (paths made absolute), nothing left out, nothing added -- and the deck includes that.
+# Rewritten when the kit file is newer; written under a temporary name and renamed, so benches
+# running side by side never read half a file.
+proc sim::models {lib} {
+    variable root
+    set comb [sim::pdk]/libs.tech/combined
+    set src  $comb/sky130.lib.spice
+    if {![file readable $src]} { sim::die "kit model library $src not found" }
+    set out $root/build/sim/models/sky130_$lib.spice
+    if {[file exists $out] && [file mtime $out] >= [file mtime $src]} { return ".include $out" }
+    set fh [open $src]; set t [read $fh]; close $fh
+    # the lines between ".lib <lib>" and ".endl <lib>"
+    set body {} ; set in 0 ; set found 0
+    foreach l [split $t \n] {
+        set w [string tolower [string trim $l]]
+        if {!$in && $w eq ".lib $lib"} { set in 1; set found 1; continue }
+        if {$in && [regexp {^\.endl(\s|$)} $w]} { if {$w ne ".endl $lib"} { sim::die "section $lib of $src ends in '$l'" }; set in 0; break }
+        if {$in} { lappend body $l }
+    }
+    if {!$found || $in} { sim::die "no complete section '$lib' in $src" }
+    set m "* section $lib of $src, line by line (includes made absolute), written by checks/sim/common.tcl\n"
+    set ninc 0
+    foreach l $body {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        if {[regexp -nocase {^\.param\s} $l]} { append m "$l\n"; continue }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?$} $l -> f]} {
+            if {[file pathtype $f] ne "absolute"} { set f $comb/$f }
+            if {![file readable $f]} { sim::die "section $lib of $src includes $f, not found" }
+            append m ".include $f\n"; incr ninc; continue
+        }
+        # anything else (a nested .lib, an instance) is not expected: use the kit file as it is
+        return ".lib $src $lib"
+    }
+    if {$ninc == 0} { sim::die "section $lib of $src includes no model file" }
+    file mkdir [file dirname $out]
+    set fh [open $out.[pid] w]; puts -nonewline $fh $m; close $fh
+    file rename -force $out.[pid] $out
+    return ".include $out"
+}
+
 # Verilog model files and iverilog flags for a cell.  Our cells:
 # cells/<dir>/<cell>.v.  Kit hd cells: the kit's functional model.
 proc sim::model {dir cell} {

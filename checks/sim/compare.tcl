@@ -168,7 +168,7 @@ set deck $work/compare.spice
 set fh [open $deck w]
 puts $fh "* compare.tcl: $ocell vs $rcell, tt [dict get $cn vdd] V [dict get $cn temp] C"
 puts $fh "* code sequence (A B CIN as 3-bit code): $seq"
-puts $fh ".lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $cn lib]"
+puts $fh [sim::models [dict get $cn lib]]   ;# = .lib sky130.lib.spice <corner>, see common.tcl
 puts $fh ".include $work/sky130_fd_sc_hd__inv_1.spice"
 foreach {d c f s} $duts { puts $fh ".include $f" }
 puts $fh ".temp [dict get $cn temp]"

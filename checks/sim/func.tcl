@@ -52,7 +52,7 @@ set tcode 5e-9 ; set tedge 100e-12 ; set tsamp 10e-12
 set deck $work/func_${cell}_$corner.spice
 set fh [open $deck w]
 puts $fh "* func.tcl: $cell corner $corner ([dict get $cn vdd] V, [dict get $cn temp] C)"
-puts $fh ".lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $cn lib]"
+puts $fh [sim::models [dict get $cn lib]]   ;# = .lib sky130.lib.spice <corner>, see common.tcl
 puts $fh ".include $netlist"
 puts $fh ".temp [dict get $cn temp]"
 puts $fh ".option temp=[dict get $cn temp] tnom=25"

@@ -76,7 +76,7 @@ set exp    [seq::expected $views $pins $sched $work]
 set deck $work/func_seq_${cell}_$corner.spice
 set fh [open $deck w]
 puts $fh "* func_seq.tcl: $cell corner $corner ($vdd V, [dict get $cn temp] C), [llength $cycles] cycles of [expr {$T / 1000.0}] ns"
-puts $fh ".lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $cn lib]"
+puts $fh [sim::models [dict get $cn lib]]   ;# = .lib sky130.lib.spice <corner>, see common.tcl
 puts $fh ".include $netlist"
 puts $fh ".temp [dict get $cn temp]"
 puts $fh ".option temp=[dict get $cn temp] tnom=25"

@@ -9,6 +9,9 @@ file mkdir $out
 set cell [file rootname [file tail $src]]
 units internal
 snap internal
+# no file lock: make test runs Magic steps side by side on the same build/ layouts, and a
+# locked .mag would open read-only (not editable); nothing here writes the source layout back
+locking disable
 path search [concat [file dirname $src] [path search]]
 load $cell -silent
 select top cell

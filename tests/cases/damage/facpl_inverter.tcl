@@ -31,6 +31,9 @@ lassign [dict get $pts sum_inv_gate_contact] x y
 
 units internal
 snap internal
+# no file lock: make test runs Magic steps side by side on the same build/ layouts, and a
+# locked .mag would open read-only (not editable); nothing here writes the source layout back
+locking disable
 path search [concat [file dirname $src] [path search]]
 load $cell -silent
 if {[cellname list window] ne $cell} { die "could not load $cell from $src" }

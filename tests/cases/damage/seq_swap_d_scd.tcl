@@ -22,6 +22,9 @@ lassign $pins pa pb
 if {![file readable $src]} { bad "no layout $src" }
 set cell [file rootname [file tail $src]]
 units internal
+# no file lock: make test runs Magic steps side by side on the same build/ layouts, and a
+# locked .mag would open read-only (not editable); nothing here writes the source layout back
+locking disable
 path search [concat [file dirname $src] [path search]]
 load $cell -silent
 if {[cellname list self] ne $cell} { bad "could not load $cell from $src" }
