@@ -68,8 +68,10 @@ lef-update: lef
 xor: layout
 	@tclsh checks/run_tests.tcl -only '^kit-xor '
 
+# every adder beside its kit full adder -> reports/<cell>_vs_<kit cell>.md (make test writes build/compare/)
 compare: extract
-	@tclsh checks/sim/compare.tcl
+	@for p in fa28_1:fa_1 fa28_2:fa_2 fa28_4:fa_4 facpl_1:fa_1 facpl_2:fa_2; do \
+	  tclsh checks/sim/compare.tcl $${p%%:*} -ref sky130_fd_sc_hd__$${p##*:} | tail -1 || exit 1; done
 
 # swing of the CPL adders' internal (pass-network) nodes -> reports/facpl_swing.md/.csv (read by the datasheets)
 facpl-swing: $(BUILD)/cells/facpl_1/rc/sky130_tallrow__facpl_1.rc.spice $(BUILD)/cells/facpl_2/rc/sky130_tallrow__facpl_2.rc.spice

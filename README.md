@@ -14,6 +14,9 @@ Both do their own setup (`tools/setup.sh`): they check that magic, netgen,
 klayout, ngspice, iverilog, yosys and the kit under `$PDK_ROOT` (default
 `/opt/pdk`) are present and install missing Debian packages by name.  CI runs
 `bash .ci/run`, which calls `make test`.
+The harness runs its steps side by side on every CPU it may use (`nproc`; `TEST_JOBS=N make test`
+to choose, 1 = one at a time); the PASS/FAIL lines still come out in one fixed order.  Its compare
+steps write `build/compare/`; `make compare` rewrites the committed `reports/*_vs_fa_*.md`.
 
 Plain stages: `make layout | arrays | drc | lvs | extract | sim | lef | xor | compare | sizing | block`,
 and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout change.
