@@ -1,5 +1,5 @@
 * sky130_tallrow__fa28_4 : 28-transistor mirror full adder (Sum stage uses CB = CO-bar)
-* Carry (Wn 0.42, Wp 0.615)  Sum (Wn 0.42, Wp 0.5)  Inverter (Wn 1.68, Wp 2.52), L 0.15
+* Carry (Wn 0.42, Wp 0.615)  Sum (Wn 0.425, Wp 0.515)  Inverter (Wn 1.68, Wp 2.52), L 0.15
 * Inverter fingers: COUT n 4 x 0.420, p 5 x 0.505; SUM n 4 x 0.420, p 5 x 0.505
 .SUBCKT sky130_tallrow__fa28_4 A B CIN VGND VNB VPB VPWR COUT SUM
 *.PININFO A:I B:I CIN:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
@@ -8,13 +8,13 @@ XCn2 CB A x1n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCn3 x1n B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCn4 x2n B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCn5 x2n A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSn1 SB A y1n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSn2 y1n B y2n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSn3 y2n CIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSn4 SB CB y3n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSn5 y3n A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSn6 y3n B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSn7 y3n CIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSn1 SB A y1n VNB sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
+XSn2 y1n B y2n VNB sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
+XSn3 y2n CIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
+XSn4 SB CB y3n VNB sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
+XSn5 y3n A VGND VNB sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
+XSn6 y3n B VGND VNB sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
+XSn7 y3n CIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
 XInCOUT1 COUT CB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.15
 XInCOUT2 COUT CB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.15
 XInCOUT3 COUT CB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.15
@@ -28,13 +28,13 @@ XCp2 CB A x1p VPB sky130_fd_pr__pfet_01v8_hvt w=0.615 l=0.15
 XCp3 x1p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.615 l=0.15
 XCp4 x2p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.615 l=0.15
 XCp5 x2p A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.615 l=0.15
-XSp1 SB A y1p VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XSp2 y1p B y2p VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XSp3 y2p CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XSp4 SB CB y3p VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XSp5 y3p A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XSp6 y3p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XSp7 y3p CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XSp1 SB A y1p VPB sky130_fd_pr__pfet_01v8_hvt w=0.515 l=0.15
+XSp2 y1p B y2p VPB sky130_fd_pr__pfet_01v8_hvt w=0.515 l=0.15
+XSp3 y2p CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.515 l=0.15
+XSp4 SB CB y3p VPB sky130_fd_pr__pfet_01v8_hvt w=0.515 l=0.15
+XSp5 y3p A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.515 l=0.15
+XSp6 y3p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.515 l=0.15
+XSp7 y3p CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.515 l=0.15
 XIpCOUT1 COUT CB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.505 l=0.15
 XIpCOUT2 COUT CB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.505 l=0.15
 XIpCOUT3 COUT CB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.505 l=0.15

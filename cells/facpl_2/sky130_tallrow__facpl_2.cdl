@@ -1,5 +1,5 @@
 * sky130_tallrow__facpl_2 : CPL full adder (complementary pass-transistor logic)
-* Matrix (Wn 0.42)  Pull-up (Wp 0.42)  Inverter (Wn 0.84, Wp 0.84)  input stage (Wn 0.42, Wp 0.42), L 0.15
+* Matrix (Wn 0.42)  Pull-up (Wp 0.42)  Inverter (Wn 0.84, Wp 1.26)  input stage (Wn 0.42, Wp 0.42), L 0.15
 .SUBCKT sky130_tallrow__facpl_2 A B CIN VGND VNB VPB VPWR COUT SUM
 *.PININFO A:I B:I CIN:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
 XECNA Ab_c A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -39,7 +39,7 @@ XPU2 COb CO VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPU3 S Sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPU4 Sb S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XIN1 COUT COb VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XIP1 COUT COb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIP1 COUT COb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XIN2 SUM Sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XIP2 SUM Sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIP2 SUM Sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ENDS

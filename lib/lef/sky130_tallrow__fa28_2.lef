@@ -53,7 +53,7 @@ MACRO sky130_tallrow__fa28_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.586500 ;
+    ANTENNAGATEAREA 0.592500 ;
     PORT
       LAYER li1 ;
         RECT 2.465 1.595 2.635 1.675 ;
@@ -67,27 +67,27 @@ MACRO sky130_tallrow__fa28_2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.586500 ;
+    ANTENNAGATEAREA 0.592500 ;
     PORT
       LAYER li1 ;
-        RECT 3.345 3.925 4.985 4.095 ;
-        RECT 3.345 3.845 3.535 3.925 ;
-        RECT 3.345 3.765 3.515 3.845 ;
-        RECT 4.815 3.765 4.985 3.925 ;
+        RECT 3.345 3.920 4.985 4.090 ;
+        RECT 3.345 3.840 3.535 3.920 ;
+        RECT 3.345 3.760 3.515 3.840 ;
+        RECT 4.815 3.760 4.985 3.920 ;
     END
   END B
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.431250 ;
+    ANTENNAGATEAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 1.895 4.555 2.065 4.635 ;
-        RECT 2.885 4.555 3.055 4.635 ;
-        RECT 1.895 4.385 3.055 4.555 ;
-        RECT 1.895 4.305 2.065 4.385 ;
-        RECT 2.445 3.825 2.615 4.385 ;
-        RECT 2.885 4.305 3.055 4.385 ;
+        RECT 1.895 4.550 2.065 4.630 ;
+        RECT 2.885 4.550 3.055 4.630 ;
+        RECT 1.895 4.380 3.055 4.550 ;
+        RECT 1.895 4.300 2.065 4.380 ;
+        RECT 2.445 3.825 2.615 4.380 ;
+        RECT 2.885 4.300 3.055 4.380 ;
     END
   END CIN
   PIN SUM
@@ -96,10 +96,10 @@ MACRO sky130_tallrow__fa28_2
     ANTENNADIFFAREA 0.445200 ;
     PORT
       LAYER li1 ;
-        RECT 1.115 4.555 1.285 5.185 ;
-        RECT 0.195 4.385 1.285 4.555 ;
-        RECT 0.195 2.975 0.365 4.385 ;
-        RECT 1.115 2.975 1.285 4.385 ;
+        RECT 1.115 4.550 1.285 5.185 ;
+        RECT 0.195 4.380 1.285 4.550 ;
+        RECT 0.195 2.975 0.365 4.380 ;
+        RECT 1.115 2.975 1.285 4.380 ;
     END
   END SUM
   PIN COUT
@@ -124,7 +124,7 @@ MACRO sky130_tallrow__fa28_2
         RECT 4.055 4.490 4.225 5.185 ;
         RECT 4.585 4.855 4.755 5.185 ;
         RECT 5.045 4.855 5.215 5.355 ;
-        RECT 1.455 3.765 1.625 4.095 ;
+        RECT 1.455 3.760 1.625 4.090 ;
         RECT 0.655 2.805 0.825 3.305 ;
         RECT 1.665 2.805 1.835 3.305 ;
         RECT 2.125 2.975 2.295 3.305 ;
@@ -151,12 +151,12 @@ MACRO sky130_tallrow__fa28_2
         RECT 0.000 -0.085 5.980 0.085 ;
       LAYER met1 ;
         RECT 2.065 4.830 4.815 5.060 ;
-        RECT 3.995 4.540 4.285 4.690 ;
-        RECT 1.470 4.460 4.285 4.540 ;
-        RECT 1.470 4.400 4.210 4.460 ;
-        RECT 1.470 4.075 1.610 4.400 ;
-        RECT 1.425 3.785 1.655 4.075 ;
-        RECT 4.070 3.700 4.210 4.400 ;
+        RECT 3.995 4.535 4.285 4.690 ;
+        RECT 1.470 4.460 4.285 4.535 ;
+        RECT 1.470 4.395 4.210 4.460 ;
+        RECT 1.470 4.070 1.610 4.395 ;
+        RECT 1.425 3.780 1.655 4.070 ;
+        RECT 4.070 3.700 4.210 4.395 ;
         RECT 3.995 3.470 4.285 3.700 ;
         RECT 2.065 3.100 4.815 3.330 ;
         RECT 1.605 2.110 3.805 2.340 ;

@@ -53,7 +53,7 @@ MACRO sky130_tallrow__fa28_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.586500 ;
+    ANTENNAGATEAREA 0.592500 ;
     PORT
       LAYER li1 ;
         RECT 3.385 1.595 3.555 1.675 ;
@@ -67,27 +67,27 @@ MACRO sky130_tallrow__fa28_4
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.586500 ;
+    ANTENNAGATEAREA 0.592500 ;
     PORT
       LAYER li1 ;
-        RECT 4.265 3.925 5.905 4.095 ;
-        RECT 4.265 3.845 4.455 3.925 ;
-        RECT 4.265 3.765 4.435 3.845 ;
-        RECT 5.735 3.765 5.905 3.925 ;
+        RECT 4.265 3.920 5.905 4.090 ;
+        RECT 4.265 3.840 4.455 3.920 ;
+        RECT 4.265 3.760 4.435 3.840 ;
+        RECT 5.735 3.760 5.905 3.920 ;
     END
   END B
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.431250 ;
+    ANTENNAGATEAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 2.815 4.555 2.985 4.635 ;
-        RECT 3.805 4.555 3.975 4.635 ;
-        RECT 2.815 4.385 3.975 4.555 ;
-        RECT 2.815 4.305 2.985 4.385 ;
-        RECT 3.365 3.825 3.535 4.385 ;
-        RECT 3.805 4.305 3.975 4.385 ;
+        RECT 2.815 4.550 2.985 4.630 ;
+        RECT 3.805 4.550 3.975 4.630 ;
+        RECT 2.815 4.380 3.975 4.550 ;
+        RECT 2.815 4.300 2.985 4.380 ;
+        RECT 3.365 3.825 3.535 4.380 ;
+        RECT 3.805 4.300 3.975 4.380 ;
     END
   END CIN
   PIN SUM
@@ -96,12 +96,12 @@ MACRO sky130_tallrow__fa28_4
     ANTENNADIFFAREA 0.789750 ;
     PORT
       LAYER li1 ;
-        RECT 1.115 4.555 1.285 5.185 ;
-        RECT 2.035 4.555 2.205 5.185 ;
-        RECT 0.195 4.385 2.205 4.555 ;
-        RECT 0.195 2.975 0.365 4.385 ;
-        RECT 1.115 2.975 1.285 4.385 ;
-        RECT 2.035 2.975 2.205 4.385 ;
+        RECT 1.115 4.550 1.285 5.185 ;
+        RECT 2.035 4.550 2.205 5.185 ;
+        RECT 0.195 4.380 2.205 4.550 ;
+        RECT 0.195 2.975 0.365 4.380 ;
+        RECT 1.115 2.975 1.285 4.380 ;
+        RECT 2.035 2.975 2.205 4.380 ;
     END
   END SUM
   PIN COUT
@@ -129,7 +129,7 @@ MACRO sky130_tallrow__fa28_4
         RECT 4.975 4.490 5.145 5.185 ;
         RECT 5.505 4.855 5.675 5.185 ;
         RECT 5.965 4.855 6.135 5.355 ;
-        RECT 2.375 3.765 2.545 4.095 ;
+        RECT 2.375 3.760 2.545 4.090 ;
         RECT 0.655 2.805 0.825 3.305 ;
         RECT 1.575 2.805 1.745 3.305 ;
         RECT 2.585 2.805 2.755 3.305 ;
@@ -159,12 +159,12 @@ MACRO sky130_tallrow__fa28_4
         RECT 0.000 -0.085 7.820 0.085 ;
       LAYER met1 ;
         RECT 2.985 4.830 5.735 5.060 ;
-        RECT 4.915 4.540 5.205 4.690 ;
-        RECT 2.390 4.460 5.205 4.540 ;
-        RECT 2.390 4.400 5.130 4.460 ;
-        RECT 2.390 4.075 2.530 4.400 ;
-        RECT 2.345 3.785 2.575 4.075 ;
-        RECT 4.990 3.700 5.130 4.400 ;
+        RECT 4.915 4.535 5.205 4.690 ;
+        RECT 2.390 4.460 5.205 4.535 ;
+        RECT 2.390 4.395 5.130 4.460 ;
+        RECT 2.390 4.070 2.530 4.395 ;
+        RECT 2.345 3.780 2.575 4.070 ;
+        RECT 4.990 3.700 5.130 4.395 ;
         RECT 4.915 3.470 5.205 3.700 ;
         RECT 2.985 3.100 5.735 3.330 ;
         RECT 2.525 2.110 4.725 2.340 ;

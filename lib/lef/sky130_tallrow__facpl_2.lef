@@ -5,7 +5,7 @@ MACRO sky130_tallrow__facpl_2
   CLASS CORE ;
   FOREIGN sky130_tallrow__facpl_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 13.340 BY 5.440 ;
+  SIZE 13.800 BY 5.440 ;
   SYMMETRY X Y ;
   SITE unithddbl ;
   PIN VGND
@@ -14,11 +14,11 @@ MACRO sky130_tallrow__facpl_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 13.340 0.240 ;
+        RECT 0.000 -0.240 13.800 0.240 ;
     END
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 13.340 5.680 ;
+        RECT 0.000 5.200 13.800 5.680 ;
     END
   END VGND
   PIN VPWR
@@ -27,7 +27,7 @@ MACRO sky130_tallrow__facpl_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 13.340 2.960 ;
+        RECT 0.000 2.480 13.800 2.960 ;
     END
   END VPWR
   PIN VPB
@@ -35,7 +35,7 @@ MACRO sky130_tallrow__facpl_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 13.530 4.135 ;
+        RECT -0.190 1.305 13.990 4.135 ;
     END
   END VPB
   PIN VNB
@@ -43,11 +43,11 @@ MACRO sky130_tallrow__facpl_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 13.340 1.305 ;
+        RECT 0.000 0.000 13.800 1.305 ;
     END
     PORT
       LAYER pwell ;
-        RECT 0.000 4.135 13.340 5.440 ;
+        RECT 0.000 4.135 13.800 5.440 ;
     END
   END VNB
   PIN A
@@ -114,36 +114,44 @@ MACRO sky130_tallrow__facpl_2
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.504000 ;
+    ANTENNADIFFAREA 0.630000 ;
     PORT
       LAYER met1 ;
-        RECT 11.635 5.000 11.925 5.045 ;
-        RECT 12.555 5.000 12.845 5.045 ;
-        RECT 11.635 4.860 12.845 5.000 ;
-        RECT 11.635 4.815 11.925 4.860 ;
-        RECT 12.555 4.815 12.845 4.860 ;
-        RECT 12.630 3.635 12.770 4.815 ;
-        RECT 12.555 3.405 12.845 3.635 ;
+        RECT 12.095 5.000 12.385 5.045 ;
+        RECT 13.015 5.000 13.305 5.045 ;
+        RECT 12.095 4.860 13.305 5.000 ;
+        RECT 12.095 4.815 12.385 4.860 ;
+        RECT 13.015 4.815 13.305 4.860 ;
+        RECT 13.090 3.635 13.230 4.815 ;
+        RECT 12.095 3.590 12.385 3.635 ;
+        RECT 13.015 3.590 13.305 3.635 ;
+        RECT 12.095 3.450 13.305 3.590 ;
+        RECT 12.095 3.405 12.385 3.450 ;
+        RECT 13.015 3.405 13.305 3.450 ;
     END
   END SUM
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.504000 ;
+    ANTENNADIFFAREA 0.630000 ;
     PORT
       LAYER met1 ;
-        RECT 12.555 1.805 12.845 2.035 ;
-        RECT 12.630 0.625 12.770 1.805 ;
-        RECT 11.635 0.580 11.925 0.625 ;
-        RECT 12.555 0.580 12.845 0.625 ;
-        RECT 11.635 0.440 12.845 0.580 ;
-        RECT 11.635 0.395 11.925 0.440 ;
-        RECT 12.555 0.395 12.845 0.440 ;
+        RECT 12.095 1.990 12.385 2.035 ;
+        RECT 13.015 1.990 13.305 2.035 ;
+        RECT 12.095 1.850 13.305 1.990 ;
+        RECT 12.095 1.805 12.385 1.850 ;
+        RECT 13.015 1.805 13.305 1.850 ;
+        RECT 13.090 0.625 13.230 1.805 ;
+        RECT 12.095 0.580 12.385 0.625 ;
+        RECT 13.015 0.580 13.305 0.625 ;
+        RECT 12.095 0.440 13.305 0.580 ;
+        RECT 12.095 0.395 12.385 0.440 ;
+        RECT 13.015 0.395 13.305 0.440 ;
     END
   END COUT
   OBS
       LAYER li1 ;
-        RECT 0.000 5.355 13.340 5.525 ;
+        RECT 0.000 5.355 13.800 5.525 ;
         RECT 0.195 4.845 0.365 5.185 ;
         RECT 0.655 4.855 0.825 5.355 ;
         RECT 1.115 5.015 1.285 5.185 ;
@@ -177,14 +185,14 @@ MACRO sky130_tallrow__facpl_2
         RECT 5.715 3.945 5.885 4.505 ;
         RECT 6.635 4.285 6.805 5.185 ;
         RECT 7.095 4.505 7.265 5.185 ;
-        RECT 11.695 5.015 11.865 5.185 ;
+        RECT 12.155 5.015 12.325 5.185 ;
         RECT 10.315 4.845 10.945 5.015 ;
-        RECT 11.605 4.845 11.955 5.015 ;
-        RECT 12.155 4.855 12.325 5.355 ;
-        RECT 12.615 4.845 12.785 5.185 ;
+        RECT 12.065 4.845 12.415 5.015 ;
+        RECT 12.615 4.855 12.785 5.355 ;
+        RECT 13.075 4.845 13.245 5.185 ;
         RECT 6.635 4.115 7.725 4.285 ;
         RECT 10.315 4.115 11.405 4.285 ;
-        RECT 11.695 4.115 12.325 4.285 ;
+        RECT 12.155 4.115 12.785 4.285 ;
         RECT 5.715 3.775 7.265 3.945 ;
         RECT 2.035 2.805 2.205 3.605 ;
         RECT 2.495 3.435 4.965 3.605 ;
@@ -194,9 +202,10 @@ MACRO sky130_tallrow__facpl_2
         RECT 10.315 2.975 10.485 4.115 ;
         RECT 10.775 2.805 10.945 3.605 ;
         RECT 11.235 2.975 11.405 3.605 ;
-        RECT 12.155 2.805 12.325 3.645 ;
-        RECT 12.615 2.975 12.785 3.645 ;
-        RECT 0.000 2.635 13.340 2.805 ;
+        RECT 12.155 2.975 12.325 3.645 ;
+        RECT 12.615 2.805 12.785 3.645 ;
+        RECT 13.075 2.975 13.245 3.645 ;
+        RECT 0.000 2.635 13.800 2.805 ;
         RECT 0.195 1.835 0.365 2.465 ;
         RECT 0.655 1.835 0.825 2.635 ;
         RECT 1.115 1.665 1.285 2.465 ;
@@ -224,11 +233,10 @@ MACRO sky130_tallrow__facpl_2
         RECT 5.715 1.495 10.025 1.665 ;
         RECT 10.315 1.325 10.485 2.465 ;
         RECT 10.775 1.835 10.945 2.635 ;
-        RECT 11.235 2.005 11.405 2.465 ;
-        RECT 11.235 1.835 11.865 2.005 ;
-        RECT 11.695 1.325 11.865 1.835 ;
-        RECT 12.155 1.795 12.325 2.635 ;
-        RECT 12.615 1.795 12.785 2.465 ;
+        RECT 11.235 1.835 11.405 2.465 ;
+        RECT 12.155 1.795 12.325 2.465 ;
+        RECT 12.615 1.795 12.785 2.635 ;
+        RECT 13.075 1.795 13.245 2.465 ;
         RECT 3.415 0.255 3.585 0.595 ;
         RECT 4.335 0.255 4.505 0.595 ;
         RECT 4.795 0.255 4.965 1.325 ;
@@ -243,21 +251,18 @@ MACRO sky130_tallrow__facpl_2
         RECT 8.015 0.255 8.185 0.595 ;
         RECT 8.475 0.255 8.645 1.325 ;
         RECT 10.315 1.155 11.405 1.325 ;
-        RECT 11.695 1.155 12.325 1.325 ;
-        RECT 11.695 0.935 11.865 1.155 ;
+        RECT 12.155 1.155 12.785 1.325 ;
         RECT 8.935 0.255 9.105 0.935 ;
         RECT 9.395 0.765 10.485 0.935 ;
         RECT 9.395 0.255 9.565 0.765 ;
         RECT 10.315 0.595 10.485 0.765 ;
-        RECT 11.235 0.765 11.865 0.935 ;
-        RECT 11.235 0.595 11.405 0.765 ;
         RECT 9.855 0.255 10.025 0.595 ;
-        RECT 10.315 0.425 11.405 0.595 ;
-        RECT 11.605 0.425 11.955 0.595 ;
-        RECT 11.695 0.255 11.865 0.425 ;
-        RECT 12.155 0.085 12.325 0.585 ;
-        RECT 12.615 0.255 12.785 0.595 ;
-        RECT 0.000 -0.085 13.340 0.085 ;
+        RECT 10.315 0.425 10.945 0.595 ;
+        RECT 12.065 0.425 12.415 0.595 ;
+        RECT 12.155 0.255 12.325 0.425 ;
+        RECT 12.615 0.085 12.785 0.585 ;
+        RECT 13.075 0.255 13.245 0.595 ;
+        RECT 0.000 -0.085 13.800 0.085 ;
       LAYER met1 ;
         RECT 0.135 4.815 0.425 5.045 ;
         RECT 1.515 5.000 1.805 5.045 ;
@@ -283,26 +288,24 @@ MACRO sky130_tallrow__facpl_2
         RECT 7.110 4.270 7.250 4.475 ;
         RECT 5.195 4.130 7.250 4.270 ;
         RECT 7.495 4.270 7.785 4.315 ;
-        RECT 10.790 4.270 10.930 4.860 ;
-        RECT 11.635 4.270 11.925 4.315 ;
         RECT 7.495 4.130 10.010 4.270 ;
         RECT 5.195 4.085 5.485 4.130 ;
         RECT 7.495 4.085 7.785 4.130 ;
         RECT 9.870 3.930 10.010 4.130 ;
-        RECT 10.790 4.130 11.925 4.270 ;
+        RECT 10.790 3.930 10.930 4.860 ;
+        RECT 12.095 4.085 12.385 4.315 ;
+        RECT 12.170 3.930 12.310 4.085 ;
         RECT 9.870 3.790 10.470 3.930 ;
+        RECT 10.790 3.790 12.310 3.930 ;
         RECT 10.330 3.635 10.470 3.790 ;
+        RECT 11.250 3.635 11.390 3.790 ;
         RECT 0.135 3.590 0.425 3.635 ;
         RECT 5.195 3.590 5.485 3.635 ;
         RECT 0.135 3.450 5.485 3.590 ;
         RECT 0.135 3.405 0.425 3.450 ;
         RECT 5.195 3.405 5.485 3.450 ;
         RECT 10.255 3.405 10.545 3.635 ;
-        RECT 10.790 3.590 10.930 4.130 ;
-        RECT 11.635 4.085 11.925 4.130 ;
-        RECT 11.175 3.590 11.465 3.635 ;
-        RECT 10.790 3.450 11.465 3.590 ;
-        RECT 11.175 3.405 11.465 3.450 ;
+        RECT 11.175 3.405 11.465 3.635 ;
         RECT 2.050 2.190 10.930 2.330 ;
         RECT 0.135 1.805 0.425 2.035 ;
         RECT 2.050 1.990 2.190 2.190 ;
@@ -315,6 +318,7 @@ MACRO sky130_tallrow__facpl_2
         RECT 9.410 1.650 9.550 1.850 ;
         RECT 10.255 1.805 10.545 1.850 ;
         RECT 10.790 1.650 10.930 2.190 ;
+        RECT 11.175 1.805 11.465 2.035 ;
         RECT 6.650 1.510 9.550 1.650 ;
         RECT 9.870 1.510 10.930 1.650 ;
         RECT 3.355 1.125 3.645 1.355 ;
@@ -336,7 +340,10 @@ MACRO sky130_tallrow__facpl_2
         RECT 6.650 0.920 6.790 1.510 ;
         RECT 8.415 1.310 8.705 1.355 ;
         RECT 9.870 1.310 10.010 1.510 ;
+        RECT 11.250 1.310 11.390 1.805 ;
+        RECT 12.095 1.310 12.385 1.355 ;
         RECT 8.415 1.170 10.010 1.310 ;
+        RECT 10.790 1.170 12.385 1.310 ;
         RECT 8.415 1.125 8.705 1.170 ;
         RECT 8.875 0.920 9.165 0.965 ;
         RECT 5.655 0.780 6.790 0.920 ;
@@ -352,6 +359,8 @@ MACRO sky130_tallrow__facpl_2
         RECT 7.035 0.580 7.325 0.625 ;
         RECT 7.570 0.580 7.710 0.780 ;
         RECT 8.875 0.735 9.165 0.780 ;
+        RECT 10.790 0.625 10.930 1.170 ;
+        RECT 12.095 1.125 12.385 1.170 ;
         RECT 7.035 0.440 7.710 0.580 ;
         RECT 7.955 0.580 8.245 0.625 ;
         RECT 9.795 0.580 10.085 0.625 ;
@@ -359,6 +368,7 @@ MACRO sky130_tallrow__facpl_2
         RECT 7.035 0.395 7.325 0.440 ;
         RECT 7.955 0.395 8.245 0.440 ;
         RECT 9.795 0.395 10.085 0.440 ;
+        RECT 10.715 0.395 11.005 0.625 ;
   END
 END sky130_tallrow__facpl_2
 END LIBRARY
