@@ -307,8 +307,10 @@ foreach {c ref after} {fa28_1 fa_1 {} fa28_2 fa_2 {} fa28_4 fa_4 {} facpl_1 fa_1
 # out, extracted and simulated again, kit fa_1/2/4 on the same bench; fails when a step misses its
 # constraint or does not shorten the delay, or a point does not build or pass the bench.  After the
 # compare steps, whose kit extractions it reuses.  Full curves: make sizing.
-# -weight 2: it runs two ngspice processes itself (sizing -mode ci -jobs default 2).
-step -after {{compare *}} -weight 2 -prio 20 sizing ci "tclsh sizing/run.tcl -adder all -mode ci" pass {^(PASS|FAIL|NOTE) sizing}
+# It runs two ngspice processes itself but keeps them busy only part of the time (MADS polls in
+# pairs, Magic layouts, 3 kit decks on 2 workers): measured on 2 cores, 316 s wall for ~420 s of
+# ngspice CPU.  So it takes one slot (-weight 1) and the other steps fill the gaps.
+step -after {{compare *}} -prio 20 sizing ci "tclsh sizing/run.tcl -adder all -mode ci" pass {^(PASS|FAIL|NOTE) sizing}
 
 run_all $jobs
 
