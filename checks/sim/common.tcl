@@ -14,6 +14,12 @@ proc sim::die {msg} {
     exit 1
 }
 
+# build directory: env BUILD (as the Makefile and checks/lvs.sh take it), else <repo>/build
+proc sim::build {} {
+    if {[info exists ::env(BUILD)] && $::env(BUILD) ne ""} { return [file normalize $::env(BUILD)] }
+    return $sim::root/build
+}
+
 proc sim::need_tool {name} {
     if {[auto_execok $name] eq ""} { sim::die "tool $name not found in PATH" }
 }
@@ -41,7 +47,7 @@ proc sim::corner {c} {
 # (measured: 9-10 s for a deck with one nfet, against 0.35 s for the same section's lines
 # included directly; same operating point to the last digit), which made the model load most of
 # every func/func-seq/compare run.  So the section is copied line by line into
-# build/sim/models/sky130_<lib>.spice -- every .param line and every .include line of the
+# $BUILD/sim/models/sky130_<lib>.spice -- every .param line and every .include line of the
 # section (paths made absolute), nothing left out, nothing added -- and the deck includes that.
 # Rewritten when the kit file is newer; written under a temporary name and renamed, so benches
 # running side by side never read half a file.
@@ -50,7 +56,7 @@ proc sim::models {lib} {
     set comb [sim::pdk]/libs.tech/combined
     set src  $comb/sky130.lib.spice
     if {![file readable $src]} { sim::die "kit model library $src not found" }
-    set out $root/build/sim/models/sky130_$lib.spice
+    set out [sim::build]/sim/models/sky130_$lib.spice
     if {[file exists $out] && [file mtime $out] >= [file mtime $src]} { return ".include $out" }
     set fh [open $src]; set t [read $fh]; close $fh
     # the lines between ".lib <lib>" and ".endl <lib>"

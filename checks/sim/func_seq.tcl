@@ -56,7 +56,7 @@ if {![file readable $netlist]} { seq::bad "$cell: netlist $netlist not readable"
 set netlist [file normalize $netlist]
 set pdk  [sim::pdk]
 set vdd  [dict get $cn vdd]
-set work $sim::root/build/sim/func_seq/${cell}_$corner
+set work [sim::build]/sim/func_seq/${cell}_$corner   ;# env BUILD, default build/
 file delete -force $work
 file mkdir $work
 
