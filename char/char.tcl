@@ -36,7 +36,7 @@ proc ch::usage {} {
     ch::bad "usage: tclsh char/char.tcl -corner <[join [ch::corners] |]> ?-cells \"...\"? ?-out FILE? ?-jobs N? ?-name NAME? ?-kitindex? ?-netlist CELL=PATH?"
 }
 
-set workroot $ch::root/build/char
+set workroot $ch::build/char
 set corners "" ; set cells {} ; set out "" ; set outdir "" ; set name "" ; set kitindex 0 ; set netover {}
 if {[info exists ::env(CHAR_JOBS)]} { set ch::jobs $::env(CHAR_JOBS) }
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -129,7 +129,7 @@ foreach cell $cells {
                 puts "char $cell: extracted from the kit GDS -> $net"
             }
         } else {
-            set net $ch::root/build/cells/$short/rc/$cell.rc.spice
+            set net $ch::build/cells/$short/rc/$cell.rc.spice
         }
         if {[dict exists $netover $cell]} { set net [dict get $netover $cell] }
         set ports [ch::subckt_ports $net $cell]
@@ -150,6 +150,12 @@ foreach cell $cells {
         set ports {}
     }
     ch::pinfix_set $cell $sp
+    # inputs that feed transistor diffusions: their tables go through a driver (char/comb.tcl)
+    set dpins {}
+    if {$kind in {comb seq}} {
+        set dpins [ch::diff_pins $cell [dict get $sp inputs]]
+        if {[llength $dpins]} { puts "char $cell: inputs [join $dpins {, }] feed transistor diffusions: timed through the kit inv_1 driver" }
+    }
     dict set info $cell [list $area [dict get $sp footprint] $pg]
     foreach corner $corners {
         set cn [ch::corner $corner]
@@ -173,7 +179,7 @@ foreach cell $cells {
         }
         set settle [expr {[dict get $cn lib] eq "ss" ? 2e-9 : 1e-9}]
         set ctx [dict create cell $cell corner $corner cn $cn net $net ports $ports sp $sp work $work \
-            settle $settle tstep 20p cloads {0.02 0.08} capslew 0.0531329 fixidx $fixidx]
+            settle $settle tstep 20p cloads {0.02 0.08} capslew 0.0531329 fixidx $fixidx dpins $dpins]
         lappend jobsl [list ch::char_one $cell $kind $ctx]
     }
 }

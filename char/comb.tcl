@@ -47,19 +47,31 @@ proc ch::comb_arcs {sp} {
 # (its own supply source and load).  A .control block runs one transient per
 # (slew, load) point, altering the input ramp and the loads in between, so
 # the models are read once per deck.  outs: {o sense ...}; loads: dict o -> list
-proc ch::comb_deck {ctx name p s outs loads} {
+proc ch::comb_deck {ctx name p s outs loads {cal {}}} {
     dict with ctx {}
     set vdd [dict get $cn vdd]
     set d [ch::header "$cell $corner $name: $p rise/fall, side {$s}" $cn $net]
     dict for {k v} $s { append d "VS_$k s_$k 0 [expr {$v * $vdd}]\n" }
-    append d "VIN in 0 PWL(0 0 1n 0 1.1n $vdd)\n"
+    # a pin that feeds transistor diffusions (ch::dpins) is driven by the
+    # kit's inv_1 (cal: per slew index the input ramps that give the index
+    # slew at the pin, ch::drvcal_*); other pins take the ideal ramp
+    set drv [expr {[llength $cal] > 0}]
+    if {$drv} {
+        append d [ch::drv_inv]
+        # one inverter per DUT: each DUT's pin is its driver's whole load
+        append d "VDRV vdrv 0 $vdd\nVIN a 0 PWL(0 $vdd 1n $vdd 1.1n 0)\n"
+        set oi 0
+        foreach {o sense} $outs { append d "XDRV$oi a vgnd vgnd vdrv vdrv in_$oi sky130_fd_sc_hd__inv_1\n"; incr oi }
+    } else {
+        append d "VIN in 0 PWL(0 0 1n 0 1.1n $vdd)\n"
+    }
     set vh [expr {$::ch::dth * $vdd}]
     set vlo [expr {$::ch::slo * $vdd}]
     set vhi [expr {$::ch::shi * $vdd}]
     set dlt 0.02e-9
     set oi 0
     foreach {o sense} $outs {
-        set map [dict create VGND vgnd VNB vgnd VPWR vp_$oi VPB vp_$oi $p in]
+        set map [dict create VGND vgnd VNB vgnd VPWR vp_$oi VPB vp_$oi $p [expr {$drv ? "in_$oi" : "in"}]]
         dict for {kk v} $s { dict set map $kk s_$kk }
         foreach oo [dict keys [dict get $sp outputs]] { dict set map $oo o_${oi}_$oo }
         append d "VP_$oi vp_$oi 0 $vdd\n"
@@ -74,10 +86,15 @@ proc ch::comb_deck {ctx name p s outs loads} {
         set r [expr {[ch::ramp $sl] * 1e-9}]
         set k 0
         foreach kk [dict get $loads [lindex $outs 0]] {
-            set W [ch::comb_window $ctx $sl $outs $loads $k]
+            set W [ch::comb_window $ctx $sl $outs $loads $k [ch::drv_extra $ctx $cal $si]]
             set t2 [expr {$t1 + $W}]
             set tend [expr {$t2 + $W}]
-            append d "alter @vin\[pwl\] = \[ 0 0 $t1 0 [expr {$t1 + $r}] $vdd $t2 $vdd [expr {$t2 + $r}] 0 \]\n"
+            if {$drv} {
+                lassign [dict get $cal $si] ur uf
+                append d "alter @vin\[pwl\] = \[ 0 $vdd $t1 $vdd [expr {$t1 + $ur}] 0 $t2 0 [expr {$t2 + $uf}] $vdd \]\n"
+            } else {
+                append d "alter @vin\[pwl\] = \[ 0 0 $t1 0 [expr {$t1 + $r}] $vdd $t2 $vdd [expr {$t2 + $r}] 0 \]\n"
+            }
             set oi 0
             foreach {o sense} $outs {
                 append d "alter CL_$oi = [lindex [dict get $loads $o] $k]p\n"
@@ -93,7 +110,7 @@ proc ch::comb_deck {ctx name p s outs loads} {
                     set oe [expr {($e eq "r") == ($sense eq "positive_unate") ? "RISE" : "FALL"}]
                     set a [expr {$oe eq "RISE" ? $vlo : $vhi}]
                     set b [expr {$oe eq "RISE" ? $vhi : $vlo}]
-                    append d "meas tran dl${e}_$id TRIG v(in) VAL=$vh $ie=1 TD=$te TARG v($out) VAL=$vh $oe=1 TD=$te\n"
+                    append d "meas tran dl${e}_$id TRIG v([expr {$drv ? "in_$oi" : "in"}]) VAL=$vh $ie=1 TD=$te TARG v($out) VAL=$vh $oe=1 TD=$te\n"
                     append d "meas tran tr${e}_$id TRIG v($out) VAL=$a $oe=1 TD=$te TARG v($out) VAL=$b $oe=1 TD=$te\n"
                     append d "meas tran q${e}_$id INTEG i(vp_$oi) FROM=[expr {$te - $dlt}] TO=[expr {$tn - $dlt}]\n"
                     append d "meas tran v${e}_$id FIND v($out) AT=[expr {$tn - $dlt}]\n"
@@ -116,14 +133,14 @@ proc ch::comb_deck {ctx name p s outs loads} {
 
 # edge window (s) for slew sl and load index k: ramp + settle base + 8 x an
 # estimate of the output transition (maxtran x C / Cmax of each output)
-proc ch::comb_window {ctx sl outs loads k} {
+proc ch::comb_window {ctx sl outs loads k {extra 0.0}} {
     set tr 0.0
     foreach {o sense} $outs {
         set l [dict get $loads $o]
         set x [expr {$::ch::maxtran * [lindex $l $k] / [lindex $l end]}]
         if {$x > $tr} { set tr $x }
     }
-    return [expr {([ch::ramp $sl] + $::ch::wtr * $tr) * 1e-9 + [dict get $ctx settle]}]
+    return [expr {([ch::ramp $sl] + $::ch::wtr * $tr) * 1e-9 + [dict get $ctx settle] + $extra}]
 }
 
 # largest time step for load index k: an output edge gets >= 15 steps
@@ -136,14 +153,18 @@ proc ch::tmax {outs loads k} {
         if {$x < $tr} { set tr $x }
     }
     set t [expr {$tr / 15.0 * 1e-9}]
-    if {$t < 20e-12} { set t 20e-12 }
+    # floor 60 ps: the LTE control (chgtol 1e-16, trtol 1) holds the edges;
+    # a 20 ps floor only added steps where nothing moves (fa28_1 tt, one
+    # 49-point deck: delays and transitions vs a 5 ps / reltol 1e-4 run
+    # the same within 0.2 % / 1.8 % at 20 and at 60 ps, 16 % less time)
+    if {$t < 60e-12} { set t 60e-12 }
     if {$t > 100e-12} { set t 100e-12 }
     return [format %.3g $t]
 }
 
 # read one table deck's results: dict {o si k oedge} -> {delay tran energy}
 # (ns, ns, pJ)
-proc ch::comb_read {ctx deck outs loads} {
+proc ch::comb_read {ctx deck outs loads {cal {}}} {
     dict with ctx {}
     set vdd [dict get $cn vdd]
     set m [ch::meas $deck]
@@ -154,7 +175,7 @@ proc ch::comb_read {ctx deck outs loads} {
         foreach {o sense} $outs {
             set k 0
             foreach c [dict get $loads $o] {
-                set win [ch::comb_window $ctx $sl $outs $loads $k]
+                set win [ch::comb_window $ctx $sl $outs $loads $k [ch::drv_extra $ctx $cal $si]]
                 set id ${oi}_${si}_$k
                 set ia [ch::get $m ia_$id $deck "$cell $o"]
                 set ib [ch::get $m ib_$id $deck "$cell $o"]
@@ -298,7 +319,26 @@ proc ch::comb_char {ctx} {
         }
         incr ai
     }
-    ch::run [concat $dms [list $dl $dc]]
+    # driver calibration for arcs whose pin feeds diffusions
+    set dcal {}
+    set dpins [expr {[dict exists $ctx dpins] ? [dict get $ctx dpins] : {}}]
+    set ai 0
+    foreach a $arcs {
+        lassign $a p s outs
+        if {$p in $dpins} { dict set dcal $ai [ch::drvcal_deck $ctx $ai $p $s] }
+        incr ai
+    }
+    ch::run [concat $dms [list $dl $dc] [dict values $dcal]]
+    set cals {}
+    set nfast 0
+    dict for {ai f} $dcal {
+        lassign [ch::drvcal_read $ctx $f] c n
+        dict set cals $ai $c
+        incr nfast $n
+    }
+    if {[dict size $dcal]} {
+        puts "char $cell $corner: pins [join $dpins {, }] driven by the kit inv_1 in [dict size $dcal] arcs ($nfast of [expr {14 * [dict size $dcal]}] index slews faster than it makes: fastest input ramp)"
+    }
     set res [dict create kind comb]
     # leakage
     set m [ch::meas $dl]
@@ -360,14 +400,14 @@ proc ch::comb_char {ctx} {
     set ai 0
     foreach a $arcs {
         lassign $a p s outs
-        lappend decks [ch::comb_deck $ctx t$ai $p $s $outs $loads]
+        lappend decks [ch::comb_deck $ctx t$ai $p $s $outs $loads [expr {[dict exists $cals $ai] ? [dict get $cals $ai] : {}}]]
         incr ai
     }
     ch::run $decks
     # collect: raw(ai o si k edge) -> {delay tran energy}
     set ai 0
     foreach a $arcs {
-        set r [ch::comb_read $ctx [lindex $decks $ai] [lindex $a 2] $loads]
+        set r [ch::comb_read $ctx [lindex $decks $ai] [lindex $a 2] $loads [expr {[dict exists $cals $ai] ? [dict get $cals $ai] : {}}]]
         dict for {key v} $r {
             lassign $key o si k oe
             set raw([list $ai $o $si $k $oe]) $v
@@ -510,4 +550,133 @@ proc ch::comb_part {ctx} {
     ch::spiceinit $work
     set r [ch::comb_char [dict replace $ctx sp $sub work $work]]
     return [dict get $r outs]
+}
+
+# ---- pins that feed transistor diffusions ---------------------------------------
+# An input that reaches a drain or source (a pass network, as in facpl) is
+# not a capacitor: while it switches, current flows between the driver and
+# the cell's internal pull-ups through the pass devices, so the pin's
+# waveform -- and the cell's delay -- depend on the driver's strength.  An
+# ideal ramp (infinitely strong driver) made facpl's COUT fall 30-37 %
+# faster than the same cell behind the kit inv_1.  Such pins are found in
+# the hand schematic (a pin name in a transistor's drain or source place)
+# and their tables are made through the driver below.
+proc ch::diff_pins {cell pins} {
+    if {[string match sky130_fd_sc_hd__* $cell]} {
+        set f [ch::pdk]/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    } else {
+        set short [regsub {^sky130_tallrow__} $cell {}]
+        set f $::ch::root/cells/$short/$cell.cdl
+    }
+    if {![file readable $f]} { ch::bad "$cell: schematic $f not readable" }
+    set fh [open $f]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t { } t
+    if {![regexp -nocase "\n\\.subckt\\s+$cell\\s.*?\n\\.ends" "\n$t" body]} { ch::bad "$cell: no .subckt $cell in $f" }
+    set out {}
+    foreach l [split $body \n] {
+        if {![regexp -nocase {^\s*[xm]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S*fet\S*)} $l -> dn gn sn bn model]} continue
+        foreach n [list $dn $sn] { if {$n in $pins && $n ni $out} { lappend out $n } }
+    }
+    return [lsort $out]
+}
+# The driver: the kit's sky130_fd_sc_hd__inv_1 (its schematic netlist, on
+# its own supply), as production characterisers drive such pins with an
+# active driver cell.  Its input ramp is calibrated per arc so that the
+# pin's own 20-80 % slew, with the cell attached, equals each table slew:
+# a pre-pass (one deck per arc, the arc's side state, load cloads[0])
+# sweeps the inverter's input ramp over ch::drvsweep and interpolates (log)
+# the ramp for each index slew, separately for the pin's rise and fall.  A
+# slew faster than an inv_1 can make into that pin takes the fastest ramp
+# of the sweep (the pin is then slower than the index; the read-back
+# prints how many entries that concerns).
+namespace eval ch { variable drvsweep {0.002 0.01 0.04 0.08 0.16 0.32 0.64 1.28 2.56 5.12 10.24 20.48 40.96} }
+proc ch::drv_inv {} {
+    variable drvtext
+    if {[info exists drvtext]} { return $drvtext }
+    set f [ch::pdk]/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    set fh [open $f]; set t [read $fh]; close $fh
+    if {![regexp {\n(\.subckt sky130_fd_sc_hd__inv_1 .*?\n\.ends)} $t -> body]} { ch::bad "no sky130_fd_sc_hd__inv_1 in $f" }
+    set drvtext "* driver: the kit's inv_1 (from $f)\n$body\n"
+    return $drvtext
+}
+# extra window time for a driven arc at slew index si
+proc ch::drv_extra {ctx cal si} {
+    if {![llength $cal]} { return 0.0 }
+    lassign [dict get $cal $si] ur uf
+    set k [expr {[dict get $ctx cn lib] eq "ss" ? 2.0 : 1.0}]
+    set r [expr {[ch::ramp [lindex $::ch::slews $si]] * 1e-9}]
+    return [expr {max(0.0, max($ur, $uf) - $r) + 0.3e-9 * $k}]
+}
+proc ch::drvcal_deck {ctx ai p s} {
+    dict with ctx {}
+    set vdd [dict get $cn vdd]
+    set k [expr {[dict get $cn lib] eq "ss" ? 2.0 : 1.0}]
+    set d [ch::header "$cell $corner: driver calibration, pin $p side {$s}" $cn $net]
+    append d [ch::drv_inv]
+    dict for {kk v} $s { append d "VS_$kk s_$kk 0 [expr {$v * $vdd}]\n" }
+    set map [dict create VGND vgnd VNB vgnd VPWR vpwr VPB vpwr $p in]
+    dict for {kk v} $s { dict set map $kk s_$kk }
+    foreach oo [dict keys [dict get $sp outputs]] { dict set map $oo o_$oo }
+    append d "VPWR vpwr 0 $vdd\nVDRV vdrv 0 $vdd\nVIN a 0 PWL(0 $vdd 1n $vdd 1.1n 0)\n"
+    append d "XDRV a vgnd vgnd vdrv vdrv in sky130_fd_sc_hd__inv_1\n[ch::inst dut $cell $ports $map]\n"
+    foreach oo [dict keys [dict get $sp outputs]] { append d "CL_$oo o_$oo 0 [lindex $cloads 0]p\n" }
+    append d ".control\n"
+    set lo [expr {$::ch::slo * $vdd}] ; set hi [expr {$::ch::shi * $vdd}]
+    set j 0
+    foreach u $::ch::drvsweep {
+        set u [expr {$u * 1e-9}]
+        set t1 0.1e-9 ; set t2 [expr {$t1 + $u + 2e-9 * $k}] ; set tend [expr {$t2 + $u + 2e-9 * $k}]
+        append d "alter @vin\[pwl\] = \[ 0 $vdd $t1 $vdd [expr {$t1 + $u}] 0 $t2 0 [expr {$t2 + $u}] $vdd \]\n"
+        append d "tran $tstep $tend 0 [expr {max(20e-12, min(100e-12, $u / 10.0))}]\n"
+        append d "meas tran sr_$j TRIG v(in) VAL=$lo RISE=1 TD=$t1 TARG v(in) VAL=$hi RISE=1 TD=$t1\n"
+        append d "meas tran sf_$j TRIG v(in) VAL=$hi FALL=1 TD=$t2 TARG v(in) VAL=$lo FALL=1 TD=$t2\n"
+        append d "destroy all\n"
+        incr j
+    }
+    append d ".endc\n.end\n"
+    set f $work/drv$ai.sp
+    ch::write $f $d
+    return $f
+}
+# -> dict si -> {input ramp for the pin's rise, for its fall} (s)
+proc ch::drvcal_read {ctx deck} {
+    dict with ctx {}
+    set m [ch::meas $deck]
+    foreach e {r f} { set pts($e) {} }
+    set j 0
+    foreach u $::ch::drvsweep {
+        foreach e {r f} { lappend pts($e) [list $u [expr {[ch::get $m s${e}_$j $deck "$cell driver calibration"] * 1e9}]] }
+        incr j
+    }
+    set out {}
+    set nfast 0
+    set si 0
+    foreach sl $::ch::slews {
+        set us {}
+        foreach e {r f} {
+            set l $pts($e)
+            set smin [ch::min [lmap x $l {lindex $x 1}]]
+            if {$sl <= $smin} {
+                # faster than the inv_1 makes into this pin: its fastest ramp
+                set u [lindex $l 0 0]
+                incr nfast
+            } elseif {$sl >= [lindex $l end 1]} {
+                ch::die "$cell $corner: driver calibration: pin slew $sl ns beyond the sweep (deck $deck)"
+            } else {
+                # the segment nearest the slow end that brackets sl (the fast
+                # end is flat: the inverter's own edge)
+                set found 0
+                for {set i [expr {[llength $l] - 2}]} {$i >= 0} {incr i -1} {
+                    lassign [lindex $l $i] ua sa ; lassign [lindex $l [expr {$i + 1}]] ub sb
+                    if {$sb > $sa && $sl >= $sa && $sl <= $sb} { set found 1; break }
+                }
+                if {!$found} { ch::die "$cell $corner: driver calibration: no input ramp gives pin slew $sl ns (deck $deck)" }
+                set u [expr {exp(log($ua) + (log($sl) - log($sa)) / (log($sb) - log($sa)) * (log($ub) - log($ua)))}]
+            }
+            lappend us [expr {$u * 1e-9}]
+        }
+        dict set out $si $us
+        incr si
+    }
+    return [list $out $nfast]
 }

@@ -4,6 +4,9 @@
 
 namespace eval ch {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # build tree holding the cells' R+C netlists and the work files: $BUILD
+    # (as the Makefile's BUILD, relative to the repository) or build/
+    variable build [file normalize [file join $root [expr {[info exists ::env(BUILD)] && $::env(BUILD) ne "" ? $::env(BUILD) : "build"}]]]
     variable jobs 2
     variable queue {}
     variable running 0
@@ -241,7 +244,11 @@ proc ch::header {title cn netlist {fine 1}} {
     # these small devices, so the LTE check would let 100 ps steps run over
     # 40 ps edges; with chgtol 1e-16, trtol 1 and tmax 20 ps the tables
     # stay within 1-2 % of a 10 ps / reltol 1e-4 run (notes: /tmp/char_notes.md)
-    if {$fine} {
+    if {$fine == 2} {
+        # constraint and pulse-width runs (char/seq.tcl): LTE control with
+        # chgtol 1e-15, trtol 1, steps up to ch::ctmax
+        append h ".option reltol=1e-3 chgtol=1e-15 trtol=1 gmin=1e-15 klu\n"
+    } elseif {$fine} {
         append h ".option reltol=1e-3 chgtol=1e-16 trtol=1 gmin=1e-15 klu\n"
     } else {
         append h ".option reltol=1e-3 gmin=1e-15 klu\n"

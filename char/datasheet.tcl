@@ -223,7 +223,7 @@ foreach c $cells {
     append d "| Signal pins | [expr {[llength $pl] ? [join $pl {, }] : {none}}] |\n"
     append d "| Supply pins | [join [lsearch -all -inline -regexp [tr::cell_ports $c] {^V(GND|NB|PB|PWR)$}] {, }] |\n\n"
     # picture
-    set gds $ch::root/build/cells/$c/$cell.gds
+    set gds $ch::build/cells/$c/$cell.gds
     if {$png} {
         if {![file readable $gds]} { puts "FAIL datasheet $c: no layout $gds (make layout)"; incr nmiss; continue }
         set ph 360

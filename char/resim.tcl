@@ -10,7 +10,8 @@
 # a real gate edge, not a ramp) from an ideal 150 ps ramp; the output carries
 # the table's 4th load index; side pins follow the group's `when` or, without
 # one, every side state that makes the output switch with the group's sense
-# (one DUT each, worst value kept, as the table is the worst over them;
+# (one DUT each, each behind its own inverter and checked at its own pin
+# slew, as the table is the worst over them;
 # flip-flops: a data state that loads the new value, clock through the
 # inverter).  The measured input slew (20-80 %) and the load are looked
 # up in the table by bilinear interpolation (log-log axes not assumed:
@@ -38,7 +39,7 @@ ch::need_tool ngspice
 set pdk [ch::pdk]
 set fh [open $lib]; set text [read $fh]; close $fh
 if {![llength $cells]} { set cells [lmap {a b} [regexp -all -inline {cell \("([^"]+)"\)} $text] {set b}] }
-set work $ch::root/build/char/resim/[file rootname [file tail $lib]]
+set work $ch::build/char/resim/[file rootname [file tail $lib]]
 file delete -force $work
 file mkdir $work
 ch::spiceinit $work
@@ -94,7 +95,7 @@ foreach cell $cells {
     if {[string match sky130_fd_sc_hd__* $cell]} {
         set net $ch::root/build/char/rc/$cell.rc.spice
     } else {
-        set net $ch::root/build/cells/[regsub {^sky130_tallrow__} $cell {}]/rc/$cell.rc.spice
+        set net $ch::build/cells/[regsub {^sky130_tallrow__} $cell {}]/rc/$cell.rc.spice
     }
     set ports [ch::subckt_ports $net $cell]
     # side state
@@ -164,12 +165,15 @@ foreach cell $cells {
         append d "VA a 0 PWL(0 $vdd 1n $vdd 1.15n 0 2n 0 2.15n $vdd 6n $vdd 6.15n 0 7n 0 7.15n $vdd 11n $vdd 11.15n 0 12n 0 12.15n $vdd)\n"
         set tr 6n ; set tf 11n ; set tend 14n
     }
-    append d "XDRV a vss vss vdd vdd pin sky130_fd_sc_hd__inv_1\n"
+    # one driver per DUT: a DUT's pin is its own driver's whole load (two DUTs
+    # on one inverter would be a fanout of two, which no table describes)
     set si 0
     foreach sd $sides {
         set m2 $map
+        dict set m2 $rel pin$si
         foreach o $outl { dict set m2 $o o${si}_$o }
         dict for {k v} $sd { dict set m2 $k [expr {$v ? "vdd" : "vss"}] }
+        append d "XDRV$si a vss vss vdd vdd pin$si sky130_fd_sc_hd__inv_1\n"
         append d "[ch::inst dut$si $cell $ports $m2]\nCL$si o${si}_$out 0 ${load}p\n"
         incr si
     }
@@ -179,9 +183,9 @@ foreach cell $cells {
         set ie [expr {$ty eq "rising_edge" ? "RISE" : ($lbl eq "a" ? "RISE" : "FALL")}]
         set ia [expr {$ie eq "RISE" ? $lo : $hi}] ; set ib [expr {$ie eq "RISE" ? $hi : $lo}]
         set oa [expr {$oe eq "RISE" ? $lo : $hi}] ; set ob [expr {$oe eq "RISE" ? $hi : $lo}]
-        append d ".meas tran sl_$lbl TRIG v(pin) VAL=$ia $ie=1 TD=$td TARG v(pin) VAL=$ib $ie=1 TD=$td\n"
         for {set si 0} {$si < [llength $sides]} {incr si} {
-            append d ".meas tran dl_${lbl}_$si TRIG v(pin) VAL=$mid $ie=1 TD=$td TARG v(o${si}_$out) VAL=$mid $oe=1 TD=$td\n"
+            append d ".meas tran sl_${lbl}_$si TRIG v(pin$si) VAL=$ia $ie=1 TD=$td TARG v(pin$si) VAL=$ib $ie=1 TD=$td\n"
+            append d ".meas tran dl_${lbl}_$si TRIG v(pin$si) VAL=$mid $ie=1 TD=$td TARG v(o${si}_$out) VAL=$mid $oe=1 TD=$td\n"
             append d ".meas tran tr_${lbl}_$si TRIG v(o${si}_$out) VAL=$oa $oe=1 TD=$td TARG v(o${si}_$out) VAL=$ob $oe=1 TD=$td\n"
         }
     }
@@ -197,22 +201,27 @@ foreach j $jobsl {
     set msgs {}
     set bad 0
     foreach lbl {a b} {
-        set sl [expr {[ch::get $m sl_$lbl $deck "$cell input slew"] * 1e9}]
-        set dl 0.0 ; set tr 0.0
-        for {set si 0} {$si < $nside} {incr si} {
-            set dl [expr {max($dl, [ch::get $m dl_${lbl}_$si $deck "$cell delay"] * 1e9)}]
-            set tr [expr {max($tr, [ch::get $m tr_${lbl}_$si $deck "$cell transition"] * 1e9)}]
-        }
         set rise [expr {($lbl eq "a") == $pos}]
         set dt [expr {$rise ? "cell_rise" : "cell_fall"}]
         set tt [expr {$rise ? "rise_transition" : "fall_transition"}]
-        foreach {name sim} [list $dt $dl $tt $tr] {
+        # the table is the worst over the side states: the slowest DUT (largest
+        # value) is compared with the table at that DUT's own pin slew
+        set worst {}
+        for {set si 0} {$si < $nside} {incr si} {
+            set sl [expr {[ch::get $m sl_${lbl}_$si $deck "$cell input slew"] * 1e9}]
+            set dl [expr {[ch::get $m dl_${lbl}_$si $deck "$cell delay"] * 1e9}]
+            set tr [expr {[ch::get $m tr_${lbl}_$si $deck "$cell transition"] * 1e9}]
+            foreach {name sim} [list $dt $dl $tt $tr] {
+                if {![dict exists $worst $name] || $sim > [lindex [dict get $worst $name] 0]} { dict set worst $name [list $sim $sl] }
+            }
+        }
+        dict for {name w} $worst {
+            lassign $w sim sl
             set lut [lookup [dict get $tabs $name] $sl $load]
             set e [expr {($lut - $sim) / $sim * 100.0}]
-            lappend msgs [format "%s table %.4f sim %.4f (%+.1f%%)" $name $lut $sim $e]
             if {abs($e) > $tol} { set bad 1 }
+            lappend msgs [format "%s table %.4f sim %.4f (%+.1f%%, slew %.4f)" $name $lut $sim $e $sl]
         }
-        lappend msgs [format "slew %.4f" $sl]
     }
     if {$bad} {
         incr nfail

@@ -23,6 +23,13 @@ namespace eval ch {
     variable nbis 10
     variable leakchunk 16
     variable qload 0.0017
+    # largest time step of the constraint and pulse-width runs (their step
+    # control: ch::header mode 2)
+    variable ctmax 100p
+    variable cmode 2
+    if {[info exists ::env(CH_CTMAX)]} { set ctmax $::env(CH_CTMAX) }
+    if {[info exists ::env(CH_CMODE)]} { set cmode $::env(CH_CMODE) }
+    variable nsearch 0
 }
 
 # effective next state with the async clear: vals has data pins, async pin, IQ
@@ -102,127 +109,291 @@ proc ch::pwl_ab {a b tb tend vdd} {
     return [ch::pwl [list 0 [expr {$a * $vdd}] $tb [expr {$a * $vdd}] [expr {$tb + 50e-12}] [expr {$b * $vdd}] $tend [expr {$b * $vdd}]]]
 }
 
-# timing frame of one constraint run (seconds)
+
+# timing frame (seconds).  tA/thigh/tB: the preset of a rest state (below);
+# lo/hi: the offset range a constraint may take; settle: time after the
+# later of the two timed edges before a run is judged; t0: first edge of a
+# run that starts from a rest state.
 proc ch::seq_frame {ctx} {
     set k [expr {[dict get $ctx cn lib] eq "ss" ? 2.0 : 1.0}]
     set f [dict create k $k]
     dict set f tA 0.2e-9
     dict set f thigh [expr {1.5e-9 * $k}]
     dict set f tB [expr {0.2e-9 + 0.05e-9 + 1.5e-9 * $k + 0.05e-9 + 0.5e-9}]
-    dict set f lo [expr {-0.8e-9 * $k}]
-    dict set f hi [expr {1.6e-9 * $k}]
+    dict set f tsnap [expr {0.2e-9 + 0.05e-9 + 1.5e-9 * $k + 0.05e-9 + 0.5e-9 + 1.0e-9 * $k}]
+    # offset range: wide enough for accbit (A/B/CIN reach the flop through
+    # the adder: its hold at 1.5 ns slews is below the former -0.8 ns); the
+    # search starts from guesses, so the range costs no steps; the resolution
+    # stays that of the former range (2.4 ns x k / 2^nbis)
+    dict set f lo [expr {-2.4e-9 * $k}]
+    dict set f hi [expr {3.2e-9 * $k}]
+    dict set f res [expr {2.4e-9 * $k / double(1 << $::ch::nbis)}]
     dict set f settle [expr {1.5e-9 * $k}]
+    dict set f t0 0.1e-9
     return $f
 }
 
-# one constraint deck: pin p, type setup|hold (recovery/removal for the
-# async pin), all (dir, clock slew, pin slew) combinations.
-proc ch::seq_cdeck {ctx p type} {
+# ---- rest states --------------------------------------------------------------------
+# Every timed run of a flip-flop starts from a rest state: Q preset by a
+# fast clock pulse (inputs 'pre'), then the inputs go to their values 'fin'
+# at tB (a clock that ends high rises 0.3 ns before, so the new data is not
+# captured), and the circuit rests until tsnap = tB + 1 ns (x2 at ss).  One
+# deck simulates every state a cell needs and writes each one's node
+# voltages (ngspice wrnodev); the decks that start from a state carry them
+# as .nodeset lines, so their t = 0 operating point is that state and their
+# transients begin at the timed edges (the preset and the wait are
+# simulated once per state instead of once per run).
+# states: list of {id pre fin q}; pre, fin: pin -> 0/1 (fin holds the
+# clock); q: the Q the state must hold (checked).
+proc ch::seq_rdeck {ctx states} {
     dict with ctx {}
     set vdd [dict get $cn vdd]
     set clk [dict get $sp clock]
     set q [lindex [dict get $sp outputs] 0]
     set fr [ch::seq_frame $ctx]
     dict with fr {}
-    # The clock edge and the end of each run follow the case's own slews
-    # (set below): the side pins settle at tB, at least hi + 0.2 ns before the
-    # clock; the run ends 'settle' after the latest data edge of the bracket.
-    # constraints: default step control (a 20 ps step gives the same
-    # bisection result as the fine settings, at 0.7x the time)
-    set d [ch::seq_netlist $ctx "$type of $p" $::ch::qload 0]
+    set r0 [expr {[ch::ramp 0.01] * 1e-9}]
+    set d [ch::seq_netlist $ctx "rest states" $::ch::qload]
     append d ".control\n"
-    # control variables live in the const plot: declared before any tran,
-    # they survive "destroy all" (vectors first made after a tran would not)
-    foreach v {dref ok dq tq vend vx off ts te lo hi n w a1 a2 b1 b2 td0} { append d "let $v = 0\n" }
+    foreach st $states { append d "let vq_[lindex $st 0] = 0\n" }
+    foreach st $states {
+        lassign $st id pre fin qv
+        set tend $tsnap
+        set pts [list 0 0 $tA 0 [expr {$tA + $r0}] $vdd [expr {$tA + $r0 + $thigh}] $vdd [expr {$tA + 2 * $r0 + $thigh}] 0]
+        if {[dict get $fin $clk]} { lappend pts [expr {$tB - 0.3e-9}] 0 [expr {$tB - 0.3e-9 + $r0}] $vdd }
+        lappend pts $tend [expr {[dict get $fin $clk] * $vdd}]
+        append d "alter @v_$clk\[pwl\] = [ch::pwl $pts]\n"
+        dict for {pp v} $fin {
+            if {$pp eq $clk} continue
+            append d "alter @v_$pp\[pwl\] = [ch::pwl_ab [dict get $pre $pp] $v $tB $tend $vdd]\n"
+        }
+        append d "tran 20p $tend\n"
+        append d "meas tran vq_$id FIND v(q_$q) AT=[expr {$tend - 1e-12}]\n"
+        append d "wrnodev rest_[string tolower $id].ic\n"
+        append d "destroy all\n"
+    }
+    append d "print [join [lmap st $states {set x vq_[lindex $st 0]}]]\n"
+    append d ".endc\n.end\n"
+    set f $work/rest.sp
+    ch::write $f $d
+    return $f
+}
+# check the states' Q and turn their node voltages into .nodeset lines
+# (every node but the ones the bench's sources drive)
+proc ch::seq_rread {ctx deck states} {
+    dict with ctx {}
+    set vdd [dict get $cn vdd]
+    set m [ch::meas $deck]
+    set out {}
+    foreach st $states {
+        lassign $st id pre fin qv
+        set v [ch::get $m vq_$id $deck "$cell rest state $id"]
+        if {abs($v - $qv * $vdd) > 0.05 * $vdd} { ch::die "$cell $corner: rest state $id: Q at $v V, not $qv (deck $deck)" }
+        set f [file dirname $deck]/rest_[string tolower $id].ic
+        if {![file readable $f]} { ch::die "$cell $corner: rest state $id: ngspice wrote no $f" }
+        set fh [open $f]; set t [read $fh]; close $fh
+        set ns ""
+        foreach l [split $t \n] {
+            if {![regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)} $l -> n v]} continue
+            append ns ".ic v($n)=$v\n"
+        }
+        if {$ns eq ""} { ch::die "$cell $corner: rest state $id: no node voltages in $f" }
+        dict set out $id $ns
+    }
+    return $out
+}
+
+# ---- the search shared by constraints and pulse widths --------------------------------
+# Control-language text that finds, for a quantity x (a data-to-clock offset or
+# a pulse width) that passes at large x and fails at small x, the boundary
+# to within 'res': on return p passes, f fails and p - f <= res, and
+# res_<id> = p (err_<id> != 0 names a failure: 1 the generous end fails,
+# 2 the tight end passes, 3 no convergence).  'run' simulates x and sets ok
+# and a margin m (m <= 0 passes; smooth in x near the boundary, >= 1 when
+# the run fails outright).  Before it: p = hi with mp its margin (a passing
+# run), and either a failing f (fk = 1) or none.  Steps: a guess g (from the
+# neighbouring table entries) is simulated, then the bracket widens from it
+# by w0, 2 w0, ...; then false position on the margins (Illinois variant;
+# bisection while the failing end's margin is >= 1), each new point kept at
+# least 0.45 res inside the bracket so the bracket closes.
+proc ch::search_ctl {id run res lo hi guess w0} {
+    set t ""
+    append t "let err = 0\n"
+    if {$guess ne ""} {
+        append t "let x = $guess\n"
+        append t "if x gt [expr {$hi - $res}]\nlet x = [expr {$hi - $res}]\nend\n"
+        append t "if x lt [expr {$lo + $res}]\nlet x = [expr {$lo + $res}]\nend\n"
+        append t "if x lt f + $res\nlet x = f + $res\nend\n"
+        append t "$run"
+        append t "let gf = 1 - ok\n"
+        append t "if ok\nlet p = x\nlet mp = m\nelse\nlet f = x\nlet mf = m\nlet fk = 1\nend\n"
+        # widen downwards from a passing guess until a run fails
+        append t "let w = $w0\nlet go = 1 - fk\n"
+        append t "while go\nlet x = p - w\nif x le $lo\nlet x = $lo\nend\n$run"
+        append t "if ok\nlet p = x\nlet mp = m\nlet w = 2 * w\nif x le $lo\nlet err = 2\nlet go = 0\nend\n"
+        append t "else\nlet f = x\nlet mf = m\nlet fk = 1\nlet go = 0\nend\nend\n"
+        # widen upwards from a failing guess until a run passes (or p = hi)
+        append t "let w = $w0\nlet go = gf\n"
+        append t "while go\nlet x = f + w\nif x ge p\nlet go = 0\nelse\n$run"
+        append t "if ok\nlet p = x\nlet mp = m\nlet go = 0\nelse\nlet f = x\nlet mf = m\nlet w = 2 * w\nend\nend\nend\n"
+    }
+    append t "let side = 0\nlet ns = 0\n"
+    append t "let go = ((p - f) gt $res) and (err eq 0)\n"
+    append t "while go\n"
+    append t "if mf lt 1\nlet x = p - mp * (p - f) / (mp - mf)\nelse\nlet x = (p + f) / 2\nend\n"
+    append t "if x lt f + [expr {0.45 * $res}]\nlet x = f + [expr {0.45 * $res}]\nend\n"
+    append t "if x gt p - [expr {0.45 * $res}]\nlet x = p - [expr {0.45 * $res}]\nend\n"
+    append t $run
+    append t "if ok\nif side eq 1\nlet mf = mf / 2\nend\nlet p = x\nlet mp = m\nlet side = 1\n"
+    append t "else\nif side eq -1\nlet mp = mp / 2\nend\nlet f = x\nlet mf = m\nlet side = -1\nend\n"
+    append t "let ns = ns + 1\nif ns ge 40\nlet err = 3\nend\n"
+    append t "let go = ((p - f) gt $res) and (err eq 0)\nend\n"
+    # the generous end was not simulated for this case: check it now
+    append t "if (p ge $hi) and (err eq 0)\nlet x = $hi\n$run\nif ok eq 0\nlet err = 1\nend\nend\n"
+    append t "let res_$id = p\nlet err_$id = err\nlet n_$id = nx\n"
+    return $t
+}
+# control variables (declared in the const plot before any tran: they
+# survive "destroy all")
+proc ch::seq_ctlvars {} {
+    set t ""
+    foreach v {dref ok dq tq vend vx x u tclk td ts te t2 tc2 tend tv p mp f mf fk gf go w side ns nx err m a1 a2 b1 b2 tm} { append t "let $v = 0\n" }
+    return $t
+}
+
+# one constraint deck: pin p, type setup|hold (recovery/removal for the
+# async pin), one edge direction of p, all (clock slew, pin slew) pairs.
+# Each run starts from the rest state of (p, type, dir) -- Q preset, side
+# pins at their test values, p at its old value, clock low -- whose
+# .nodeset lines come in 'ns'.  In a run the earlier of the two timed edges
+# starts at t0; the run ends 'settle' after the later one.
+proc ch::seq_cstate {ctx p dir type} {
+    dict with ctx {}
+    set c [ch::seq_case $sp $p $dir [expr {$type eq "setup" ? "setup" : "hold"}]]
+    set pre [ch::seq_pre $sp [dict get $c q0]]
+    if {[dict exists $sp async] && $p eq [lindex [dict get $sp async] 0]} {
+        # recovery / removal: the clear itself presets Q=0
+        set pre [concat [dict get $c side] [list $p [dict get $c old]]]
+    }
+    set fin [dict merge $pre [dict get $c side]]
+    dict set fin $p [dict get $c old]
+    dict set fin [dict get $sp clock] 0
+    return [list $c [list c_${p}_${type}_$dir $pre $fin [dict get $c q0]]]
+}
+proc ch::seq_cdeck {ctx p type dir ns} {
+    dict with ctx {}
+    set vdd [dict get $cn vdd]
+    set clk [dict get $sp clock]
+    set q [lindex [dict get $sp outputs] 0]
+    set fr [ch::seq_frame $ctx]
+    dict with fr {}
+    lassign [ch::seq_cstate $ctx $p $dir $type] c st
+    set fin [lindex $st 2]
+    set d [ch::seq_netlist $ctx "$type of $p, edge $dir" $::ch::qload $::ch::cmode]
+    append d $ns
+    append d ".control\n[ch::seq_ctlvars]"
     set vh [expr {0.5 * $vdd}]
+    set E [dict get $c E]
+    set q0 [dict get $c q0]
+    set vold [expr {[dict get $c old] * $vdd}]
+    set vnew [expr {[dict get $c new] * $vdd}]
+    # resolution: as the former 10 halvings of the whole range
+    # (res: from the frame)
+    # static pins at their rest values
+    dict for {pp v} $fin {
+        if {$pp in [list $clk $p]} continue
+        append d "alter @v_$pp\[pwl\] = \[ 0 [expr {$v * $vdd}] 1 [expr {$v * $vdd}] \]\n"
+    }
+    # offset sign: setup -> data crossing at TCLK - x; hold -> TCLK + x
+    set sg [expr {$type eq "setup" ? -1 : 1}]
     set cases {}
-    set isasync [expr {[dict exists $sp async] && $p eq [lindex [dict get $sp async] 0]}]
-    foreach dir [expr {$isasync ? {1} : {1 0}}] {
-        set c [ch::seq_case $sp $p $dir [expr {$type eq "setup" ? "setup" : "hold"}]]
-        set pre [ch::seq_pre $sp [dict get $c q0]]
-        if {[dict exists $sp async] && $p eq [lindex [dict get $sp async] 0]} {
-            # recovery / removal: the clear itself presets Q=0
-            set pre [concat [dict get $c side] [list $p [dict get $c old]]]
-        }
-        set ci 0
-        foreach cs $::ch::cslews {
-            set di 0
-            foreach ds $::ch::cslews {
-                set id ${dir}_${ci}_$di
-                lappend cases [list $id $dir $ci $di $c]
-                set rc [expr {[ch::ramp $cs] * 1e-9}]
-                set rd [expr {[ch::ramp $ds] * 1e-9}]
-                set TCLK [expr {$tB + 0.2e-9 + $hi + $rd / 2 + $rc / 2}]
-                set late [expr {$type eq "setup" ? -$lo : $hi}]
-                set TEND [expr {$TCLK + max($rc / 2, $late + $rd / 2) + $settle}]
-                # clock: fast preset pulse, then the timed edge (50 % at TCLK)
-                set r0 [expr {[ch::ramp 0.01] * 1e-9}]
-                set t2 [expr {$TCLK - $rc / 2}]
-                append d "alter @v_$clk\[pwl\] = [ch::pwl [list 0 0 $tA 0 [expr {$tA + $r0}] $vdd [expr {$tA + $r0 + $thigh}] $vdd [expr {$tA + 2 * $r0 + $thigh}] 0 $t2 0 [expr {$t2 + $rc}] $vdd $TEND $vdd]]\n"
-                # other pins: preset value, then the test value at tB
-                dict for {pp v} [dict get $c side] {
-                    append d "alter @v_$pp\[pwl\] = [ch::pwl_ab [dict get $pre $pp] $v $tB $TEND $vdd]\n"
-                }
-                set vpre [expr {[dict get $pre $p] * $vdd}]
-                set vold [expr {[dict get $c old] * $vdd}]
-                set vnew [expr {[dict get $c new] * $vdd}]
-                set E [dict get $c E]
-                set q0 [dict get $c q0]
-                # offset sign: setup -> data crossing at TCLK - off; hold -> TCLK + off
-                set sg [expr {$type eq "setup" ? -1 : 1}]
-                set run ""
-                append run "let ts = $TCLK + $sg * off - [expr {$rd / 2}]\n"
-                append run "let te = ts + $rd\n"
-                append run "alter @v_$p\[pwl\] = \[ 0 $vpre $tB $vpre [expr {$tB + 50e-12}] $vold \$&ts $vold \$&te $vnew $TEND $vnew \]\n"
-                append run "tran $tstep $TEND\n"
-                if {$E != $q0} {
-                    set ed [expr {$E ? "RISE" : "FALL"}]
-                    append run "let tq = 1\nmeas tran tq WHEN v(q_$q)=$vh $ed=1 TD=$t2\n"
-                    append run "let vend = 0\nmeas tran vend FIND v(q_$q) AT=[expr {$TEND - 20e-12}]\n"
-                    append run "let dq = tq - $TCLK\n"
-                    append run "let ok = (dq le 1.1 * dref) and (abs(vend - [expr {$E * $vdd}]) lt [expr {0.1 * $vdd}])\n"
-                } else {
-                    set fn [expr {$q0 ? "MIN" : "MAX"}]
-                    append run "let vx = [expr {$q0 ? 0 : $vdd}]\nmeas tran vx $fn v(q_$q) FROM=$t2 TO=$TEND\n"
-                    append run "let ok = abs(vx - [expr {$q0 * $vdd}]) lt [expr {0.1 * $vdd}]\n"
-                }
-                append run "destroy all\n"
-                # reference (offset = hi, the generous end), then both ends
-                # reference run at the generous end: it sets dref and must
-                # pass (right final value; its delay is the reference)
-                append d "let dref = 1\nlet off = $hi\n$run"
-                if {$E != $q0} { append d "let dref = dq\n" }
-                append d "let okhi_$id = ok\n"
-                append d "let off = $lo\n$run"
-                append d "let oklo_$id = ok\n"
-                append d "let lo = $lo\nlet hi = $hi\nlet n = 0\n"
-                append d "while n lt $::ch::nbis\nlet off = (lo + hi) / 2\n$run"
-                append d "if ok\nlet hi = off\nelse\nlet lo = off\nend\nlet n = n + 1\nend\n"
-                append d "let res_$id = hi\nlet dref_$id = dref\n"
-                append d "print res_$id okhi_$id oklo_$id dref_$id\n"
-                incr di
+    foreach ci {0 1 2} { foreach di {0 1 2} { append d "let r_${ci}_$di = 0\n" } }
+    set ci 0
+    foreach cs $::ch::cslews {
+        set rc [expr {[ch::ramp $cs] * 1e-9}]
+        set di 0
+        foreach ds $::ch::cslews {
+            set id ${dir}_${ci}_$di
+            lappend cases [list $id $dir $ci $di $c]
+            set rd [expr {[ch::ramp $ds] * 1e-9}]
+            set run ""
+            append run "let nx = nx + 1\n"
+            append run "let u = $sg * x\n"
+            append run "let tclk = [expr {$t0 + $rc / 2}]\n"
+            append run "if ([expr {$rd / 2}] - u) gt [expr {$rc / 2}]\nlet tclk = [expr {$t0 + $rd / 2}] - u\nend\n"
+            append run "let ts = tclk + u - [expr {$rd / 2}]\nlet te = ts + $rd\n"
+            append run "let t2 = tclk - [expr {$rc / 2}]\nlet tc2 = t2 + $rc\n"
+            append run "let tend = tc2\nif te gt tend\nlet tend = te\nend\nlet tend = tend + $settle\nlet tv = tend - 20e-12\n"
+            append run "alter @v_$clk\[pwl\] = \[ 0 0 \$&t2 0 \$&tc2 $vdd \$&tend $vdd \]\n"
+            append run "alter @v_$p\[pwl\] = \[ 0 $vold \$&ts $vold \$&te $vnew \$&tend $vnew \]\n"
+            append run "tran $tstep \$&tend 0 $::ch::ctmax uic\n"
+            if {$E != $q0} {
+                set ed [expr {$E ? "RISE" : "FALL"}]
+                append run "let tq = 1\nmeas tran tq WHEN v(q_$q)=$vh $ed=1 TD=\$&t2\n"
+                append run "let vend = [expr {(1 - $E) * $vdd}]\nmeas tran vend FIND v(q_$q) AT=\$&tv\n"
+                append run "let dq = tq - tclk\n"
+                append run "let ok = (dq le 1.1 * dref) and (abs(vend - [expr {$E * $vdd}]) lt [expr {0.1 * $vdd}])\n"
+                append run "let m = dq / dref - 1.1\nif abs(vend - [expr {$E * $vdd}]) ge [expr {0.1 * $vdd}]\nlet m = 1e6\nend\n"
+            } else {
+                set fn [expr {$q0 ? "MIN" : "MAX"}]
+                append run "let vx = [expr {$q0 ? 0 : $vdd}]\nmeas tran vx $fn v(q_$q) FROM=\$&t2 TO=\$&tend\n"
+                append run "let m = abs(vx - [expr {$q0 * $vdd}]) / $vdd - 0.1\n"
+                append run "let ok = m lt 0\n"
             }
-            incr ci
+            append run "destroy all\n"
+            append d "let nx = 0\n"
+            if {$di == 0} {
+                # reference run at the generous end (offset hi): it must pass;
+                # its clock-to-Q delay is the reference of this clock slew
+                append d "let dref = 1\nlet x = $hi\n$run"
+                append d "let okref_$ci = ok\nlet dref_$ci = dq\n"
+                if {$E != $q0} { append d "let dref = dq\n" }
+            }
+            append d "let p = $hi\nlet mp = -0.1\nlet f = $lo\nlet mf = 1e6\nlet fk = 0\n"
+            set guess ""
+            if {$ci == 0 && $di == 0} {
+                # first entry: the tight end must fail
+                append d "let x = $lo\n$run"
+                append d "let fk = 1\nlet mf = m\nlet oklo_$id = ok\n"
+            } elseif {$ci == 0} {
+                set guess [expr {$di == 1 ? "r_0_0" : "2 * r_0_1 - r_0_0"}]
+            } elseif {$di == 0} {
+                set guess "r_[expr {$ci - 1}]_0"
+            } else {
+                set guess "r_${ci}_[expr {$di - 1}] + r_[expr {$ci - 1}]_$di - r_[expr {$ci - 1}]_[expr {$di - 1}]"
+            }
+            append d [ch::search_ctl $id $run $res $lo $hi $guess [expr {6 * $res}]]
+            if {$ci == 0 && $di == 0} { append d "if oklo_$id\nlet err_$id = 2\nend\n" }
+            append d "let r_${ci}_$di = res_$id\n"
+            append d "if okref_$ci eq 0\nlet err_$id = 1\nend\n"
+            append d "print res_$id err_$id n_$id\n"
+            incr di
         }
+        incr ci
     }
     append d ".endc\n.end\n"
-    set f $work/c_${p}_$type.sp
+    set f $work/c_${p}_${type}_$dir.sp
     ch::write $f $d
     return [list $f $cases]
 }
-proc ch::seq_cread {ctx deck cases p type} {
+proc ch::seq_cread {ctx decks p type} {
     dict with ctx {}
-    set m [ch::meas $deck]
     set tab {}
-    foreach cs $cases {
-        lassign $cs id dir ci di c
-        if {[ch::get $m okhi_$id $deck "$cell $type $p"] != 1} {
-            ch::die "$cell $corner: $type of $p ($id): the generous end of the bracket fails (deck $deck)"
+    foreach dk $decks {
+        lassign $dk deck cases
+        set m [ch::meas $deck]
+        foreach cs $cases {
+            lassign $cs id dir ci di c
+            set e [ch::get $m err_$id $deck "$cell $type $p"]
+            switch -- [expr {int($e)}] {
+                0 {}
+                1 { ch::die "$cell $corner: $type of $p ($id): the generous end of the range fails (deck $deck)" }
+                2 { ch::die "$cell $corner: $type of $p ($id): the tight end of the range passes (deck $deck)" }
+                default { ch::die "$cell $corner: $type of $p ($id): the search did not converge (deck $deck)" }
+            }
+            incr ::ch::nsearch [expr {int([ch::get $m n_$id $deck "$cell $type $p"])}]
+            dict set tab $dir $ci $di [expr {[ch::get $m res_$id $deck "$cell $type $p"] * 1e9}]
         }
-        if {[ch::get $m oklo_$id $deck "$cell $type $p"] != 0} {
-            ch::die "$cell $corner: $type of $p ($id): the tight end of the bracket passes (deck $deck)"
-        }
-        dict set tab $dir $ci $di [expr {[ch::get $m res_$id $deck "$cell $type $p"] * 1e9}]
     }
     # rows: related (clock) slew, columns: constrained pin slew
     set out {}
@@ -240,7 +411,24 @@ proc ch::seq_cread {ctx deck cases p type} {
 }
 
 # ---- minimum pulse width: clock high, clock low, async low ---------------------
-proc ch::seq_mdeck {ctx} {
+# rest states: high: Q = 0, inputs loading 1, clock low; low: the same with
+# the clock high (it rose before the inputs changed); async: Q = 1.
+proc ch::seq_mstates {ctx} {
+    dict with ctx {}
+    set clk [dict get $sp clock]
+    set kinds {high low}
+    if {[dict exists $sp async]} { lappend kinds async }
+    set out {}
+    foreach kind $kinds {
+        set qa [expr {$kind eq "async" ? 1 : 0}]
+        set pre [ch::seq_pre $sp $qa]
+        set ld [expr {$kind eq "async" ? $pre : [ch::seq_pre $sp [expr {!$qa}]]}]
+        dict set ld $clk [expr {$kind eq "low" ? 1 : 0}]
+        lappend out [list mpw_$kind $pre $ld $qa]
+    }
+    return $out
+}
+proc ch::seq_mdeck {ctx kind ns} {
     dict with ctx {}
     set vdd [dict get $cn vdd]
     set clk [dict get $sp clock]
@@ -248,96 +436,96 @@ proc ch::seq_mdeck {ctx} {
     set fr [ch::seq_frame $ctx]
     dict with fr {}
     set vh [expr {0.5 * $vdd}]
-    set d [ch::seq_netlist $ctx "minimum pulse width" $::ch::qload 0]
-    append d ".control\n"
-    # control variables live in the const plot: declared before any tran,
-    # they survive "destroy all" (vectors first made after a tran would not)
-    foreach v {dref ok dq tq vend vx off ts te lo hi n w a1 a2 b1 b2 td0} { append d "let $v = 0\n" }
-
-    set r0 [expr {[ch::ramp 0.01] * 1e-9}]
+    set st [lsearch -inline -index 0 [ch::seq_mstates $ctx] mpw_$kind]
+    set fin [lindex $st 2]
+    set d [ch::seq_netlist $ctx "minimum pulse width, $kind" $::ch::qload $::ch::cmode]
+    append d $ns
+    append d ".control\n[ch::seq_ctlvars]"
+    set ap [expr {[dict exists $sp async] ? [lindex [dict get $sp async] 0] : ""}]
+    dict for {pp v} $fin {
+        if {$pp eq $clk && $kind ne "async"} continue
+        if {$pp eq $ap && $kind eq "async"} continue
+        append d "alter @v_$pp\[pwl\] = \[ 0 [expr {$v * $vdd}] 1 [expr {$v * $vdd}] \]\n"
+    }
+    foreach ci {0 1 2} { append d "let r_$ci = 0\n" }
     set wmax [expr {3e-9 * $k}]
-    set kinds {high low}
-    if {[dict exists $sp async]} { lappend kinds async }
     set cases {}
-    foreach kind $kinds {
-        # preset Q = 0; then inputs to load 1; the pulse must get Q to 1
-        # (async: preset Q = 1, the low pulse must get Q to 0 and keep it)
-        set qa [expr {$kind eq "async" ? 1 : 0}]
-        set pre [ch::seq_pre $sp $qa]
-        set ld [ch::seq_pre $sp [expr {!$qa}]]
-        if {$kind eq "async"} { set ld $pre }
-        set ci 0
-        foreach cs $::ch::cslews {
-            set id ${kind}_$ci
-            lappend cases [list $id $kind $ci]
-            set rc [expr {[ch::ramp $cs] * 1e-9}]
-            set TP [expr {$tB + 0.5e-9 + $rc}]
-            set TEND [expr {$TP + $wmax + 2 * $rc + $settle}]
-            dict for {pp v} $ld { append d "alter @v_$pp\[pwl\] = [ch::pwl_ab [dict get $pre $pp] $v $tB $TEND $vdd]\n" }
-            set pre1 [list 0 0 $tA 0 [expr {$tA + $r0}] $vdd [expr {$tA + $r0 + $thigh}] $vdd [expr {$tA + 2 * $r0 + $thigh}] 0]
-            set run ""
-            # pulse: 50 % crossings at TP and TP + w
-            switch $kind {
-                high {
-                    append run "let a1 = $TP - [expr {$rc / 2}]\nlet a2 = a1 + $rc\nlet b1 = a1 + w\nlet b2 = b1 + $rc\n"
-                    append run "alter @v_$clk\[pwl\] = \[ [join $pre1] \$&a1 0 \$&a2 $vdd \$&b1 $vdd \$&b2 0 $TEND 0 \]\n"
-                }
-                low {
-                    # clock goes high after the preset and stays high; the low
-                    # pulse, then the capturing rise (50 % at TP + w)
-                    set tr [expr {$tA + 2 * $r0 + $thigh + 0.3e-9}]
-                    append run "let a1 = $TP - [expr {$rc / 2}]\nlet a2 = a1 + $rc\nlet b1 = a1 + w\nlet b2 = b1 + $rc\n"
-                    append run "alter @v_$clk\[pwl\] = \[ [join $pre1] $tr 0 [expr {$tr + $r0}] $vdd \$&a1 $vdd \$&a2 0 \$&b1 0 \$&b2 $vdd $TEND $vdd \]\n"
-                }
-                async {
-                    lassign [dict get $sp async] ap lev
-                    append d "alter @v_$clk\[pwl\] = [ch::pwl $pre1]\n"
-                    append run "let a1 = $TP - [expr {$rc / 2}]\nlet a2 = a1 + $rc\nlet b1 = a1 + w\nlet b2 = b1 + $rc\n"
-                    append run "alter @v_$ap\[pwl\] = \[ 0 $vdd \$&a1 $vdd \$&a2 0 \$&b1 0 \$&b2 $vdd $TEND $vdd \]\n"
-                }
-            }
-            append run "tran $tstep $TEND\n"
-            if {$kind eq "async"} {
-                append run "let vend = $vdd\nmeas tran vend FIND v(q_$q) AT=[expr {$TEND - 20e-12}]\n"
-                append run "let ok = vend lt [expr {0.1 * $vdd}]\n"
-            } else {
-                set tmeas [expr {$kind eq "high" ? "a1" : "b1"}]
-                append run "let tq = 1\nlet td0 = $tmeas\nmeas tran tq WHEN v(q_$q)=$vh RISE=1 TD=\$&td0\n"
-                append run "let vend = 0\nmeas tran vend FIND v(q_$q) AT=[expr {$TEND - 20e-12}]\n"
-                append run "let dq = tq - $tmeas - [expr {$rc / 2}]\n"
-                append run "let ok = (dq le 1.1 * dref) and (vend gt [expr {0.9 * $vdd}])\n"
-            }
-            append run "destroy all\n"
-            append d "let dref = 1\nlet w = $wmax\n$run"
-            if {$kind ne "async"} { append d "let dref = dq\n" }
-            append d "let w = $wmax\n$run\nlet okhi_$id = ok\n"
-            set wmin [expr {$rc + 1e-12}]
-            append d "let w = $wmin\n$run\nlet oklo_$id = ok\n"
-            append d "let lo = $wmin\nlet hi = $wmax\nlet n = 0\n"
-            append d "if oklo_$id\nlet hi = $wmin\nlet n = $::ch::nbis\nend\n"
-            append d "while n lt $::ch::nbis\nlet w = (lo + hi) / 2\n$run"
-            append d "if ok\nlet hi = w\nelse\nlet lo = w\nend\nlet n = n + 1\nend\n"
-            append d "let res_$id = hi\nprint res_$id okhi_$id oklo_$id\n"
-            incr ci
+    set ci 0
+    foreach cs $::ch::cslews {
+        set id ${kind}_$ci
+        lappend cases [list $id $kind $ci]
+        set rc [expr {[ch::ramp $cs] * 1e-9}]
+        set wmin [expr {$rc + 1e-12}]
+        set res [expr {($wmax - $wmin) / double(1 << $::ch::nbis)}]
+        # pulse: 50 % crossings at t0 + rc/2 and t0 + rc/2 + x
+        set run "let nx = nx + 1\n"
+        append run "let a1 = $t0\nlet a2 = a1 + $rc\nlet b1 = a1 + x\nlet b2 = b1 + $rc\nlet tend = b2 + $settle\nlet tv = tend - 20e-12\n"
+        switch $kind {
+            high { append run "alter @v_$clk\[pwl\] = \[ 0 0 \$&a1 0 \$&a2 $vdd \$&b1 $vdd \$&b2 0 \$&tend 0 \]\n" }
+            low  { append run "alter @v_$clk\[pwl\] = \[ 0 $vdd \$&a1 $vdd \$&a2 0 \$&b1 0 \$&b2 $vdd \$&tend $vdd \]\n" }
+            async { append run "alter @v_$ap\[pwl\] = \[ 0 $vdd \$&a1 $vdd \$&a2 0 \$&b1 0 \$&b2 $vdd \$&tend $vdd \]\n" }
         }
+        append run "tran $tstep \$&tend 0 $::ch::ctmax uic\n"
+        if {$kind eq "async"} {
+            append run "let vend = $vdd\nmeas tran vend FIND v(q_$q) AT=\$&tv\n"
+            append run "let m = vend / $vdd - 0.1\nlet ok = m lt 0\n"
+        } else {
+            # the capturing edge: the rise (high pulse) or the rise ending the low pulse
+            append run "let tm = [expr {$kind eq "high" ? "a1" : "b1"}]\n"
+            append run "let tq = 1\nmeas tran tq WHEN v(q_$q)=$vh RISE=1 TD=\$&tm\n"
+            append run "let vend = 0\nmeas tran vend FIND v(q_$q) AT=\$&tv\n"
+            append run "let dq = tq - tm - [expr {$rc / 2}]\n"
+            append run "let ok = (dq le 1.1 * dref) and (vend gt [expr {0.9 * $vdd}])\n"
+            append run "let m = dq / dref - 1.1\nif vend le [expr {0.9 * $vdd}]\nlet m = 1e6\nend\n"
+        }
+        append run "destroy all\n"
+        append d "let nx = 0\n"
+        # reference (widest pulse): must pass; its delay is the reference
+        append d "let dref = 1\nlet x = $wmax\n$run"
+        append d "let okhi_$id = ok\n"
+        if {$kind ne "async"} { append d "let dref = dq\n" }
+        append d "let p = $wmax\nlet mp = -0.1\nlet f = $wmin\nlet mf = 1e6\nlet fk = 1\n"
+        # the triangle pulse (width = full ramp): reported when it passes
+        append d "let x = $wmin\n$run"
+        append d "let oklo_$id = ok\nlet mf = m\n"
+        # guess: the previous clock slew's width, grown by the ramp difference
+        set guess ""
+        if {$ci > 0} { set guess "r_[expr {$ci - 1}] + [expr {$rc - [ch::ramp [lindex $::ch::cslews [expr {$ci - 1}]]] * 1e-9}]" }
+        append d "if oklo_$id\nlet res_$id = $wmin\nlet err_$id = 0\nlet n_$id = nx\nelse\n"
+        append d [ch::search_ctl $id $run $res $wmin $wmax $guess [expr {6 * $res}]]
+        append d "end\n"
+        append d "let r_$ci = res_$id\n"
+        append d "print res_$id err_$id n_$id okhi_$id oklo_$id\n"
+        incr ci
     }
     append d ".endc\n.end\n"
-    set f $work/mpw.sp
+    set f $work/mpw_$kind.sp
     ch::write $f $d
     return [list $f $cases]
 }
 
 # ---- clock-to-Q (and clear-to-Q) tables ---------------------------------------------
-# one transient per (clock slew, load): fast preset of Q=0, capture 1 (Q
-# rise), capture 0 (Q fall); windows sized as the combinational ones.
-# With an async clear a second deck times the clear: Q=1, clear falls.
-proc ch::seq_qdeck {ctx kind loads slews name} {
+# one transient per (clock slew, load), from the rest state 'ckq' (Q=0,
+# inputs loading 1, clock low): capture 1 (Q rise), inputs to load 0,
+# capture 0 (Q fall); windows sized as the combinational ones.  With an
+# async clear a second deck times the clear from the rest state 'clr' (Q=1,
+# clock low): the clear falls.
+proc ch::seq_qstates {ctx} {
+    dict with ctx {}
+    set clk [dict get $sp clock]
+    set p1 [ch::seq_pre $sp 1] ; set p0 [ch::seq_pre $sp 0]
+    set out [list [list ckq $p0 [dict merge $p1 [list $clk 0]] 0]]
+    if {[dict exists $sp async]} { lappend out [list clr $p1 [dict merge $p1 [list $clk 0]] 1] }
+    return $out
+}
+proc ch::seq_qdeck {ctx kind loads slews name ns} {
     dict with ctx {}
     set vdd [dict get $cn vdd]
     set clk [dict get $sp clock]
     set q [lindex [dict get $sp outputs] 0]
     set vh [expr {0.5 * $vdd}] ; set vlo [expr {$::ch::slo * $vdd}] ; set vhi [expr {$::ch::shi * $vdd}]
     set d [ch::seq_netlist $ctx "$kind to Q" 0.001]
+    append d $ns
     append d ".control\n"
     set r0 [expr {[ch::ramp 0.01] * 1e-9}]
     set p1 [ch::seq_pre $sp 1] ; set p0 [ch::seq_pre $sp 0]
@@ -350,27 +538,29 @@ proc ch::seq_qdeck {ctx kind loads slews name} {
             set id ${si}_$li
             set W [expr {([ch::ramp $sl] + 8.0 * $::ch::maxtran * $c / [lindex $loads end]) * 1e-9 + $settle * $k}]
             append d "alter CL = ${c}p\n"
+            # largest step: as the combinational tables (ch::tmax): the Q edge
+            # at this load gets >= 15 steps, 20..100 ps
+            set tmx [expr {min(100e-12, max(20e-12, $::ch::maxtran * $c / [lindex $loads end] / 15.0 * 1e-9))}]
+            set tmx [format %.3g $tmx]
             if {$kind eq "clock"} {
-                # t: preset edge at 0.2 ns captures 0; data -> load 1 at tb;
-                # edge 2 (slew sl) at t2 captures 1; data -> 0; edge 3 at t3
-                set tA 0.2e-9
-                set tb [expr {$tA + $r0 + 1.5e-9 * $k}]
-                set t2 [expr {$tb + 1.0e-9 * $k}]
+                # from rest (Q=0, inputs loading 1): edge 2 (slew sl) at t2
+                # captures 1; inputs -> load 0 at tc; edge 3 at t3 captures 0
+                set t2 1.0e-10
                 set t2f [expr {$t2 + $r + $W}]
                 set tc [expr {$t2f + $r + 0.3e-9}]
                 set t3 [expr {$tc + 1.0e-9 * $k}]
                 set t3f [expr {$t3 + $r + $W}]
                 set tend [expr {$t3f + $r + 0.5e-9 * $k}]
-                append d "alter @v_$clk\[pwl\] = [ch::pwl [list 0 0 $tA 0 [expr {$tA + $r0}] $vdd [expr {$tA + $r0 + 0.5e-9 * $k}] $vdd [expr {$tA + 2 * $r0 + 0.5e-9 * $k}] 0 $t2 0 [expr {$t2 + $r}] $vdd $t2f $vdd [expr {$t2f + $r}] 0 $t3 0 [expr {$t3 + $r}] $vdd $t3f $vdd [expr {$t3f + $r}] 0 $tend 0]]\n"
+                append d "alter @v_$clk\[pwl\] = [ch::pwl [list 0 0 $t2 0 [expr {$t2 + $r}] $vdd $t2f $vdd [expr {$t2f + $r}] 0 $t3 0 [expr {$t3 + $r}] $vdd $t3f $vdd [expr {$t3f + $r}] 0 $tend 0]]\n"
                 foreach pp [dict get $sp inputs] {
                     set a [dict get $p0 $pp] ; set b [dict get $p1 $pp]
-                    append d "alter @v_$pp\[pwl\] = [ch::pwl [list 0 [expr {$a * $vdd}] $tb [expr {$a * $vdd}] [expr {$tb + 50e-12}] [expr {$b * $vdd}] $tc [expr {$b * $vdd}] [expr {$tc + 50e-12}] [expr {$a * $vdd}] $tend [expr {$a * $vdd}]]]\n"
+                    append d "alter @v_$pp\[pwl\] = [ch::pwl [list 0 [expr {$b * $vdd}] $tc [expr {$b * $vdd}] [expr {$tc + 50e-12}] [expr {$a * $vdd}] $tend [expr {$a * $vdd}]]]\n"
                 }
                 if {[dict exists $sp async]} {
                     lassign [dict get $sp async] ap lev
                     append d "alter @v_$ap\[pwl\] = [ch::pwl [list 0 [expr {!$lev * $vdd}] $tend [expr {!$lev * $vdd}]]]\n"
                 }
-                append d "tran $tstep $tend\n"
+                append d "tran $tstep $tend 0 $tmx uic\n"
                 foreach e {r f} te [list $t2 $t3] tn [list $t2f $t3f] {
                     set oe [expr {$e eq "r" ? "RISE" : "FALL"}]
                     set a [expr {$e eq "r" ? $vlo : $vhi}] ; set b [expr {$e eq "r" ? $vhi : $vlo}]
@@ -386,16 +576,14 @@ proc ch::seq_qdeck {ctx kind loads slews name} {
                 # clear: preset Q=1 with a fast clock edge, then the clear
                 # falls (slew sl) at t2 and stays
                 lassign [dict get $sp async] ap lev
-                set tA 0.2e-9
-                # the clear comes after the preset Q rise has settled at this
-                # load (the largest load needs ~3 ns more than the smallest)
-                set t2 [expr {$tA + $r0 + 1.5e-9 * $k + 3.0 * $::ch::maxtran * $c / [lindex $loads end] * 1e-9}]
+                # from rest (Q=1, clock low): the clear falls at t2
+                set t2 1.0e-10
                 set tend [expr {$t2 + $r + $W}]
-                append d "alter @v_$clk\[pwl\] = [ch::pwl [list 0 0 $tA 0 [expr {$tA + $r0}] $vdd [expr {$tA + $r0 + 0.5e-9 * $k}] $vdd [expr {$tA + 2 * $r0 + 0.5e-9 * $k}] 0 $tend 0]]\n"
+                append d "alter @v_$clk\[pwl\] = [ch::pwl [list 0 0 $tend 0]]\n"
                 foreach pp [dict get $sp inputs] { append d "alter @v_$pp\[pwl\] = [ch::pwl [list 0 [expr {[dict get $p1 $pp] * $vdd}] $tend [expr {[dict get $p1 $pp] * $vdd}]]]\n" }
                 set a [expr {!$lev * $vdd}] ; set b [expr {$lev * $vdd}]
                 append d "alter @v_$ap\[pwl\] = [ch::pwl [list 0 $a $t2 $a [expr {$t2 + $r}] $b $tend $b]]\n"
-                append d "tran $tstep $tend\n"
+                append d "tran $tstep $tend 0 $tmx uic\n"
                 set e f
                 append d "meas tran dlf_$id TRIG v(n_$ap) VAL=$vh FALL=1 TD=$t2 TARG v(q_$q) VAL=$vh FALL=1 TD=$t2\n"
                 append d "meas tran trf_$id TRIG v(q_$q) VAL=$vhi FALL=1 TD=$t2 TARG v(q_$q) VAL=$vlo FALL=1 TD=$t2\n"
@@ -595,22 +783,34 @@ proc ch::seq_char {ctx} {
     set clk [dict get $sp clock]
     set q [lindex [dict get $sp outputs] 0]
     set hasclr [dict exists $sp async]
-    # stage 1: leakage, pins, constraints, pulse widths, Cmax pre-pass
-    lassign [ch::seq_ldeck $ctx] dls lstates
-    lassign [ch::seq_pdeck $ctx] dp ppins
-    set cdecks {}
+    # stage 1: rest states, leakage, pins
+    set cspecs {}
     foreach p [dict get $sp inputs] {
-        foreach type {setup hold} { lappend cdecks [concat [ch::seq_cdeck $ctx $p $type] $p $type] }
+        foreach type {setup hold} { foreach dir {1 0} { lappend cspecs [list $p $type $type $dir] } }
     }
     if {$hasclr} {
         set ap [lindex [dict get $sp async] 0]
-        foreach type {setup hold} name {recovery removal} {
-            lappend cdecks [concat [ch::seq_cdeck $ctx $ap $type] $ap $name]
-        }
+        foreach type {setup hold} name {recovery removal} { lappend cspecs [list $ap $type $name 1] }
     }
-    lassign [ch::seq_mdeck $ctx] dm mcases
-    set dcm [ch::seq_qdeck $ctx clock $cloads [list [lindex $::ch::slews 0]] cmax]
-    ch::run [concat $dls [list $dp $dm $dcm] [lmap x $cdecks {lindex $x 0}]]
+    set states [concat [lmap cs $cspecs {lindex [ch::seq_cstate $ctx [lindex $cs 0] [lindex $cs 3] [lindex $cs 1]] 1}] [ch::seq_mstates $ctx] [ch::seq_qstates $ctx]]
+    set drest [ch::seq_rdeck $ctx $states]
+    lassign [ch::seq_ldeck $ctx] dls lstates
+    lassign [ch::seq_pdeck $ctx] dp ppins
+    ch::run [concat [list $drest] $dls [list $dp]]
+    set ns [ch::seq_rread $ctx $drest $states]
+    # stage 2: constraints, pulse widths, Cmax pre-pass (from the rest states)
+    set cdecks {}
+    foreach cs $cspecs {
+        lassign $cs p type name dir
+        lappend cdecks [list {*}[ch::seq_cdeck $ctx $p $type $dir [dict get $ns c_${p}_${type}_$dir]] $p $name]
+    }
+    set mdecks {}
+    foreach st [ch::seq_mstates $ctx] {
+        set kind [regsub {^mpw_} [lindex $st 0] {}]
+        lappend mdecks [ch::seq_mdeck $ctx $kind [dict get $ns [lindex $st 0]]]
+    }
+    set dcm [ch::seq_qdeck $ctx clock $cloads [list [lindex $::ch::slews 0]] cmax [dict get $ns ckq]]
+    ch::run [concat [list $dcm] [lmap x $cdecks {lindex $x 0}] [lmap x $mdecks {lindex $x 0}]]
     set res [dict create kind seq]
     # leakage
     set leak {}
@@ -644,17 +844,27 @@ proc ch::seq_char {ctx} {
         dict set res inpower $p [dict create rise_power [list $pr] fall_power [list $pf]]
         incr pi
     }
-    # constraints
+    # constraints (setup and hold of one pin: one deck per edge direction)
+    set cons {}
     foreach x $cdecks {
-        lassign $x f cases p type
-        dict set res cons [list $p $type] [ch::seq_cread $ctx $f $cases $p $type]
+        lassign $x f cases p name
+        dict lappend cons [list $p $name] [list $f $cases]
+    }
+    dict for {key dl} $cons {
+        lassign $key p name
+        dict set res cons $key [ch::seq_cread $ctx $dl $p [expr {$name in {setup recovery} ? "setup" : "hold"}]]
     }
     # pulse widths
-    set m [ch::meas $dm]
-    foreach c $mcases {
-        lassign $c id kind ci
-        if {[ch::get $m okhi_$id $dm "$cell mpw"] != 1} { ch::die "$cell $corner: min pulse width $id: the widest pulse fails (deck $dm)" }
-        dict set mpw $kind $ci [expr {[ch::get $m res_$id $dm "$cell mpw"] * 1e9}]
+    foreach x $mdecks {
+        lassign $x dm mcases
+        set m [ch::meas $dm]
+        foreach c $mcases {
+            lassign $c id kind ci
+            if {[ch::get $m okhi_$id $dm "$cell mpw"] != 1} { ch::die "$cell $corner: min pulse width $id: the widest pulse fails (deck $dm)" }
+            if {[ch::get $m err_$id $dm "$cell mpw"] != 0} { ch::die "$cell $corner: min pulse width $id: the search failed (error [ch::get $m err_$id $dm "$cell mpw"], deck $dm)" }
+            incr ::ch::nsearch [expr {int([ch::get $m n_$id $dm "$cell mpw"])}]
+            dict set mpw $kind $ci [expr {[ch::get $m res_$id $dm "$cell mpw"] * 1e9}]
+        }
     }
     dict set res mpw $mpw
     # Cmax
@@ -672,9 +882,9 @@ proc ch::seq_char {ctx} {
         set idx2 [ch::geom $::ch::cmin [expr {double([format %.3e $cm])}] 7]
     }
     # stage 2: tables
-    set dq [ch::seq_qdeck $ctx clock $idx2 $::ch::slews ckq]
+    set dq [ch::seq_qdeck $ctx clock $idx2 $::ch::slews ckq [dict get $ns ckq]]
     set decks [list $dq]
-    if {$hasclr} { lappend decks [set dr [ch::seq_qdeck $ctx clear $idx2 $::ch::slews clr]] }
+    if {$hasclr} { lappend decks [set dr [ch::seq_qdeck $ctx clear $idx2 $::ch::slews clr [dict get $ns clr]]] }
     ch::run $decks
     set r [ch::seq_qread $ctx $dq clock $idx2 $::ch::slews]
     set tabs {} ; set pw {}

@@ -20,6 +20,7 @@ extracted netlists (`checks/extract_rc.tcl`, `make extract`).
 | `check_swing.tcl` | facpl internal-node swing (reports/facpl_swing.csv) reaches the swing the datasheet states (`ch::facpl_swing` in spec.tcl) |
 | `datasheet.tcl` | one-page datasheet per cell -> `docs/cells/<cell>.md` + `.png` (klayout -zz) from the Liberty files, LEF, cell table, spec |
 | `merge_cells.tcl` | put the cells of one run into another file of the same corner |
+| `tabdiff.tcl` | how far two Liberty files differ, per kind of table (judges a change of method) |
 
 Make targets
 
@@ -60,7 +61,86 @@ near zero differ in the last printed digit, no delay entry).  Kit cells that use
 the legacy `special_nfet` (sdfxtp_1) read the full section; `resim.tcl`, the
 independent bench, always reads the full section.
 
-Constraint runs: each (clock slew, data slew) case places its clock edge
-hi + 0.2 ns after the side pins settle and ends `settle` after the latest data
-edge of its bracket (no longer one frame sized for the slowest slews); the
-sdff_1 D setup table came out identical.
+## Flip-flops: rest states and the constraint search (char/seq.tcl)
+
+Rest states.  Every timed run of a flip-flop starts from a *rest state*: Q
+preset by a fast clock pulse, the inputs moved to their test values, then
+1 ns (2 ns at ss) of rest.  One deck per cell simulates each state once
+(`rest.sp`) and writes its node voltages (ngspice `wrnodev`); the decks that
+start from a state carry them as `.ic` lines and run `tran ... uic`, so their
+transients begin at the timed edges instead of repeating the preset in every
+run.  (`.nodeset` + operating point was tried and rejected: the DC solution
+moves floating internal nodes away from where the preset leaves them, and the
+sdff_1 hold tables moved by up to 26 ps; with `uic` the start state is the
+transient's own and the tables stay within the search resolution.)  Used by
+the setup/hold/recovery/removal decks (one per pin, type and edge), the
+pulse-width decks and the clock-to-Q / clear-to-Q tables.
+
+Failure criterion (unchanged, as the kit's `violation_delay_degrade_pct 10`):
+a capture passes when Q reaches the expected value (within 10 % of VDD at the
+end of the run) and its clock-to-Q delay is at most 110 % of the reference
+delay (same clock slew, data settled long before / after the clock); when the
+expected value equals the old one it passes when Q never leaves the 10 % band.
+A run ends 1.5 ns (3 ns at ss) after the later of its two timed edges.
+
+Search (replaces the fixed 10-step bisection over the whole range; same
+precision).  For each table entry the boundary offset is bracketed by a run
+that passes and a run that fails, and the reported value is the passing end
+of a bracket no wider than the resolution: 2.4 ns/1024 = 2.34 ps (tt, ff),
+4.69 ps (ss), as the former 10 halvings of the 2.4 ns range.  Steps:
+- one reference run per clock slew at the generous end (offset 3.2 ns, x2 at
+  ss): it must pass; its delay is the reference for that row;
+- the first entry of a deck checks the tight end (-2.4 ns, x2 at ss) fails;
+  the others start from a guess from the neighbouring entries already found
+  (same row: the previous data slew; the next row: plane through three
+  neighbours), widen the bracket from it by 6, 12, 24.. x the resolution
+  until one end passes and one fails;
+- then false position on the margin of each run (delay/reference - 1.1, or
+  the Q excursion beyond its 10 % band - which is <= 0 exactly when the run
+  passes), Illinois variant, bisection while the failing end failed outright;
+  each new point is kept 0.45 x resolution inside the bracket, so the
+  bracket closes.
+Minimum pulse width: the same search on the width between the triangle
+pulse (reported when it already passes) and 3 ns (x2 at ss).  Mean runs per
+table entry: 6.8 (sdff_1 tt, including the reference and first-entry runs)
+instead of 12.  Several DUT copies per deck (n offsets per run, log2(n+1)
+bits) were considered and not used: the cost of a run is device
+evaluations, which n copies multiply by n, for log2(n+1) bits.
+
+Step control of these runs: reltol 1e-3, chgtol 1e-15, trtol 1, steps up to
+100 ps (`ch::header` mode 2); clock-to-Q tables: the fine control (chgtol
+1e-16) with the largest step of the combinational tables (the Q edge at the
+load gets >= 15 steps, 20..100 ps).
+
+## Inputs that feed transistor diffusions (facpl A, B): an active driver
+
+An input pin that reaches a drain or source (the pass network of facpl) is
+not a capacitor: while it switches, current flows between the driver and
+the cell's internal pull-ups through the pass devices, the pin hangs at a
+contention level (0.2-0.35 V for ~0.4 ns behind the kit inv_1) and the cell's
+delay depends on the driver.  With the ideal ramp the tables gave facpl's
+COUT fall 0.426 ns where the cell behind a kit inv_1 takes 0.608 ns (resim
+-30..-37 %); replaying the inv_1's pin waveform from an ideal source gave the
+same 0.606 ns, so the pin waveform, not the bench, made the difference.
+Such pins are found in the hand schematic (`ch::diff_pins`: a pin name in a
+transistor's drain/source place; today facpl_1/2 A and B) and their tables
+are made as production characterisers do with an active driver: the kit's
+sky130_fd_sc_hd__inv_1 (schematic netlist, own supply, one per DUT) drives
+the pin; its input ramp is calibrated per arc (pre-pass deck `drv<n>.sp`: the
+arc's side state, load cloads[0], input ramps 2 ps..41 ns) so that the pin's
+own 20-80 % slew equals the table slew.  Slews faster than an inv_1 makes
+into that pin (facpl: below ~0.19 ns rising, ~0.057 ns falling) take its
+fastest input ramp; the run prints how many entries that concerns.  Delay is
+still measured from the pin's 50 % crossing.  All other pins keep the ideal
+ramp.  Pin capacitance stays the ideal-ramp charge.
+
+## Combinational step control
+
+Tables: reltol 1e-3, chgtol 1e-16, trtol 1; largest step: the output edge at
+the load gets >= 15 steps, 60..100 ps (was 20..100 ps: on a 49-point fa28_1
+deck both floors are within 0.2 % (delay) / 1.8 % (transition) of a 5 ps,
+reltol 1e-4 run; 60 ps takes 16 % less time).
+
+## Run time
+
+See the figures at the end of this file (measured, command and result).
