@@ -274,8 +274,9 @@ set fa sky130_tallrow__fa28_1
 step -after {{layout fa28_1}} damage spacing-made "rm -rf $dmg/spacing && SRC=$build/cells/fa28_1/$fa.mag OUT=$dmg/spacing KIND=spacing $M tests/cases/damage/damage.tcl </dev/null && test -s $dmg/spacing/$fa.gds"
 step -after {{damage spacing-made}} damage-drc-magic spacing "LAYOUT=$dmg/spacing/$fa.mag TOP=$fa $M checks/drc_magic.tcl </dev/null" fail
 step -after {{damage spacing-made}} damage-drc-klayout spacing "bash checks/drc_klayout.sh $dmg/spacing/$fa.gds $fa" fail
+# (no damaged copy = exit 2, not 1: a failed cp must not count as a caught damage)
 step -after {{layout fa28_1}} damage cb-contact-made "rm -rf $dmg/cb && SRC=$build/cells/fa28_1/$fa.mag OUT=$dmg/cb KIND=cb_contact $M tests/cases/damage/damage.tcl </dev/null && test -s $dmg/cb/$fa.mag"
-step -after {{damage cb-contact-made}} damage-lvs cb-contact "mkdir -p $dmg/cb/cells/fa28_1 && cp $dmg/cb/$fa.mag $dmg/cb/cells/fa28_1/ && BUILD=$dmg/cb bash checks/lvs.sh fa28_1" fail
+step -after {{damage cb-contact-made}} damage-lvs cb-contact "{ test -s $dmg/cb/$fa.mag || exit 2; } && mkdir -p $dmg/cb/cells/fa28_1 && cp $dmg/cb/$fa.mag $dmg/cb/cells/fa28_1/ && BUILD=$dmg/cb bash checks/lvs.sh fa28_1" fail
 foreach c {fa28_1 tie2h facpl_1} { step -after [list "layout $c"] damage-lef-pin $c "CELL=$c tclsh tests/cases/lef/damage.tcl" }
 # sequential: D and SCD swapped on sdff_1; an inner (master) node of sdff_1 cut
 set sd sky130_tallrow__sdff_1
