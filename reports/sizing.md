@@ -1,6 +1,6 @@
 # Sizing: optimal power-delay curves
 
-Written by `tclsh sizing/run.tcl -report 'build/sizing_rfa/full/results.tcl build/sizing_rf/ci/results.tcl'` from saved runs (one per adder, see Runtime); `make sizing` (`tclsh sizing/run.tcl -adder all -mode full`) rewrites it from one run. Do not edit by hand.
+Written by `tclsh sizing/run.tcl -report '/work/main/build/sizing_q/full/results.tcl /work/main/build/sizing_p/full/results.tcl'` from saved runs (one per adder, see Runtime); `make sizing` (`tclsh sizing/run.tcl -adder all -mode full -jobs 6`) rewrites it from one run. Do not edit by hand.
 
 Method (after Quintana, Avedillo, Jimenez, Rodriguez-Villegas, *Low-power logic styles for full-adder circuits*, sections 2-3):
 start at the minimum-size (MS) point, fix a worst-case delay constraint 3 % below the previous point's delay,
@@ -45,7 +45,7 @@ Ratios are ours / kit, given as fa_1 / fa_2 / fa_4.
 | 5 | 294.6 | 294.3 | 31.634 | 15.931 | 25.02 | 0.440 0.580 0.420 0.420 0.420 0.420 | 0.51 / 0.52 / 0.37 | 0.84 / 0.63 / 0.51 | 0.65 / 0.49 / 0.34 | 1.25 / 1.11 / 0.91 |
 | 6 (MD) | 285.5 | 285.3 | 35.025 | 16.641 | 25.02 | 0.420 0.615 0.425 0.515 0.420 0.510 | 0.49 / 0.50 / 0.36 | 0.93 / 0.70 / 0.56 | 0.68 / 0.52 / 0.35 | 1.25 / 1.11 / 0.91 |
 
-End of the curve: no sizing met 276.8 ps (best found: D 285.3 ps P 35.025 uW (infeasible +3.1 %)) after 194 sims, 373 s.
+End of the curve: no sizing met 276.8 ps (best found: D 285.3 ps P 35.025 uW (infeasible +3.1 %)) after 194 sims, 525 s.
 
 ## fa28, CMOS, post-layout
 
@@ -72,10 +72,11 @@ Ratios are ours / kit, given as fa_1 / fa_2 / fa_4.
 | point | constraint (ps) | delay (ps) | RMS power (uW) | energy/tr. (fJ) | area (um^2) | widths (um) | delay ratio | power ratio | energy ratio | area ratio |
 |---|---:|---:|---:|---:|---:|---|---|---|---|---|
 | 0 (MS) | - | 249.2 | 49.366 | 26.289 | 72.57 | 0.42 0.42 0.42 0.42 | 0.43 / 0.44 / 0.31 | 1.31 / 0.98 / 0.79 | 1.07 / 0.82 / 0.56 | 3.62 / 3.22 / 2.64 |
-| 1 | 241.7 | 238.1 | 51.011 | 26.686 | 72.57 | 0.420 0.420 0.420 0.535 | 0.41 / 0.42 / 0.30 | 1.36 / 1.01 / 0.82 | 1.08 / 0.83 / 0.57 | 3.62 / 3.22 / 2.64 |
-| 2 | 230.9 | 228.5 | 53.099 | 27.216 | 72.57 | 0.420 0.420 0.420 0.695 | 0.40 / 0.40 / 0.29 | 1.41 / 1.06 / 0.85 | 1.10 / 0.85 / 0.58 | 3.62 / 3.22 / 2.64 |
+| 1 | 241.7 | 241.4 | 50.417 | 26.533 | 72.57 | 0.420 0.420 0.420 0.490 | 0.42 / 0.42 / 0.30 | 1.34 / 1.00 / 0.81 | 1.08 / 0.82 / 0.56 | 3.62 / 3.22 / 2.64 |
+| 2 | 234.2 | 234.1 | 51.776 | 26.870 | 72.57 | 0.420 0.420 0.420 0.590 | 0.41 / 0.41 / 0.29 | 1.38 / 1.03 / 0.83 | 1.09 / 0.83 / 0.57 | 3.62 / 3.22 / 2.64 |
+| 3 (MD) | 227.0 | 226.9 | 53.597 | 27.363 | 72.57 | 0.420 0.420 0.420 0.740 | 0.39 / 0.40 / 0.28 | 1.42 / 1.06 / 0.86 | 1.11 / 0.85 / 0.58 | 3.62 / 3.22 / 2.64 |
 
-End of the curve: short (ci) run: MS point and two constraint steps only; the full curve was not finished this session, MD not reached.
+End of the curve: no sizing met 220.1 ps (best found: D 223.6 ps P 55.127 uW (infeasible +1.6 %)) after 283 sims, 747 s.
 
 ## facpl, CPL, post-layout
 
@@ -85,15 +86,16 @@ Ratios are ours / kit, given as fa_1 / fa_2 / fa_4.
 | point | constraint (ps) | delay (ps) | RMS power (uW) | energy/tr. (fJ) | area (um^2) | widths (um) | delay ratio | power ratio | energy ratio | area ratio |
 |---|---:|---:|---:|---:|---:|---|---|---|---|---|
 | 0 (MS) | - | 660.9 | 88.135 | 81.422 | 72.57 | 0.42 0.42 0.42 0.42 | 1.14 / 1.16 / 0.83 | 2.34 / 1.75 / 1.42 | 3.30 / 2.53 / 1.73 | 3.62 / 3.22 / 2.64 |
-| 1 | 241.7 | 664.2 | 88.912 | 81.799 | 72.57 | 0.420 0.420 0.420 0.535 | 1.15 / 1.16 / 0.83 | 2.36 / 1.77 / 1.43 | 3.32 / 2.54 / 1.74 | 3.62 / 3.22 / 2.64 |
-| 2 | 230.9 | 669.1 | 90.082 | 82.366 | 72.57 | 0.420 0.420 0.420 0.695 | 1.16 / 1.17 / 0.84 | 2.39 / 1.79 / 1.45 | 3.34 / 2.56 / 1.75 | 3.62 / 3.22 / 2.64 |
+| 1 | 241.7 | 662.9 | 88.600 | 81.645 | 72.57 | 0.420 0.420 0.420 0.490 | 1.15 / 1.16 / 0.83 | 2.36 / 1.76 / 1.43 | 3.31 / 2.54 / 1.74 | 3.62 / 3.22 / 2.64 |
+| 2 | 234.2 | 665.8 | 89.293 | 81.985 | 72.57 | 0.420 0.420 0.420 0.590 | 1.15 / 1.17 / 0.83 | 2.37 / 1.77 / 1.44 | 3.33 / 2.55 / 1.74 | 3.62 / 3.22 / 2.64 |
+| 3 (MD) | 227.0 | 670.4 | 90.309 | 82.518 | 72.57 | 0.420 0.420 0.420 0.740 | 1.16 / 1.18 / 0.84 | 2.40 / 1.79 / 1.45 | 3.35 / 2.56 / 1.76 | 3.62 / 3.22 / 2.64 |
 
-Post-layout / pre-layout, over these points: delay x2.65 to x2.93, RMS power x1.70 to x1.79.
+Post-layout / pre-layout, over these points: delay x2.65 to x2.95, RMS power x1.68 to x1.79.
 
 ## Crosspoint of the CMOS and CPL curves
 
-- pre-layout: no crosspoint. fa28 (CMOS) spans 285.3..344.2 ps, 29.47..35.03 uW; facpl (CPL) spans 228.5..249.2 ps, 49.37..53.10 uW; the delay ranges do not overlap. Shorter delays are reached only by facpl (CPL); every fa28 (CMOS) point needs less power than any point of the other curve (as the paper: CMOS for low power, CPL for short delay, here without a crosspoint).
-- post-layout: no crosspoint. fa28 (CMOS) spans 439.7..527.7 ps, 31.72..36.55 uW; facpl (CPL) spans 660.9..669.1 ps, 88.14..90.08 uW; the delay ranges do not overlap. Every facpl point is dominated by an fa28 point (fa28 is at least as fast with less power): CMOS wins everywhere.
+- pre-layout: no crosspoint. fa28 (CMOS) spans 285.3..344.2 ps, 29.47..35.03 uW; facpl (CPL) spans 226.9..249.2 ps, 49.37..53.60 uW; the delay ranges do not overlap. Shorter delays are reached only by facpl (CPL); every fa28 (CMOS) point needs less power than any point of the other curve (as the paper: CMOS for low power, CPL for short delay, here without a crosspoint).
+- post-layout: no crosspoint. fa28 (CMOS) spans 439.7..527.7 ps, 31.72..36.55 uW; facpl (CPL) spans 660.9..670.4 ps, 88.14..90.31 uW; the delay ranges do not overlap. Every facpl point is dominated by an fa28 point (fa28 is at least as fast with less power): CMOS wins everywhere.
 
 ## Picking the drives
 
@@ -111,55 +113,53 @@ output inverters, which is what a larger load needs (the core's own load does no
 | cell | sizes by the rule (this run) | from post-layout point | library cell sizes (cells/<cell>/layout.tcl) | library = rule |
 |---|---|---:|---|---|
 | fa28_1 | 0.42 0.42 0.42 0.42 0.42 0.42 | 0 | 0.42 0.42 0.42 0.42 0.42 0.42 | yes |
-| fa28_2 | 0.420 0.615 0.425 0.515 0.840 1.260 | 6 | 0.42 0.615 0.42 0.5 0.84 1.26 | **no**: rebuild the cell from the rule |
-| fa28_4 | 0.420 0.615 0.425 0.515 1.680 2.520 | 6 | 0.42 0.615 0.42 0.5 1.68 2.52 | **no**: rebuild the cell from the rule |
+| fa28_2 | 0.420 0.615 0.425 0.515 0.840 1.260 | 6 | 0.42 0.615 0.425 0.515 0.84 1.26 | yes |
+| fa28_4 | 0.420 0.615 0.425 0.515 1.680 2.520 | 6 | 0.42 0.615 0.425 0.515 1.68 2.52 | yes |
 | facpl_1 | 0.42 0.42 0.42 0.42 | 0 | 0.42 0.42 0.42 0.42 | yes |
-| facpl_2 | 0.420 0.420 0.840 1.260 | 0 | 0.42 0.42 0.84 0.84 | **no**: rebuild the cell from the rule |
+| facpl_2 | 0.420 0.420 0.840 1.260 | 0 | 0.42 0.42 0.84 1.26 | yes |
 
 Library cells as built (generator at the sizes above; laid out, extracted with R and C, same bench). Ratios ours / kit, fa_1 / fa_2 / fa_4:
 
 | cell | sizes | delay (ps) | RMS power (uW) | energy/tr. (fJ) | area (um^2) | delay ratio | energy ratio | area ratio |
 |---|---|---:|---:|---:|---:|---|---|---|
 | fa28_1 | 0.42 0.42 0.42 0.42 0.42 0.42 | 527.7 | 31.722 | 20.962 | 25.02 | 0.91 / 0.93 / 0.66 | 0.85 / 0.65 / 0.45 | 1.25 / 1.11 / 0.91 |
-| fa28_2 | 0.42 0.615 0.42 0.5 0.84 1.26 | 507.7 | 43.816 | 27.325 | 32.53 | 0.88 / 0.89 / 0.64 | 1.11 / 0.85 / 0.58 | 1.63 / 1.44 / 1.18 |
-| fa28_4 | 0.42 0.615 0.42 0.5 1.68 2.52 | 645.5 | 53.203 | 36.806 | 42.54 | 1.12 / 1.13 / 0.81 | 1.49 / 1.14 / 0.78 | 2.12 / 1.89 / 1.55 |
+| fa28_2 | 0.42 0.615 0.425 0.515 0.84 1.26 | 503.1 | 44.070 | 27.423 | 32.53 | 0.87 / 0.88 / 0.63 | 1.11 / 0.85 / 0.58 | 1.63 / 1.44 / 1.18 |
+| fa28_4 | 0.42 0.615 0.425 0.515 1.68 2.52 | 638.8 | 53.463 | 36.910 | 42.54 | 1.11 / 1.12 / 0.80 | 1.50 / 1.15 / 0.79 | 2.12 / 1.89 / 1.55 |
 | facpl_1 | 0.42 0.42 0.42 0.42 | 660.9 | 88.135 | 81.422 | 72.57 | 1.14 / 1.16 / 0.83 | 3.30 / 2.53 / 1.73 | 3.62 / 3.22 / 2.64 |
-| facpl_2 | 0.42 0.42 0.84 0.84 | 659.2 | 92.528 | 86.043 | 72.57 | 1.14 / 1.16 / 0.83 | 3.49 / 2.67 / 1.83 | 3.62 / 3.22 / 2.64 |
+| facpl_2 | 0.42 0.42 0.84 1.26 | 685.0 | 95.364 | 89.572 | 75.07 | 1.19 / 1.20 / 0.86 | 3.63 / 2.78 / 1.91 | 3.75 / 3.33 / 2.73 |
 
 ## fa28 against the kit: delay and energy at no more area
 
 A point beats a kit cell when its post-layout delay and energy per transition are both lower and its area is not larger.
 
-- **sky130_fd_sc_hd__fa_1** (20.02 um^2): **no fa28 point beats it** on delay and energy at no more area. Where each falls short: fa28 post point 0: area 1.25x; fa28 post point 1: area 1.25x; fa28 post point 2: area 1.25x; fa28 post point 3: area 1.25x; fa28 post point 4: area 1.25x; fa28 post point 5: area 1.25x; fa28 post point 6: area 1.25x; library fa28_1: area 1.25x; library fa28_2: energy 1.11x, area 1.63x; library fa28_4: delay 1.12x, energy 1.49x, area 2.12x.
-- **sky130_fd_sc_hd__fa_2** (22.52 um^2): **no fa28 point beats it** on delay and energy at no more area. Where each falls short: fa28 post point 0: area 1.11x; fa28 post point 1: area 1.11x; fa28 post point 2: area 1.11x; fa28 post point 3: area 1.11x; fa28 post point 4: area 1.11x; fa28 post point 5: area 1.11x; fa28 post point 6: area 1.11x; library fa28_1: area 1.11x; library fa28_2: area 1.44x; library fa28_4: delay 1.13x, energy 1.14x, area 1.89x.
+- **sky130_fd_sc_hd__fa_1** (20.02 um^2): **no fa28 point beats it** on delay and energy at no more area. Where each falls short: fa28 post point 0: area 1.25x; fa28 post point 1: area 1.25x; fa28 post point 2: area 1.25x; fa28 post point 3: area 1.25x; fa28 post point 4: area 1.25x; fa28 post point 5: area 1.25x; fa28 post point 6: area 1.25x; library fa28_1: area 1.25x; library fa28_2: energy 1.11x, area 1.63x; library fa28_4: delay 1.11x, energy 1.50x, area 2.12x.
+- **sky130_fd_sc_hd__fa_2** (22.52 um^2): **no fa28 point beats it** on delay and energy at no more area. Where each falls short: fa28 post point 0: area 1.11x; fa28 post point 1: area 1.11x; fa28 post point 2: area 1.11x; fa28 post point 3: area 1.11x; fa28 post point 4: area 1.11x; fa28 post point 5: area 1.11x; fa28 post point 6: area 1.11x; library fa28_1: area 1.11x; library fa28_2: area 1.44x; library fa28_4: delay 1.12x, energy 1.15x, area 1.89x.
 - **sky130_fd_sc_hd__fa_4** (27.53 um^2) is beaten by: fa28 post point 0 (delay 0.66x, energy 0.45x, area 0.91x); fa28 post point 1 (delay 0.64x, energy 0.45x, area 0.91x); fa28 post point 2 (delay 0.62x, energy 0.45x, area 0.91x); fa28 post point 3 (delay 0.61x, energy 0.45x, area 0.91x); fa28 post point 4 (delay 0.59x, energy 0.45x, area 0.91x); fa28 post point 5 (delay 0.59x, energy 0.45x, area 0.91x); fa28 post point 6 (delay 0.55x, energy 0.47x, area 0.91x); library fa28_1 (delay 0.66x, energy 0.45x, area 0.91x).
 
 ## Runtime
 
 | stage | ngspice processes | ngspice runs (tran) | candidates refused by the generator | time (s) |
 |---|---:|---:|---:|---:|
-| fa28 pre-layout optimisation (MS + constraint steps) | 8 | 1942 | 1195 | 3909 |
-| fa28 layout + R/C extraction of every point (Magic in the background while the optimiser runs; summed job time, not wall clock) | - | - | - | (12) |
-| fa28 waiting for the last layouts after the optimiser | - | - | - | 2 |
-| fa28 post-layout benches, side by side | 8 | 7 | - | 52 |
-| **fa28 total** | | **1949** | | **3962** (66.0 min) |
-| facpl pre-layout optimisation (MS + constraint steps) | 2 | 50 | 0 | 412 |
-| facpl layout + R/C extraction of every point (Magic in the background while the optimiser runs; summed job time, not wall clock) | - | - | - | (26) |
-| facpl waiting for the last layouts after the optimiser | - | - | - | 12 |
-| facpl post-layout benches, side by side | 2 | 3 | - | 158 |
-| **facpl total** | | **53** | | **582** (9.7 min) |
-| kit fa_1/fa_2/fa_4 benches (extractions reused or run in the background) | 3 | 3 | - | 31 |
-| drive cells: layout, extraction, bench | - | 5 | - | 60 |
+| fa28 pre-layout optimisation (MS + constraint steps) | 6 | 1942 | 1195 | 2908 |
+| fa28 layout + R/C extraction of every point (Magic in the background while the optimiser runs; summed job time, not wall clock) | - | - | - | (20) |
+| fa28 waiting for the last layouts after the optimiser | - | - | - | 0 |
+| fa28 post-layout benches, side by side | 6 | 7 | - | 87 |
+| **fa28 total** | | **1949** | | **2995** (49.9 min) |
+| fa28: CPU time of its ngspice processes (load-independent; / 6 cores = a lower bound of the wall time with the machine to ourselves, Magic not counted) | | | | 7535 CPU s = 20.9 min / 6 cores |
+| facpl pre-layout optimisation (MS + constraint steps) | 4 | 1129 | 0 | 3232 |
+| facpl layout + R/C extraction of every point (Magic in the background while the optimiser runs; summed job time, not wall clock) | - | - | - | (49) |
+| facpl waiting for the last layouts after the optimiser | - | - | - | 0 |
+| facpl post-layout benches, side by side | 4 | 4 | - | 20 |
+| **facpl total** | | **1133** | | **3252** (54.2 min) |
+| facpl: CPU time of its ngspice processes (load-independent; / 6 cores = a lower bound of the wall time with the machine to ourselves, Magic not counted) | | | | 5852 CPU s = 16.3 min / 6 cores |
+| kit fa_1/fa_2/fa_4 benches (extractions reused or run in the background) | 3 | 3 | - | 52 |
+| drive cells: layout, extraction, bench | - | 5 | - | 72 |
 
-This report merges 2 runs made side by side on the same machine (one per adder; saved results build/sizing_rfa/full/results.tcl, build/sizing_rf/ci/results.tcl); the figures below are those of the first.
+This report merges 2 runs made side by side on the same machine (one per adder; saved results /work/main/build/sizing_q/full/results.tcl, /work/main/build/sizing_p/full/results.tcl); the figures below are those of the first.
 
-fa28: the points were found by the run logged in `build/sizing_me/full_fa28_replay.log` and re-simulated for this report (identical pre-layout delays, checked to 0.05 ps); pre-layout time and runs from the log; layout wait and post-layout benches from the replay.
-
-facpl: the points were found by the run logged in `build/logs/sizing.ci.log` and re-simulated for this report (identical pre-layout delays, checked to 0.05 ps).
-
-Total: 28 ngspice runs, 170 s wall clock on 8 cores (load average 15.75/17.87/19.76 at the start, 15.56/17.21/19.25 at the end: other jobs shared the machine).
+Total: 3093 ngspice runs, 3297 s wall clock on 6 cores (load average 0.87/1.24/1.63 at the start, 15.35/16.49/14.82 at the end: other jobs shared the machine).
 
 Acceptance (the full sizing of one adder in under 30 minutes on 8 cores):
-- fa28: 66.0 min wall clock, 1949 ngspice runs, on 8 cores shared with other jobs (the logged run) -- **not met** on this loaded machine.
-- facpl: no figure: this curve comes from a short (ci) run (9.7 min, 53 ngspice runs), not a full sizing.
+- fa28: 49.9 min wall clock, 1949 ngspice runs, on 6 cores shared with other jobs (load average 0.87 at the start of the run) -- **not met** on this loaded machine; its ngspice processes used 7535 CPU s, so with the 8 cores to itself at least 15.7 min.
+- facpl: 54.2 min wall clock, 1133 ngspice runs, on 6 cores shared with other jobs (load average 0.87 at the start of the run) -- **not met** on this loaded machine; its ngspice processes used 5852 CPU s, so with the 8 cores to itself at least 12.2 min.
 Plot: `sizing.png`; data: `sizing_*.csv`.
