@@ -136,7 +136,7 @@ file mkdir $work
 set jobs {}
 foreach c $cells {
     set cell sky130_tallrow__$c
-    set net $sim::root/build/cells/$c/rc/$cell.rc.spice
+    set net [sim::build]/cells/$c/rc/$cell.rc.spice
     if {![file readable $net]} { sim::die "facpl_swing: $c: no extracted netlist $net (make extract)" }
     # a private copy: a rebuild of the cell while the decks run must not change them
     file copy -force $net $work/$cell.rc.spice

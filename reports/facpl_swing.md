@@ -29,7 +29,7 @@ transistors, no pull-up; **pass-L2** level-2 nodes S Sb CO COb (nfet pass networ
 | facpl_2 | tt | 1.80 | 25 | pass-L1 | 1.088 | 60 % | 1.452 | 0.000 |
 | facpl_2 | tt | 1.80 | 25 | pass-L2 | 1.800 | 100 % | 1.800 | 0.000 |
 | facpl_2 | tt | 1.80 | 25 | inv-in | 1.800 | 100 % | 1.800 | 0.000 |
-| facpl_2 | ss | 1.60 | 125 | pass-L1 | 0.898 | 56 % | 1.264 | 0.000 |
+| facpl_2 | ss | 1.60 | 125 | pass-L1 | 0.898 | 56 % | 1.263 | 0.000 |
 | facpl_2 | ss | 1.60 | 125 | pass-L2 | 1.600 | 100 % | 1.600 | 0.000 |
 | facpl_2 | ss | 1.60 | 125 | inv-in | 1.599 | 100 % | 1.600 | 0.000 |
 | facpl_2 | ss_n40C_1v60 | 1.60 | -40 | pass-L1 | 0.773 | 48 % | 1.070 | 0.000 |
