@@ -20,6 +20,7 @@
 # fastest slews.  Exit 2 on bad input, 1 when a needed result is missing.
 
 source [file join [file dirname [info script]] core.tcl]
+source [file join [file dirname [info script]] comb.tcl]
 source [file join $ch::root tech cells.tcl]
 
 set cells {} ; set png 1 ; set outdir $ch::root/docs/cells
@@ -248,6 +249,14 @@ foreach c $cells {
     if {[dict size $sums]} {
         set cs [dict keys $sums]
         append d "## Per corner\n\nFigures at input slew $SLEW ns and a [expr {$LOAD * 1000}] fF load (table lookup), worst over `when` conditions.\n\n"
+        # inputs that feed transistor diffusions: their tables come through a driver (char/README.md)
+        set sp [ch::spec $cell]
+        if {[dict exists $sp inputs] && [dict get $sp kind] in {comb seq}} {
+            set dp [ch::diff_pins $cell [dict get $sp inputs]]
+            if {[llength $dp]} {
+                append d "Inputs [join $dp {, }] feed pass-transistor diffusions: their delay depends on the driver, and their tables are characterised behind the kit's `sky130_fd_sc_hd__inv_1` (input ramp calibrated to each table slew at the pin; slews faster than an inv_1 makes into the pin use its fastest edge). A stronger driver gives shorter delays than the tables.\n\n"
+            }
+        }
         append d "| | [join $cs { | }] |\n|---|[string repeat ---| [llength $cs]]\n"
         append d "| leakage (nW, mean over states) | [join [lmap x $cs {f3 [dict get $sums $x leak]}] { | }] |\n"
         foreach p [lsort [dict keys [dict get $sums [lindex $cs 0] caps]]] {

@@ -12,7 +12,71 @@
 
 ![layout of accbit_1](accbit_1.png)
 
-**Not characterised at: tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60, ff_n40C_1v95** (`make corners`).
+## Per corner
 
+Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over `when` conditions.
+
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| leakage (nW, mean over states) | 0.0571 | 0.0305 | 0.272 | 0.0931 |
+| C(A) fF | 6.50 | 6.16 | 6.38 | 6.63 |
+| C(B) fF | 6.11 | 5.76 | 6.01 | 6.23 |
+| C(CIN) fF | 4.74 | 4.48 | 4.66 | 4.83 |
+| C(CLK) fF | 1.82 | 1.72 | 1.78 | 1.85 |
+| C(SCD) fF | 1.45 | 1.40 | 1.44 | 1.47 |
+| C(SCE) fF | 3.82 | 3.62 | 3.74 | 3.88 |
+| A -> COUT delay rise (ps) | 242.3 | 409.6 | 394.6 | 171.5 |
+| A -> COUT delay fall (ps) | 387.5 | 748.9 | 641.6 | 265.7 |
+| A -> COUT transition rise (ps) | 171.6 | 303.8 | 264.5 | 128.4 |
+| A -> COUT transition fall (ps) | 100.8 | 144.7 | 166.3 | 72.8 |
+| A -> COUT energy rise (fJ) | 44.32 | 34.65 | 36.63 | 52.5 |
+| A -> COUT energy fall (fJ) | 41.27 | 31.03 | 33.57 | 48.8 |
+| B -> COUT delay rise (ps) | 246.6 | 410.8 | 399.3 | 176.6 |
+| B -> COUT delay fall (ps) | 387.4 | 737.4 | 638.0 | 267.2 |
+| B -> COUT transition rise (ps) | 170.4 | 303.9 | 262.7 | 127.7 |
+| B -> COUT transition fall (ps) | 95.3 | 138.5 | 155.8 | 70.3 |
+| B -> COUT energy rise (fJ) | 43.45 | 34.07 | 35.93 | 51.45 |
+| B -> COUT energy fall (fJ) | 41.57 | 31.17 | 33.73 | 49.34 |
+| CIN -> COUT delay rise (ps) | 234.9 | 399.3 | 380.8 | 169.2 |
+| CIN -> COUT delay fall (ps) | 346.2 | 669.7 | 569.8 | 239.3 |
+| CIN -> COUT transition rise (ps) | 171.5 | 303.0 | 264.9 | 128.5 |
+| CIN -> COUT transition fall (ps) | 102.3 | 145.9 | 169.4 | 73.7 |
+| CIN -> COUT energy rise (fJ) | 43.78 | 34.41 | 36.11 | 51.72 |
+| CIN -> COUT energy fall (fJ) | 36.97 | 28.2 | 30.17 | 43.68 |
+| CLK (rising_edge) -> Q delay rise (ps) | 424.8 | 797.7 | 703.7 | 296.6 |
+| CLK (rising_edge) -> Q delay fall (ps) | 441.7 | 799.8 | 737.5 | 306.7 |
+| CLK (rising_edge) -> Q transition rise (ps) | 173.8 | 309.4 | 264.5 | 130.8 |
+| CLK (rising_edge) -> Q transition fall (ps) | 64.7 | 91.4 | 106.9 | 46.4 |
+| CLK (rising_edge) -> Q energy rise (fJ) | 41.73 | 32.52 | 33.34 | 48.56 |
+| CLK (rising_edge) -> Q energy fall (fJ) | 22.42 | 16.64 | 18.94 | 29.45 |
+
+## Constraints (ps): at the fastest slews / worst over the table
+
+Criterion: clock-to-Q pushed out by more than 10 % of its settled value, or a wrong Q (bisection, 2.3 ps at tt).
+
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| hold A (data rise) | -296.2 / -248.3 | -496.9 / -208.5 | -540.2 / -363.7 | -196.1 / -187.3 |
+| hold A (data fall) | -606.1 / -563.1 | -1129.4 / -889.7 | -1006.3 / -865.1 | -418.4 / -414.9 |
+| setup A (data rise) | 416.5 / 580.8 | 723.0 / 1211.0 | 741.8 / 1093.4 | 277.9 / 337.2 |
+| setup A (data fall) | 858.3 / 1405.3 | 1970.2 / 2720.9 | 1539.9 / 2115.7 | 543.9 / 1025.6 |
+| hold B (data rise) | -291.2 / -244.4 | -485.8 / -198.0 | -534.4 / -361.1 | -191.7 / -184.7 |
+| hold B (data fall) | -602.8 / -563.3 | -1117.0 / -885.9 | -1008.1 / -870.3 | -417.4 / -412.9 |
+| setup B (data rise) | 411.7 / 602.0 | 712.4 / 1217.1 | 739.4 / 1119.0 | 273.9 / 344.8 |
+| setup B (data fall) | 854.4 / 1358.2 | 1957.6 / 2730.5 | 1543.7 / 2089.4 | 543.2 / 977.8 |
+| hold CIN (data rise) | -312.0 / -263.9 | -514.8 / -229.0 | -573.8 / -398.0 | -204.8 / -196.7 |
+| hold CIN (data fall) | -613.6 / -573.8 | -1129.3 / -896.1 | -1024.1 / -890.9 | -425.9 / -421.8 |
+| setup CIN (data rise) | 432.1 / 620.0 | 744.0 / 1234.0 | 775.1 / 1141.7 | 289.1 / 354.2 |
+| setup CIN (data fall) | 866.8 / 1293.8 | 1970.2 / 2710.9 | 1560.5 / 2055.1 | 550.5 / 905.1 |
+| hold SCD (data rise) | -106.8 / -64.6 | -164.6 / 117.8 | -217.2 / -47.1 | -68.1 / -64.6 |
+| hold SCD (data fall) | -162.4 / -115.5 | -196.7 / 42.0 | -236.7 / -102.3 | -127.2 / -123.1 |
+| setup SCD (data rise) | 228.9 / 515.5 | 392.1 / 969.9 | 420.4 / 901.7 | 149.8 / 287.4 |
+| setup SCD (data fall) | 419.8 / 1027.6 | 1055.7 / 1877.7 | 781.5 / 1432.8 | 255.4 / 786.5 |
+| hold SCE (data rise) | -111.1 / -65.4 | -170.0 / 114.6 | -224.8 / -49.0 | -70.3 / -65.4 |
+| hold SCE (data fall) | -200.4 / -170.5 | -242.1 / -19.0 | -291.6 / -173.7 | -157.7 / -157.7 |
+| setup SCE (data rise) | 232.1 / 484.7 | 398.5 / 947.1 | 427.7 / 858.1 | 152.2 / 266.0 |
+| setup SCE (data fall) | 461.9 / 991.6 | 1111.2 / 1912.1 | 837.8 / 1419.9 | 289.6 / 738.5 |
+| min pulse width CLK high (at 0.01 ns slew) | 161.4 | 355.0 | 292.8 | 102.0 |
+| min pulse width CLK low (at 0.01 ns slew) | 335.8 | 642.9 | 556.6 | 236.2 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__accbit_1.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.

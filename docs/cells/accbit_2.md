@@ -12,7 +12,71 @@
 
 ![layout of accbit_2](accbit_2.png)
 
-**Not characterised at: tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60, ff_n40C_1v95** (`make corners`).
+## Per corner
 
+Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over `when` conditions.
+
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| leakage (nW, mean over states) | 0.0678 | 0.0336 | 0.282 | 0.115 |
+| C(A) fF | 6.91 | 6.49 | 6.82 | 7.04 |
+| C(B) fF | 6.56 | 6.13 | 6.48 | 6.67 |
+| C(CIN) fF | 5.01 | 4.70 | 4.94 | 5.10 |
+| C(CLK) fF | 1.81 | 1.72 | 1.77 | 1.85 |
+| C(SCD) fF | 1.45 | 1.40 | 1.44 | 1.47 |
+| C(SCE) fF | 3.81 | 3.62 | 3.74 | 3.88 |
+| A -> COUT delay rise (ps) | 197.2 | 317.3 | 335.6 | 137.8 |
+| A -> COUT delay fall (ps) | 331.4 | 695.1 | 492.5 | 234.8 |
+| A -> COUT transition rise (ps) | 83.2 | 134.5 | 130.8 | 61.3 |
+| A -> COUT transition fall (ps) | 76.1 | 115.8 | 119.6 | 56.2 |
+| A -> COUT energy rise (fJ) | 46.47 | 35.52 | 40.9 | 58.19 |
+| A -> COUT energy fall (fJ) | 49.52 | 36.18 | 41.1 | 61.95 |
+| B -> COUT delay rise (ps) | 205.1 | 320.6 | 343.2 | 144.0 |
+| B -> COUT delay fall (ps) | 338.1 | 694.7 | 499.4 | 243.2 |
+| B -> COUT transition rise (ps) | 80.8 | 131.6 | 127.1 | 59.9 |
+| B -> COUT transition fall (ps) | 73.0 | 112.7 | 111.1 | 55.2 |
+| B -> COUT energy rise (fJ) | 45.53 | 35.08 | 40.17 | 57.36 |
+| B -> COUT energy fall (fJ) | 50.18 | 36.63 | 41.54 | 62.68 |
+| CIN -> COUT delay rise (ps) | 192.5 | 306.4 | 321.5 | 136.8 |
+| CIN -> COUT delay fall (ps) | 309.9 | 644.6 | 456.9 | 221.7 |
+| CIN -> COUT transition rise (ps) | 82.9 | 134.1 | 132.2 | 61.2 |
+| CIN -> COUT transition fall (ps) | 77.0 | 116.1 | 122.0 | 56.7 |
+| CIN -> COUT energy rise (fJ) | 46.94 | 36.34 | 40.92 | 61.55 |
+| CIN -> COUT energy fall (fJ) | 45.15 | 33.51 | 37.56 | 56.32 |
+| CLK (rising_edge) -> Q delay rise (ps) | 384.6 | 713.0 | 643.1 | 266.8 |
+| CLK (rising_edge) -> Q delay fall (ps) | 445.3 | 819.2 | 743.3 | 309.5 |
+| CLK (rising_edge) -> Q transition rise (ps) | 96.4 | 166.0 | 146.3 | 72.7 |
+| CLK (rising_edge) -> Q transition fall (ps) | 50.9 | 74.8 | 82.6 | 37.7 |
+| CLK (rising_edge) -> Q energy rise (fJ) | 43.66 | 33.98 | 34.92 | 50.89 |
+| CLK (rising_edge) -> Q energy fall (fJ) | 26.6 | 19.55 | 21.6 | 33.52 |
+
+## Constraints (ps): at the fastest slews / worst over the table
+
+Criterion: clock-to-Q pushed out by more than 10 % of its settled value, or a wrong Q (bisection, 2.3 ps at tt).
+
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| hold A (data rise) | -265.5 / -214.6 | -427.5 / -132.5 | -490.6 / -307.8 | -174.2 / -163.7 |
+| hold A (data fall) | -623.1 / -580.3 | -1220.5 / -969.8 | -968.2 / -835.6 | -432.2 / -432.2 |
+| setup A (data rise) | 386.9 / 584.7 | 658.8 / 1178.4 | 696.1 / 1078.7 | 257.0 / 327.9 |
+| setup A (data fall) | 878.7 / 1429.7 | 2066.6 / 2815.8 | 1510.5 / 2076.5 | 561.0 / 1059.7 |
+| hold B (data rise) | -263.1 / -213.8 | -420.5 / -127.7 | -492.7 / -314.1 | -171.5 / -162.7 |
+| hold B (data fall) | -626.8 / -584.6 | -1218.7 / -970.0 | -983.3 / -847.4 | -435.1 / -431.7 |
+| setup B (data rise) | 384.3 / 607.3 | 648.4 / 1185.4 | 696.0 / 1111.3 | 253.9 / 337.3 |
+| setup B (data fall) | 882.4 / 1385.8 | 2060.1 / 2837.5 | 1523.8 / 2051.5 | 563.0 / 1009.6 |
+| hold CIN (data rise) | -283.6 / -234.4 | -452.3 / -157.6 | -530.5 / -350.2 | -185.2 / -174.6 |
+| hold CIN (data fall) | -635.8 / -594.9 | -1234.1 / -980.2 | -999.3 / -857.6 | -444.4 / -439.4 |
+| setup CIN (data rise) | 405.5 / 627.1 | 681.5 / 1202.5 | 735.2 / 1134.8 | 268.0 / 355.5 |
+| setup CIN (data fall) | 891.9 / 1320.9 | 2078.2 / 2819.3 | 1538.0 / 2007.1 | 571.8 / 935.0 |
+| hold SCD (data rise) | -106.5 / -64.3 | -164.6 / 120.3 | -217.2 / -46.3 | -69.1 / -64.2 |
+| hold SCD (data fall) | -157.0 / -112.3 | -192.0 / 45.5 | -232.0 / -93.9 | -123.9 / -120.1 |
+| setup SCD (data rise) | 230.4 / 517.2 | 397.2 / 973.6 | 422.9 / 904.2 | 151.0 / 286.2 |
+| setup SCD (data fall) | 419.4 / 1026.9 | 1053.5 / 1875.4 | 780.0 / 1432.0 | 255.1 / 784.3 |
+| hold SCE (data rise) | -110.3 / -65.1 | -171.3 / 116.5 | -224.3 / -46.3 | -70.3 / -65.0 |
+| hold SCE (data fall) | -192.3 / -164.1 | -236.3 / -14.4 | -288.1 / -170.3 | -152.9 / -152.9 |
+| setup SCE (data rise) | 233.4 / 486.2 | 404.2 / 950.3 | 430.1 / 860.0 | 153.3 / 265.1 |
+| setup SCE (data fall) | 459.6 / 990.3 | 1109.6 / 1911.2 | 835.9 / 1420.2 | 288.3 / 737.5 |
+| min pulse width CLK high (at 0.01 ns slew) | 166.4 | 362.0 | 300.7 | 106.9 |
+| min pulse width CLK low (at 0.01 ns slew) | 338.7 | 649.4 | 564.7 | 237.3 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__accbit_2.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.

@@ -12,40 +12,38 @@
 
 ![layout of edff_1](edff_1.png)
 
-**Not characterised at: ss_n40C_1v60, ff_n40C_1v95** (`make corners`).
-
 ## Per corner
 
 Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over `when` conditions.
 
-| | tt_025C_1v80 | ss_125C_1v60 |
-|---|---|---|
-| leakage (nW, mean over states) | 0.0372 | 0.22 |
-| C(CLK) fF | 1.79 | 1.76 |
-| C(D) fF | 1.70 | 1.66 |
-| C(DE) fF | 4.42 | 4.34 |
-| CLK (rising_edge) -> Q delay rise (ps) | 458.0 | 751.3 |
-| CLK (rising_edge) -> Q delay fall (ps) | 459.4 | 765.5 |
-| CLK (rising_edge) -> Q transition rise (ps) | 228.7 | 345.3 |
-| CLK (rising_edge) -> Q transition fall (ps) | 77.2 | 127.8 |
-| CLK (rising_edge) -> Q energy rise (fJ) | 47.07 | 37.55 |
-| CLK (rising_edge) -> Q energy fall (fJ) | 24.96 | 21.08 |
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| leakage (nW, mean over states) | 0.0372 | 0.016 | 0.22 | 0.0564 |
+| C(CLK) fF | 1.79 | 1.70 | 1.76 | 1.83 |
+| C(D) fF | 1.70 | 1.60 | 1.66 | 1.74 |
+| C(DE) fF | 4.42 | 4.05 | 4.34 | 4.48 |
+| CLK (rising_edge) -> Q delay rise (ps) | 458.0 | 857.2 | 751.2 | 323.3 |
+| CLK (rising_edge) -> Q delay fall (ps) | 459.4 | 827.1 | 765.4 | 319.8 |
+| CLK (rising_edge) -> Q transition rise (ps) | 228.6 | 401.0 | 345.3 | 173.9 |
+| CLK (rising_edge) -> Q transition fall (ps) | 77.3 | 106.8 | 127.8 | 55.5 |
+| CLK (rising_edge) -> Q energy rise (fJ) | 47.07 | 36.66 | 37.52 | 55.01 |
+| CLK (rising_edge) -> Q energy fall (fJ) | 24.97 | 18.71 | 21.07 | 32.32 |
 
 ## Constraints (ps): at the fastest slews / worst over the table
 
 Criterion: clock-to-Q pushed out by more than 10 % of its settled value, or a wrong Q (bisection, 2.3 ps at tt).
 
-| | tt_025C_1v80 | ss_125C_1v60 |
-|---|---|---|
-| hold D (data rise) | -106.2 / -57.0 | -212.5 / -29.7 |
-| hold D (data fall) | -185.9 / -113.3 | -268.8 / -100.0 |
-| setup D (data rise) | 257.0 / 528.9 | 467.2 / 935.9 |
-| setup D (data fall) | 404.7 / 1011.7 | 753.1 / 1400.0 |
-| hold DE (data rise) | -425.0 / -268.0 | -770.3 / -409.4 |
-| hold DE (data fall) | -216.4 / -167.2 | -390.6 / -212.5 |
-| setup DE (data rise) | 446.9 / 535.9 | 823.4 / 1090.6 |
-| setup DE (data fall) | 224.2 / 693.0 | 406.2 / 996.9 |
-| min pulse width CLK high (at 0.01 ns slew) | 157.5 | 333.1 |
-| min pulse width CLK low (at 0.01 ns slew) | 375.9 | 631.1 |
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| hold D (data rise) | -104.2 / -57.0 | -164.6 / 126.2 | -210.5 / -32.6 | -65.9 / -58.9 |
+| hold D (data fall) | -187.3 / -117.3 | -212.7 / 16.9 | -278.2 / -106.5 | -146.2 / -126.1 |
+| setup D (data rise) | 255.3 / 527.7 | 460.4 / 1027.6 | 468.1 / 933.9 | 168.2 / 284.5 |
+| setup D (data fall) | 402.1 / 1008.0 | 994.9 / 1817.8 | 747.7 / 1397.4 | 246.9 / 763.8 |
+| hold DE (data rise) | -423.0 / -267.8 | -1008.8 / -516.5 | -773.3 / -414.2 | -265.6 / -188.9 |
+| hold DE (data fall) | -215.4 / -168.2 | -370.3 / -79.8 | -392.9 / -216.4 | -143.1 / -136.1 |
+| setup DE (data rise) | 442.7 / 529.5 | 1057.4 / 1456.9 | 820.6 / 1087.4 | 276.3 / 298.8 |
+| setup DE (data fall) | 220.5 / 692.3 | 380.4 / 1234.4 | 405.4 / 995.4 | 146.0 / 593.1 |
+| min pulse width CLK high (at 0.01 ns slew) | 156.2 | 344.8 | 284.9 | 99.2 |
+| min pulse width CLK low (at 0.01 ns slew) | 374.3 | 720.0 | 628.8 | 260.7 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__edff_1.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.

@@ -18,45 +18,45 @@ Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over 
 
 | | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| leakage (nW, mean over states) | 0.0164 | 0.00379 | 0.0863 | 0.0376 |
-| C(A) fF | 6.66 | 6.31 | 6.57 | 6.77 |
-| C(B) fF | 6.55 | 6.14 | 6.45 | 6.67 |
-| C(CIN) fF | 5.13 | 4.83 | 5.04 | 5.22 |
-| A -> COUT delay rise (ps) | 197.4 | 317.1 | 335.9 | 137.9 |
-| A -> COUT delay fall (ps) | 331.2 | 693.6 | 491.6 | 234.8 |
-| A -> COUT transition rise (ps) | 82.1 | 132.7 | 129.1 | 61.1 |
-| A -> COUT transition fall (ps) | 74.8 | 112.9 | 117.8 | 55.5 |
-| A -> COUT energy rise (fJ) | 31.11 | 23.83 | 24.93 | 36.85 |
-| A -> COUT energy fall (fJ) | 31.76 | 23.07 | 25.34 | 38.03 |
-| B -> COUT delay rise (ps) | 205.2 | 320.7 | 343.2 | 144.0 |
-| B -> COUT delay fall (ps) | 337.7 | 692.4 | 498.2 | 243.0 |
-| B -> COUT transition rise (ps) | 80.0 | 130.8 | 125.3 | 59.5 |
-| B -> COUT transition fall (ps) | 72.0 | 110.9 | 109.0 | 54.8 |
-| B -> COUT energy rise (fJ) | 30.03 | 23.16 | 24.18 | 35.63 |
-| B -> COUT energy fall (fJ) | 32.26 | 23.32 | 25.74 | 38.76 |
-| CIN -> COUT delay rise (ps) | 192.7 | 306.1 | 321.5 | 137.0 |
-| CIN -> COUT delay fall (ps) | 309.8 | 644.4 | 457.0 | 221.9 |
-| CIN -> COUT transition rise (ps) | 82.3 | 133.1 | 130.2 | 61.2 |
-| CIN -> COUT transition fall (ps) | 76.2 | 113.5 | 120.3 | 56.2 |
-| CIN -> COUT energy rise (fJ) | 30.5 | 23.59 | 24.47 | 36.14 |
-| CIN -> COUT energy fall (fJ) | 26.91 | 19.83 | 21.54 | 32.25 |
-| A -> SUM delay rise (ps) | 495.2 | 975.5 | 757.9 | 353.3 |
-| A -> SUM delay fall (ps) | 484.0 | 1033.4 | 761.8 | 324.8 |
-| A -> SUM transition rise (ps) | 84.5 | 136.2 | 134.4 | 61.9 |
-| A -> SUM transition fall (ps) | 92.0 | 138.3 | 142.3 | 68.7 |
-| A -> SUM energy rise (fJ) | 30.55 | 23.1 | 24.41 | 36.18 |
-| A -> SUM energy fall (fJ) | 15.83 | 11.57 | 12.84 | 19.02 |
-| B -> SUM delay rise (ps) | 507.0 | 981.6 | 776.4 | 362.7 |
-| B -> SUM delay fall (ps) | 492.3 | 1032.3 | 773.9 | 332.1 |
-| B -> SUM transition rise (ps) | 84.5 | 136.3 | 134.4 | 62.3 |
-| B -> SUM transition fall (ps) | 92.5 | 138.2 | 142.3 | 68.7 |
-| B -> SUM energy rise (fJ) | 30.48 | 23.01 | 24.33 | 36.18 |
-| B -> SUM energy fall (fJ) | 15.9 | 11.58 | 12.92 | 19.16 |
-| CIN -> SUM delay rise (ps) | 473.6 | 935.0 | 722.6 | 339.6 |
-| CIN -> SUM delay fall (ps) | 505.4 | 1051.5 | 793.7 | 341.5 |
-| CIN -> SUM transition rise (ps) | 84.5 | 136.4 | 134.6 | 62.2 |
-| CIN -> SUM transition fall (ps) | 92.4 | 138.2 | 142.3 | 68.8 |
-| CIN -> SUM energy rise (fJ) | 29.72 | 22.61 | 23.82 | 35.16 |
-| CIN -> SUM energy fall (fJ) | 15.56 | 11.36 | 12.6 | 18.8 |
+| leakage (nW, mean over states) | 0.0163 | 0.00376 | 0.0868 | 0.0373 |
+| C(A) fF | 6.69 | 6.33 | 6.59 | 6.80 |
+| C(B) fF | 6.58 | 6.16 | 6.48 | 6.70 |
+| C(CIN) fF | 5.16 | 4.85 | 5.07 | 5.26 |
+| A -> COUT delay rise (ps) | 197.6 | 317.5 | 336.3 | 138.1 |
+| A -> COUT delay fall (ps) | 331.8 | 695.1 | 492.6 | 235.3 |
+| A -> COUT transition rise (ps) | 82.4 | 133.3 | 129.4 | 60.7 |
+| A -> COUT transition fall (ps) | 74.9 | 113.3 | 118.0 | 55.5 |
+| A -> COUT energy rise (fJ) | 31.01 | 23.73 | 24.85 | 36.68 |
+| A -> COUT energy fall (fJ) | 32.15 | 23.35 | 25.63 | 38.36 |
+| B -> COUT delay rise (ps) | 205.4 | 321.1 | 343.6 | 144.1 |
+| B -> COUT delay fall (ps) | 338.4 | 693.8 | 499.2 | 243.5 |
+| B -> COUT transition rise (ps) | 80.0 | 131.6 | 125.6 | 59.5 |
+| B -> COUT transition fall (ps) | 72.2 | 111.3 | 109.5 | 54.9 |
+| B -> COUT energy rise (fJ) | 29.93 | 23.06 | 24.07 | 35.42 |
+| B -> COUT energy fall (fJ) | 32.62 | 23.58 | 25.99 | 39.13 |
+| CIN -> COUT delay rise (ps) | 193.0 | 306.5 | 322.0 | 137.1 |
+| CIN -> COUT delay fall (ps) | 310.5 | 645.9 | 458.1 | 222.4 |
+| CIN -> COUT transition rise (ps) | 82.5 | 133.9 | 130.9 | 61.2 |
+| CIN -> COUT transition fall (ps) | 76.1 | 114.0 | 120.8 | 56.5 |
+| CIN -> COUT energy rise (fJ) | 30.39 | 23.5 | 24.38 | 35.92 |
+| CIN -> COUT energy fall (fJ) | 27.23 | 20.04 | 21.8 | 32.57 |
+| A -> SUM delay rise (ps) | 495.6 | 974.9 | 757.8 | 353.8 |
+| A -> SUM delay fall (ps) | 474.1 | 1018.6 | 739.1 | 318.5 |
+| A -> SUM transition rise (ps) | 84.7 | 136.4 | 135.3 | 62.1 |
+| A -> SUM transition fall (ps) | 91.0 | 139.5 | 141.4 | 67.5 |
+| A -> SUM energy rise (fJ) | 30.67 | 23.15 | 24.46 | 36.26 |
+| A -> SUM energy fall (fJ) | 15.91 | 11.62 | 12.88 | 19.1 |
+| B -> SUM delay rise (ps) | 507.4 | 981.1 | 776.1 | 363.2 |
+| B -> SUM delay fall (ps) | 482.8 | 1018.5 | 752.0 | 326.1 |
+| B -> SUM transition rise (ps) | 84.6 | 137.0 | 135.6 | 62.1 |
+| B -> SUM transition fall (ps) | 91.4 | 138.7 | 141.6 | 67.7 |
+| B -> SUM energy rise (fJ) | 30.57 | 23.06 | 24.38 | 36.28 |
+| B -> SUM energy fall (fJ) | 15.95 | 11.63 | 12.98 | 19.22 |
+| CIN -> SUM delay rise (ps) | 473.6 | 934.0 | 721.5 | 339.8 |
+| CIN -> SUM delay fall (ps) | 496.0 | 1037.9 | 771.9 | 335.4 |
+| CIN -> SUM transition rise (ps) | 84.7 | 136.6 | 135.7 | 62.1 |
+| CIN -> SUM transition fall (ps) | 91.0 | 139.7 | 141.2 | 67.8 |
+| CIN -> SUM energy rise (fJ) | 29.83 | 22.63 | 23.89 | 35.26 |
+| CIN -> SUM energy fall (fJ) | 15.66 | 11.41 | 12.66 | 18.87 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__fa28_2.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.

@@ -18,45 +18,45 @@ Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over 
 
 | | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| leakage (nW, mean over states) | 0.0197 | 0.00471 | 0.114 | 0.0417 |
-| C(A) fF | 6.66 | 6.31 | 6.56 | 6.77 |
-| C(B) fF | 6.56 | 6.15 | 6.45 | 6.67 |
-| C(CIN) fF | 5.13 | 4.83 | 5.04 | 5.22 |
-| A -> COUT delay rise (ps) | 213.2 | 342.0 | 358.6 | 147.7 |
-| A -> COUT delay fall (ps) | 396.6 | 854.6 | 588.2 | 281.3 |
-| A -> COUT transition rise (ps) | 67.5 | 105.5 | 105.3 | 48.8 |
-| A -> COUT transition fall (ps) | 77.0 | 123.0 | 119.1 | 57.6 |
-| A -> COUT energy rise (fJ) | 45.59 | 34.8 | 37.31 | 57.91 |
-| A -> COUT energy fall (fJ) | 45.93 | 34.06 | 37.68 | 58.24 |
-| B -> COUT delay rise (ps) | 221.8 | 347.0 | 366.1 | 154.5 |
-| B -> COUT delay fall (ps) | 405.6 | 852.0 | 596.9 | 292.3 |
-| B -> COUT transition rise (ps) | 65.1 | 102.8 | 100.9 | 47.6 |
-| B -> COUT transition fall (ps) | 76.8 | 123.1 | 113.9 | 58.7 |
-| B -> COUT energy rise (fJ) | 43.98 | 33.96 | 36.46 | 56.47 |
-| B -> COUT energy fall (fJ) | 46.28 | 34.22 | 37.99 | 58.91 |
-| CIN -> COUT delay rise (ps) | 209.4 | 331.0 | 344.6 | 147.5 |
-| CIN -> COUT delay fall (ps) | 378.6 | 810.8 | 556.8 | 271.7 |
-| CIN -> COUT transition rise (ps) | 67.9 | 105.8 | 106.7 | 48.8 |
-| CIN -> COUT transition fall (ps) | 77.9 | 123.4 | 121.0 | 58.7 |
-| CIN -> COUT energy rise (fJ) | 44.94 | 34.58 | 36.83 | 57.01 |
-| CIN -> COUT energy fall (fJ) | 41.12 | 30.81 | 33.8 | 52.48 |
-| A -> SUM delay rise (ps) | 638.6 | 1266.6 | 967.0 | 456.2 |
-| A -> SUM delay fall (ps) | 614.2 | 1340.5 | 965.9 | 413.0 |
-| A -> SUM transition rise (ps) | 71.7 | 111.1 | 114.3 | 50.5 |
-| A -> SUM transition fall (ps) | 108.2 | 173.7 | 164.4 | 80.1 |
-| A -> SUM energy rise (fJ) | 41.68 | 31.52 | 33.77 | 51.25 |
-| A -> SUM energy fall (fJ) | 25.74 | 19.05 | 21.87 | 34.8 |
-| B -> SUM delay rise (ps) | 647.7 | 1271.3 | 982.9 | 466.2 |
-| B -> SUM delay fall (ps) | 619.4 | 1335.6 | 975.2 | 418.0 |
-| B -> SUM transition rise (ps) | 71.8 | 111.0 | 114.6 | 51.3 |
-| B -> SUM transition fall (ps) | 108.1 | 173.6 | 164.4 | 80.1 |
-| B -> SUM energy rise (fJ) | 41.5 | 31.39 | 33.61 | 51.18 |
-| B -> SUM energy fall (fJ) | 25.6 | 19.0 | 21.89 | 34.8 |
-| CIN -> SUM delay rise (ps) | 620.3 | 1231.9 | 931.4 | 446.2 |
-| CIN -> SUM delay fall (ps) | 632.6 | 1354.7 | 994.8 | 427.5 |
-| CIN -> SUM transition rise (ps) | 71.8 | 111.8 | 114.4 | 51.3 |
-| CIN -> SUM transition fall (ps) | 108.2 | 173.7 | 164.3 | 79.8 |
-| CIN -> SUM energy rise (fJ) | 40.83 | 31.02 | 33.14 | 50.22 |
-| CIN -> SUM energy fall (fJ) | 25.33 | 18.79 | 21.59 | 34.52 |
+| leakage (nW, mean over states) | 0.0196 | 0.0047 | 0.115 | 0.0413 |
+| C(A) fF | 6.69 | 6.33 | 6.59 | 6.80 |
+| C(B) fF | 6.59 | 6.17 | 6.49 | 6.70 |
+| C(CIN) fF | 5.16 | 4.86 | 5.08 | 5.26 |
+| A -> COUT delay rise (ps) | 213.4 | 342.4 | 359.0 | 147.8 |
+| A -> COUT delay fall (ps) | 397.4 | 855.8 | 589.3 | 281.8 |
+| A -> COUT transition rise (ps) | 67.6 | 105.5 | 105.0 | 48.7 |
+| A -> COUT transition fall (ps) | 77.5 | 124.0 | 119.8 | 57.6 |
+| A -> COUT energy rise (fJ) | 45.68 | 34.75 | 37.28 | 57.76 |
+| A -> COUT energy fall (fJ) | 46.46 | 34.24 | 37.99 | 58.61 |
+| B -> COUT delay rise (ps) | 222.0 | 347.3 | 366.5 | 154.6 |
+| B -> COUT delay fall (ps) | 406.3 | 853.3 | 598.1 | 292.8 |
+| B -> COUT transition rise (ps) | 65.2 | 103.2 | 101.2 | 47.6 |
+| B -> COUT transition fall (ps) | 77.1 | 124.4 | 114.4 | 58.6 |
+| B -> COUT energy rise (fJ) | 44.06 | 33.91 | 36.42 | 56.3 |
+| B -> COUT energy fall (fJ) | 46.67 | 34.45 | 38.28 | 59.39 |
+| CIN -> COUT delay rise (ps) | 209.6 | 331.3 | 345.0 | 147.6 |
+| CIN -> COUT delay fall (ps) | 379.4 | 812.1 | 557.9 | 272.2 |
+| CIN -> COUT transition rise (ps) | 67.6 | 106.2 | 106.8 | 49.0 |
+| CIN -> COUT transition fall (ps) | 78.0 | 124.3 | 121.3 | 58.7 |
+| CIN -> COUT energy rise (fJ) | 45.01 | 34.52 | 36.8 | 56.84 |
+| CIN -> COUT energy fall (fJ) | 41.57 | 31.02 | 34.1 | 52.86 |
+| A -> SUM delay rise (ps) | 638.7 | 1264.6 | 965.8 | 456.5 |
+| A -> SUM delay fall (ps) | 600.8 | 1319.6 | 941.3 | 404.3 |
+| A -> SUM transition rise (ps) | 71.3 | 111.7 | 114.6 | 50.4 |
+| A -> SUM transition fall (ps) | 106.8 | 174.4 | 163.1 | 78.6 |
+| A -> SUM energy rise (fJ) | 41.84 | 31.53 | 33.85 | 51.33 |
+| A -> SUM energy fall (fJ) | 26.08 | 19.17 | 22.01 | 34.93 |
+| B -> SUM delay rise (ps) | 647.8 | 1269.1 | 981.6 | 466.1 |
+| B -> SUM delay fall (ps) | 606.5 | 1316.0 | 945.0 | 409.6 |
+| B -> SUM transition rise (ps) | 70.9 | 111.6 | 114.9 | 51.3 |
+| B -> SUM transition fall (ps) | 107.3 | 174.4 | 162.3 | 78.7 |
+| B -> SUM energy rise (fJ) | 41.61 | 31.4 | 33.66 | 51.31 |
+| B -> SUM energy fall (fJ) | 25.9 | 19.15 | 21.95 | 34.92 |
+| CIN -> SUM delay rise (ps) | 619.8 | 1229.5 | 929.1 | 446.1 |
+| CIN -> SUM delay fall (ps) | 619.8 | 1335.3 | 964.9 | 419.0 |
+| CIN -> SUM transition rise (ps) | 70.9 | 111.4 | 114.5 | 51.3 |
+| CIN -> SUM transition fall (ps) | 106.9 | 174.3 | 162.5 | 78.7 |
+| CIN -> SUM energy rise (fJ) | 40.99 | 31.04 | 33.24 | 50.34 |
+| CIN -> SUM energy fall (fJ) | 25.7 | 18.93 | 21.75 | 34.59 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__fa28_4.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.

@@ -16,48 +16,50 @@
 
 Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over `when` conditions.
 
+Inputs A, B feed pass-transistor diffusions: their delay depends on the driver, and their tables are characterised behind the kit's `sky130_fd_sc_hd__inv_1` (input ramp calibrated to each table slew at the pin; slews faster than an inv_1 makes into the pin use its fastest edge). A stronger driver gives shorter delays than the tables.
+
 | | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
 | leakage (nW, mean over states) | 0.137 | 0.00513 | 4.27 | 0.0282 |
 | C(A) fF | 24.57 | 23.17 | 24.56 | 24.71 |
 | C(B) fF | 18.25 | 17.41 | 18.02 | 18.44 |
 | C(CIN) fF | 15.36 | 15.10 | 15.26 | 15.47 |
-| A -> COUT delay rise (ps) | 398.5 | 611.3 | 677.5 | 277.4 |
-| A -> COUT delay fall (ps) | 369.8 | 584.8 | 587.3 | 268.6 |
-| A -> COUT transition rise (ps) | 160.6 | 252.6 | 230.5 | 122.4 |
-| A -> COUT transition fall (ps) | 72.6 | 97.9 | 114.8 | 54.5 |
-| A -> COUT energy rise (fJ) | 44.6 | 35.82 | 41.17 | 48.55 |
-| A -> COUT energy fall (fJ) | 100.76 | 76.24 | 81.71 | 117.25 |
-| B -> COUT delay rise (ps) | 424.8 | 645.8 | 715.5 | 296.7 |
-| B -> COUT delay fall (ps) | 604.2 | 1036.5 | 941.5 | 432.2 |
-| B -> COUT transition rise (ps) | 161.7 | 252.9 | 231.1 | 123.6 |
-| B -> COUT transition fall (ps) | 73.8 | 98.3 | 115.1 | 56.3 |
-| B -> COUT energy rise (fJ) | 51.23 | 39.02 | 45.73 | 57.33 |
-| B -> COUT energy fall (fJ) | 100.54 | 74.85 | 83.73 | 116.06 |
-| CIN -> COUT delay rise (ps) | 303.0 | 465.0 | 515.1 | 215.2 |
-| CIN -> COUT delay fall (ps) | 488.1 | 844.7 | 771.4 | 346.1 |
+| A -> COUT delay rise (ps) | 470.6 | 765.1 | 797.3 | 328.3 |
+| A -> COUT delay fall (ps) | 470.4 | 747.7 | 797.4 | 323.0 |
+| A -> COUT transition rise (ps) | 161.1 | 253.5 | 231.1 | 123.4 |
+| A -> COUT transition fall (ps) | 76.9 | 100.0 | 122.1 | 57.6 |
+| A -> COUT energy rise (fJ) | 43.12 | 34.19 | 39.15 | 49.15 |
+| A -> COUT energy fall (fJ) | 104.19 | 79.45 | 83.52 | 122.14 |
+| B -> COUT delay rise (ps) | 578.1 | 944.2 | 950.4 | 416.3 |
+| B -> COUT delay fall (ps) | 660.1 | 1125.0 | 1064.3 | 460.1 |
+| B -> COUT transition rise (ps) | 164.1 | 255.6 | 234.4 | 125.2 |
+| B -> COUT transition fall (ps) | 74.5 | 98.9 | 117.5 | 56.5 |
+| B -> COUT energy rise (fJ) | 59.23 | 43.63 | 51.05 | 69.76 |
+| B -> COUT energy fall (fJ) | 99.25 | 74.08 | 83.8 | 116.11 |
+| CIN -> COUT delay rise (ps) | 303.0 | 465.1 | 515.1 | 215.2 |
+| CIN -> COUT delay fall (ps) | 488.1 | 844.8 | 771.4 | 346.1 |
 | CIN -> COUT transition rise (ps) | 162.5 | 253.5 | 234.0 | 123.8 |
-| CIN -> COUT transition fall (ps) | 73.2 | 97.9 | 114.8 | 54.9 |
-| CIN -> COUT energy rise (fJ) | 54.86 | 41.09 | 48.31 | 62.2 |
-| CIN -> COUT energy fall (fJ) | 86.07 | 65.62 | 72.63 | 99.4 |
-| A -> SUM delay rise (ps) | 395.3 | 619.1 | 682.0 | 269.0 |
-| A -> SUM delay fall (ps) | 342.2 | 571.2 | 631.2 | 230.4 |
-| A -> SUM transition rise (ps) | 166.3 | 259.5 | 240.9 | 126.0 |
-| A -> SUM transition fall (ps) | 80.1 | 106.5 | 126.1 | 62.1 |
-| A -> SUM energy rise (fJ) | 71.84 | 55.2 | 59.25 | 82.74 |
-| A -> SUM energy fall (fJ) | 51.42 | 39.66 | 44.4 | 57.82 |
-| B -> SUM delay rise (ps) | 463.9 | 753.4 | 765.4 | 328.7 |
-| B -> SUM delay fall (ps) | 431.9 | 728.3 | 740.7 | 292.5 |
-| B -> SUM transition rise (ps) | 166.1 | 259.2 | 241.8 | 125.6 |
-| B -> SUM transition fall (ps) | 80.2 | 106.4 | 125.9 | 59.7 |
-| B -> SUM energy rise (fJ) | 73.62 | 55.32 | 61.46 | 84.83 |
-| B -> SUM energy fall (fJ) | 55.54 | 42.05 | 47.92 | 62.98 |
-| CIN -> SUM delay rise (ps) | 494.1 | 833.4 | 790.6 | 352.8 |
-| CIN -> SUM delay fall (ps) | 463.9 | 813.0 | 778.7 | 317.1 |
-| CIN -> SUM transition rise (ps) | 165.9 | 259.5 | 241.5 | 125.7 |
-| CIN -> SUM transition fall (ps) | 79.5 | 106.4 | 125.4 | 58.8 |
-| CIN -> SUM energy rise (fJ) | 65.64 | 50.31 | 55.21 | 75.86 |
-| CIN -> SUM energy fall (fJ) | 52.46 | 39.73 | 45.3 | 59.73 |
+| CIN -> COUT transition fall (ps) | 73.1 | 97.8 | 115.2 | 54.9 |
+| CIN -> COUT energy rise (fJ) | 54.38 | 40.54 | 47.79 | 61.63 |
+| CIN -> COUT energy fall (fJ) | 86.49 | 65.78 | 72.44 | 99.68 |
+| A -> SUM delay rise (ps) | 442.7 | 737.9 | 766.1 | 299.6 |
+| A -> SUM delay fall (ps) | 388.4 | 690.8 | 714.7 | 256.0 |
+| A -> SUM transition rise (ps) | 172.0 | 266.6 | 248.4 | 130.2 |
+| A -> SUM transition fall (ps) | 82.0 | 107.9 | 127.2 | 73.4 |
+| A -> SUM energy rise (fJ) | 73.29 | 56.54 | 59.83 | 85.23 |
+| A -> SUM energy fall (fJ) | 51.13 | 39.27 | 43.47 | 58.6 |
+| B -> SUM delay rise (ps) | 475.1 | 776.8 | 796.1 | 331.0 |
+| B -> SUM delay fall (ps) | 443.3 | 751.5 | 771.8 | 308.7 |
+| B -> SUM transition rise (ps) | 166.6 | 259.9 | 243.5 | 126.1 |
+| B -> SUM transition fall (ps) | 79.6 | 106.6 | 126.9 | 59.6 |
+| B -> SUM energy rise (fJ) | 75.6 | 56.6 | 63.33 | 88.75 |
+| B -> SUM energy fall (fJ) | 59.64 | 43.62 | 49.69 | 69.21 |
+| CIN -> SUM delay rise (ps) | 494.0 | 833.5 | 790.3 | 352.9 |
+| CIN -> SUM delay fall (ps) | 463.8 | 813.2 | 778.2 | 317.1 |
+| CIN -> SUM transition rise (ps) | 165.9 | 259.5 | 241.7 | 125.7 |
+| CIN -> SUM transition fall (ps) | 79.5 | 108.0 | 126.7 | 58.6 |
+| CIN -> SUM energy rise (fJ) | 65.58 | 50.25 | 54.91 | 75.7 |
+| CIN -> SUM energy fall (fJ) | 52.21 | 39.71 | 45.22 | 59.61 |
 
 ## Internal swing (complementary pass network)
 

@@ -5,8 +5,8 @@
 |---|---|
 | Function | `COUT = (A&B) | (A&CIN) | (B&CIN)`<br>`SUM = (A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)`<br> |
 | Class | adder (sky130_tallrow__fa) |
-| Size | 13.340 x 5.440 um (29 sites of unithddbl, double height) |
-| Area | 72.5696 um^2 |
+| Size | 13.800 x 5.440 um (30 sites of unithddbl, double height) |
+| Area | 75.0720 um^2 |
 | Signal pins | A (input), B (input), CIN (input), COUT (output), SUM (output) |
 | Supply pins | VGND, VNB, VPB, VPWR |
 
@@ -16,48 +16,50 @@
 
 Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over `when` conditions.
 
+Inputs A, B feed pass-transistor diffusions: their delay depends on the driver, and their tables are characterised behind the kit's `sky130_fd_sc_hd__inv_1` (input ramp calibrated to each table slew at the pin; slews faster than an inv_1 makes into the pin use its fastest edge). A stronger driver gives shorter delays than the tables.
+
 | | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| leakage (nW, mean over states) | 0.494 | 0.0047 | 10.2 | 0.102 |
-| C(A) fF | 25.22 | 23.72 | 25.23 | 25.38 |
-| C(B) fF | 18.27 | 17.42 | 18.05 | 18.47 |
+| leakage (nW, mean over states) | 0.483 | 0.00526 | 11.8 | 0.0897 |
+| C(A) fF | 25.59 | 24.04 | 25.62 | 25.76 |
+| C(B) fF | 18.32 | 17.45 | 18.10 | 18.51 |
 | C(CIN) fF | 15.36 | 15.10 | 15.26 | 15.47 |
-| A -> COUT delay rise (ps) | 362.5 | 540.8 | 619.1 | 255.8 |
-| A -> COUT delay fall (ps) | 362.2 | 579.4 | 576.7 | 262.4 |
-| A -> COUT transition rise (ps) | 110.0 | 162.5 | 161.8 | 87.5 |
-| A -> COUT transition fall (ps) | 59.0 | 79.0 | 90.6 | 45.1 |
-| A -> COUT energy rise (fJ) | 51.69 | 40.79 | 47.48 | 57.23 |
-| A -> COUT energy fall (fJ) | 109.22 | 82.25 | 89.08 | 127.35 |
-| B -> COUT delay rise (ps) | 387.7 | 574.7 | 656.7 | 274.1 |
-| B -> COUT delay fall (ps) | 597.5 | 1032.7 | 931.8 | 426.9 |
-| B -> COUT transition rise (ps) | 111.2 | 163.4 | 163.7 | 88.5 |
-| B -> COUT transition fall (ps) | 59.8 | 79.2 | 90.8 | 47.0 |
-| B -> COUT energy rise (fJ) | 59.09 | 44.53 | 52.53 | 66.68 |
-| B -> COUT energy fall (fJ) | 108.82 | 80.67 | 90.83 | 125.78 |
-| CIN -> COUT delay rise (ps) | 265.4 | 393.5 | 454.7 | 192.2 |
-| CIN -> COUT delay fall (ps) | 477.7 | 834.1 | 756.8 | 338.0 |
-| CIN -> COUT transition rise (ps) | 113.0 | 164.5 | 167.9 | 89.2 |
-| CIN -> COUT transition fall (ps) | 59.1 | 78.7 | 90.5 | 45.6 |
-| CIN -> COUT energy rise (fJ) | 62.47 | 46.34 | 54.93 | 71.18 |
-| CIN -> COUT energy fall (fJ) | 94.11 | 71.11 | 79.47 | 108.9 |
-| A -> SUM delay rise (ps) | 363.0 | 555.4 | 631.4 | 249.9 |
-| A -> SUM delay fall (ps) | 336.9 | 573.9 | 630.8 | 226.6 |
-| A -> SUM transition rise (ps) | 118.7 | 174.0 | 176.9 | 92.6 |
-| A -> SUM transition fall (ps) | 68.3 | 89.9 | 104.8 | 54.3 |
-| A -> SUM energy rise (fJ) | 78.41 | 59.97 | 64.99 | 90.59 |
-| A -> SUM energy fall (fJ) | 56.99 | 43.64 | 49.26 | 64.52 |
-| B -> SUM delay rise (ps) | 431.2 | 689.3 | 713.6 | 309.5 |
-| B -> SUM delay fall (ps) | 428.7 | 733.6 | 743.8 | 287.2 |
-| B -> SUM transition rise (ps) | 118.6 | 173.6 | 178.0 | 92.4 |
-| B -> SUM transition fall (ps) | 67.7 | 90.5 | 104.6 | 51.4 |
-| B -> SUM energy rise (fJ) | 80.22 | 60.08 | 67.14 | 92.59 |
-| B -> SUM energy fall (fJ) | 61.24 | 46.07 | 52.91 | 69.65 |
-| CIN -> SUM delay rise (ps) | 462.0 | 769.3 | 739.0 | 334.4 |
-| CIN -> SUM delay fall (ps) | 460.8 | 818.9 | 782.8 | 312.1 |
-| CIN -> SUM transition rise (ps) | 117.9 | 173.6 | 177.3 | 92.2 |
-| CIN -> SUM transition fall (ps) | 67.3 | 90.1 | 104.1 | 50.7 |
-| CIN -> SUM energy rise (fJ) | 72.09 | 54.93 | 60.81 | 83.44 |
-| CIN -> SUM energy fall (fJ) | 58.1 | 43.69 | 50.26 | 66.22 |
+| A -> COUT delay rise (ps) | 435.2 | 703.8 | 749.8 | 301.4 |
+| A -> COUT delay fall (ps) | 496.8 | 798.6 | 846.2 | 339.7 |
+| A -> COUT transition rise (ps) | 95.8 | 142.2 | 146.8 | 72.1 |
+| A -> COUT transition fall (ps) | 71.1 | 91.9 | 109.4 | 53.8 |
+| A -> COUT energy rise (fJ) | 54.83 | 42.31 | 49.44 | 65.23 |
+| A -> COUT energy fall (fJ) | 120.39 | 90.03 | 97.22 | 141.14 |
+| B -> COUT delay rise (ps) | 541.2 | 880.9 | 900.9 | 388.6 |
+| B -> COUT delay fall (ps) | 685.3 | 1170.6 | 1109.7 | 476.9 |
+| B -> COUT transition rise (ps) | 100.2 | 147.1 | 153.1 | 75.5 |
+| B -> COUT transition fall (ps) | 67.2 | 89.6 | 102.8 | 51.8 |
+| B -> COUT energy rise (fJ) | 72.82 | 53.13 | 62.78 | 86.0 |
+| B -> COUT energy fall (fJ) | 114.75 | 84.74 | 96.01 | 133.86 |
+| CIN -> COUT delay rise (ps) | 264.9 | 401.1 | 462.7 | 185.9 |
+| CIN -> COUT delay fall (ps) | 500.3 | 872.3 | 796.0 | 353.2 |
+| CIN -> COUT transition rise (ps) | 97.4 | 144.4 | 152.5 | 72.5 |
+| CIN -> COUT transition fall (ps) | 66.1 | 88.5 | 100.3 | 50.5 |
+| CIN -> COUT energy rise (fJ) | 67.43 | 49.86 | 59.34 | 77.08 |
+| CIN -> COUT energy fall (fJ) | 101.06 | 76.19 | 85.46 | 117.03 |
+| A -> SUM delay rise (ps) | 404.2 | 672.3 | 711.8 | 271.0 |
+| A -> SUM delay fall (ps) | 398.1 | 714.5 | 739.2 | 266.5 |
+| A -> SUM transition rise (ps) | 106.7 | 156.5 | 164.8 | 78.8 |
+| A -> SUM transition fall (ps) | 74.5 | 98.9 | 113.4 | 63.7 |
+| A -> SUM energy rise (fJ) | 85.23 | 64.64 | 70.0 | 99.25 |
+| A -> SUM energy fall (fJ) | 60.65 | 45.94 | 51.76 | 70.93 |
+| B -> SUM delay rise (ps) | 435.1 | 709.1 | 739.3 | 301.5 |
+| B -> SUM delay fall (ps) | 457.5 | 783.9 | 806.2 | 316.9 |
+| B -> SUM transition rise (ps) | 103.3 | 153.8 | 163.4 | 76.2 |
+| B -> SUM transition fall (ps) | 73.0 | 99.5 | 113.3 | 55.0 |
+| B -> SUM energy rise (fJ) | 87.11 | 64.75 | 72.74 | 102.13 |
+| B -> SUM energy fall (fJ) | 68.68 | 50.71 | 58.58 | 80.78 |
+| CIN -> SUM delay rise (ps) | 454.9 | 766.7 | 733.2 | 324.3 |
+| CIN -> SUM delay fall (ps) | 478.7 | 846.6 | 813.8 | 324.1 |
+| CIN -> SUM transition rise (ps) | 102.2 | 153.2 | 160.4 | 75.2 |
+| CIN -> SUM transition fall (ps) | 72.7 | 99.5 | 112.9 | 54.4 |
+| CIN -> SUM energy rise (fJ) | 76.69 | 58.29 | 64.85 | 88.9 |
+| CIN -> SUM energy fall (fJ) | 61.9 | 46.56 | 53.75 | 70.79 |
 
 ## Internal swing (complementary pass network)
 

@@ -21,29 +21,29 @@ Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over 
 | leakage (nW, mean over states) | 0.0154 | 0.00358 | 0.0615 | 0.0349 |
 | C(A) fF | 2.84 | 2.70 | 2.80 | 2.90 |
 | C(B) fF | 2.83 | 2.70 | 2.78 | 2.89 |
-| A -> COUT delay rise (ps) | 175.3 | 288.1 | 289.6 | 124.8 |
-| A -> COUT delay fall (ps) | 186.6 | 333.8 | 292.9 | 136.0 |
-| A -> COUT transition rise (ps) | 96.8 | 164.7 | 149.3 | 72.4 |
-| A -> COUT transition fall (ps) | 49.7 | 72.0 | 80.6 | 37.1 |
-| A -> COUT energy rise (fJ) | 29.0 | 22.48 | 23.29 | 33.74 |
-| A -> COUT energy fall (fJ) | 17.17 | 12.9 | 13.69 | 20.14 |
-| B -> COUT delay rise (ps) | 180.1 | 296.6 | 300.5 | 126.5 |
-| B -> COUT delay fall (ps) | 205.2 | 365.8 | 321.4 | 149.2 |
-| B -> COUT transition rise (ps) | 96.8 | 164.7 | 149.5 | 72.6 |
-| B -> COUT transition fall (ps) | 51.2 | 73.3 | 82.2 | 38.6 |
-| B -> COUT energy rise (fJ) | 30.1 | 23.13 | 24.1 | 35.06 |
-| B -> COUT energy fall (fJ) | 19.06 | 14.04 | 15.2 | 22.4 |
-| A -> SUM delay rise (ps) | 320.8 | 573.2 | 520.2 | 231.0 |
-| A -> SUM delay fall (ps) | 281.8 | 525.7 | 470.3 | 195.5 |
-| A -> SUM transition rise (ps) | 95.2 | 162.7 | 146.5 | 71.4 |
-| A -> SUM transition fall (ps) | 61.9 | 94.2 | 102.5 | 44.7 |
-| A -> SUM energy rise (fJ) | 23.62 | 18.31 | 18.95 | 27.52 |
-| A -> SUM energy fall (fJ) | 10.31 | 7.62 | 8.35 | 12.02 |
+| A -> COUT delay rise (ps) | 175.4 | 288.2 | 289.7 | 124.8 |
+| A -> COUT delay fall (ps) | 186.6 | 333.9 | 293.0 | 135.9 |
+| A -> COUT transition rise (ps) | 96.8 | 164.7 | 149.5 | 72.5 |
+| A -> COUT transition fall (ps) | 49.7 | 72.1 | 80.5 | 37.1 |
+| A -> COUT energy rise (fJ) | 28.93 | 22.38 | 23.18 | 33.65 |
+| A -> COUT energy fall (fJ) | 17.19 | 12.91 | 13.79 | 20.28 |
+| B -> COUT delay rise (ps) | 180.1 | 296.6 | 300.6 | 126.5 |
+| B -> COUT delay fall (ps) | 205.2 | 365.7 | 321.4 | 149.3 |
+| B -> COUT transition rise (ps) | 96.9 | 164.9 | 149.4 | 72.5 |
+| B -> COUT transition fall (ps) | 51.0 | 73.3 | 82.2 | 38.7 |
+| B -> COUT energy rise (fJ) | 30.04 | 23.06 | 24.04 | 34.99 |
+| B -> COUT energy fall (fJ) | 19.11 | 14.07 | 15.27 | 22.5 |
+| A -> SUM delay rise (ps) | 320.7 | 573.2 | 520.3 | 231.0 |
+| A -> SUM delay fall (ps) | 281.8 | 525.1 | 470.4 | 195.5 |
+| A -> SUM transition rise (ps) | 95.6 | 164.2 | 149.1 | 71.5 |
+| A -> SUM transition fall (ps) | 61.9 | 95.2 | 104.0 | 44.6 |
+| A -> SUM energy rise (fJ) | 23.57 | 18.27 | 18.93 | 27.53 |
+| A -> SUM energy fall (fJ) | 10.32 | 7.61 | 8.36 | 12.0 |
 | B -> SUM delay rise (ps) | 347.3 | 612.5 | 560.5 | 250.9 |
-| B -> SUM delay fall (ps) | 286.9 | 499.8 | 482.0 | 197.5 |
-| B -> SUM transition rise (ps) | 95.5 | 163.5 | 147.6 | 71.7 |
-| B -> SUM transition fall (ps) | 61.8 | 94.7 | 102.7 | 44.6 |
-| B -> SUM energy rise (fJ) | 24.2 | 18.65 | 19.31 | 28.3 |
-| B -> SUM energy fall (fJ) | 10.12 | 7.51 | 8.22 | 11.76 |
+| B -> SUM delay fall (ps) | 286.9 | 499.1 | 482.0 | 197.5 |
+| B -> SUM transition rise (ps) | 95.6 | 165.2 | 148.4 | 71.7 |
+| B -> SUM transition fall (ps) | 62.0 | 95.7 | 103.6 | 44.6 |
+| B -> SUM energy rise (fJ) | 24.2 | 18.61 | 19.27 | 28.33 |
+| B -> SUM energy fall (fJ) | 10.15 | 7.51 | 8.2 | 11.72 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__ha_2.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.

@@ -12,45 +12,43 @@
 
 ![layout of sdff_1](sdff_1.png)
 
-**Not characterised at: ss_n40C_1v60, ff_n40C_1v95** (`make corners`).
-
 ## Per corner
 
 Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over `when` conditions.
 
-| | tt_025C_1v80 | ss_125C_1v60 |
-|---|---|---|
-| leakage (nW, mean over states) | 0.0334 | 0.193 |
-| C(CLK) fF | 1.77 | 1.73 |
-| C(D) fF | 1.83 | 1.80 |
-| C(SCD) fF | 1.48 | 1.47 |
-| C(SCE) fF | 3.83 | 3.77 |
-| CLK (rising_edge) -> Q delay rise (ps) | 419.8 | 695.6 |
-| CLK (rising_edge) -> Q delay fall (ps) | 436.2 | 728.1 |
-| CLK (rising_edge) -> Q transition rise (ps) | 172.8 | 263.2 |
-| CLK (rising_edge) -> Q transition fall (ps) | 64.2 | 106.3 |
-| CLK (rising_edge) -> Q energy rise (fJ) | 41.3 | 33.01 |
-| CLK (rising_edge) -> Q energy fall (fJ) | 22.06 | 18.75 |
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| leakage (nW, mean over states) | 0.0334 | 0.0128 | 0.193 | 0.0587 |
+| C(CLK) fF | 1.77 | 1.67 | 1.73 | 1.80 |
+| C(D) fF | 1.83 | 1.74 | 1.80 | 1.87 |
+| C(SCD) fF | 1.48 | 1.43 | 1.47 | 1.50 |
+| C(SCE) fF | 3.83 | 3.65 | 3.77 | 3.91 |
+| CLK (rising_edge) -> Q delay rise (ps) | 419.8 | 788.8 | 695.5 | 293.4 |
+| CLK (rising_edge) -> Q delay fall (ps) | 436.1 | 789.8 | 728.2 | 302.9 |
+| CLK (rising_edge) -> Q transition rise (ps) | 172.8 | 307.9 | 263.1 | 130.4 |
+| CLK (rising_edge) -> Q transition fall (ps) | 64.4 | 90.6 | 106.4 | 46.1 |
+| CLK (rising_edge) -> Q energy rise (fJ) | 41.33 | 32.21 | 33.02 | 48.15 |
+| CLK (rising_edge) -> Q energy fall (fJ) | 22.01 | 16.39 | 18.69 | 28.93 |
 
 ## Constraints (ps): at the fastest slews / worst over the table
 
 Criterion: clock-to-Q pushed out by more than 10 % of its settled value, or a wrong Q (bisection, 2.3 ps at tt).
 
-| | tt_025C_1v80 | ss_125C_1v60 |
-|---|---|---|
-| hold D (data rise) | -110.9 / -64.1 | -217.2 / -48.4 |
-| hold D (data fall) | -160.2 / -118.0 | -235.9 / -100.0 |
-| setup D (data rise) | 231.2 / 517.2 | 425.0 / 903.1 |
-| setup D (data fall) | 416.4 / 1023.4 | 771.9 / 1423.4 |
-| hold SCD (data rise) | -110.9 / -64.1 | -217.2 / -48.4 |
-| hold SCD (data fall) | -160.2 / -118.0 | -235.9 / -95.3 |
-| setup SCD (data rise) | 231.2 / 517.2 | 425.0 / 903.1 |
-| setup SCD (data fall) | 421.1 / 1028.1 | 785.9 / 1432.8 |
-| hold SCE (data rise) | -115.6 / -66.4 | -226.6 / -53.1 |
-| hold SCE (data fall) | -195.3 / -167.2 | -287.5 / -170.3 |
-| setup SCE (data rise) | 233.6 / 486.7 | 429.7 / 860.9 |
-| setup SCE (data fall) | 460.9 / 993.0 | 837.5 / 1418.8 |
-| min pulse width CLK high (at 0.01 ns slew) | 160.4 | 321.5 |
-| min pulse width CLK low (at 0.01 ns slew) | 335.1 | 555.1 |
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| hold D (data rise) | -107.5 / -65.4 | -168.0 / 116.5 | -217.2 / -48.9 | -69.3 / -65.7 |
+| hold D (data fall) | -162.4 / -120.2 | -198.7 / 46.3 | -240.3 / -107.3 | -129.0 / -124.6 |
+| setup D (data rise) | 230.8 / 515.3 | 393.7 / 970.2 | 422.7 / 902.3 | 151.8 / 288.7 |
+| setup D (data fall) | 413.2 / 1021.5 | 1031.7 / 1854.6 | 770.3 / 1423.5 | 252.9 / 783.6 |
+| hold SCD (data rise) | -106.6 / -64.4 | -164.6 / 114.5 | -217.2 / -49.6 | -69.3 / -65.7 |
+| hold SCD (data fall) | -162.3 / -118.8 | -195.2 / 40.2 | -238.3 / -105.8 | -127.1 / -125.1 |
+| setup SCD (data rise) | 229.1 / 515.1 | 393.5 / 970.1 | 421.2 / 901.6 | 152.6 / 288.7 |
+| setup SCD (data fall) | 419.3 / 1027.0 | 1050.5 / 1872.5 | 782.1 / 1431.4 | 256.2 / 788.0 |
+| hold SCE (data rise) | -110.4 / -64.9 | -169.7 / 113.0 | -224.4 / -51.9 | -71.4 / -64.3 |
+| hold SCE (data fall) | -198.9 / -171.2 | -235.4 / -28.5 | -289.6 / -173.3 | -155.2 / -155.2 |
+| setup SCE (data rise) | 233.8 / 485.5 | 403.9 / 949.3 | 427.2 / 857.5 | 155.4 / 268.3 |
+| setup SCE (data fall) | 458.6 / 989.0 | 1104.1 / 1909.0 | 834.8 / 1417.0 | 287.5 / 741.0 |
+| min pulse width CLK high (at 0.01 ns slew) | 160.0 | 347.7 | 289.4 | 100.5 |
+| min pulse width CLK low (at 0.01 ns slew) | 333.4 | 638.5 | 556.4 | 234.1 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__sdff_1.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.

@@ -12,45 +12,43 @@
 
 ![layout of sdff_2](sdff_2.png)
 
-**Not characterised at: ss_n40C_1v60, ff_n40C_1v95** (`make corners`).
-
 ## Per corner
 
 Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over `when` conditions.
 
-| | tt_025C_1v80 | ss_125C_1v60 |
-|---|---|---|
-| leakage (nW, mean over states) | 0.0354 | 0.19 |
-| C(CLK) fF | 1.77 | 1.73 |
-| C(D) fF | 1.83 | 1.79 |
-| C(SCD) fF | 1.48 | 1.47 |
-| C(SCE) fF | 3.85 | 3.77 |
-| CLK (rising_edge) -> Q delay rise (ps) | 380.8 | 637.1 |
-| CLK (rising_edge) -> Q delay fall (ps) | 440.9 | 735.9 |
-| CLK (rising_edge) -> Q transition rise (ps) | 95.9 | 145.5 |
-| CLK (rising_edge) -> Q transition fall (ps) | 50.8 | 82.5 |
-| CLK (rising_edge) -> Q energy rise (fJ) | 43.29 | 34.68 |
-| CLK (rising_edge) -> Q energy fall (fJ) | 26.31 | 21.46 |
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| leakage (nW, mean over states) | 0.0354 | 0.0135 | 0.19 | 0.0633 |
+| C(CLK) fF | 1.77 | 1.67 | 1.73 | 1.80 |
+| C(D) fF | 1.83 | 1.74 | 1.79 | 1.87 |
+| C(SCD) fF | 1.48 | 1.43 | 1.47 | 1.50 |
+| C(SCE) fF | 3.85 | 3.65 | 3.77 | 3.91 |
+| CLK (rising_edge) -> Q delay rise (ps) | 380.9 | 706.5 | 636.9 | 264.2 |
+| CLK (rising_edge) -> Q delay fall (ps) | 440.8 | 811.2 | 735.9 | 306.3 |
+| CLK (rising_edge) -> Q transition rise (ps) | 95.9 | 165.4 | 145.5 | 72.3 |
+| CLK (rising_edge) -> Q transition fall (ps) | 50.8 | 74.6 | 82.6 | 37.5 |
+| CLK (rising_edge) -> Q energy rise (fJ) | 43.31 | 33.71 | 34.64 | 50.49 |
+| CLK (rising_edge) -> Q energy fall (fJ) | 26.28 | 19.32 | 21.45 | 33.12 |
 
 ## Constraints (ps): at the fastest slews / worst over the table
 
 Criterion: clock-to-Q pushed out by more than 10 % of its settled value, or a wrong Q (bisection, 2.3 ps at tt).
 
-| | tt_025C_1v80 | ss_125C_1v60 |
-|---|---|---|
-| hold D (data rise) | -110.9 / -64.1 | -217.2 / -43.8 |
-| hold D (data fall) | -157.8 / -115.6 | -231.2 / -95.3 |
-| setup D (data rise) | 231.2 / 517.2 | 425.0 / 907.8 |
-| setup D (data fall) | 416.4 / 1023.4 | 771.9 / 1423.4 |
-| hold SCD (data rise) | -110.9 / -64.1 | -217.2 / -43.8 |
-| hold SCD (data fall) | -155.5 / -113.3 | -231.2 / -90.6 |
-| setup SCD (data rise) | 231.2 / 517.2 | 425.0 / 907.8 |
-| setup SCD (data fall) | 421.1 / 1028.1 | 781.2 / 1432.8 |
-| hold SCE (data rise) | -115.6 / -66.4 | -226.6 / -48.4 |
-| hold SCE (data fall) | -193.0 / -162.5 | -282.8 / -165.6 |
-| setup SCE (data rise) | 235.9 / 486.7 | 434.4 / 865.6 |
-| setup SCE (data fall) | 460.9 / 990.6 | 837.5 / 1418.8 |
-| min pulse width CLK high (at 0.01 ns slew) | 166.2 | 327.3 |
-| min pulse width CLK low (at 0.01 ns slew) | 338.0 | 561.0 |
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| hold D (data rise) | -107.1 / -64.9 | -165.4 / 117.9 | -217.2 / -47.6 | -68.9 / -65.4 |
+| hold D (data fall) | -158.2 / -114.8 | -190.2 / 32.4 | -232.2 / -98.7 | -125.0 / -121.7 |
+| setup D (data rise) | 230.9 / 516.6 | 398.5 / 973.1 | 423.2 / 903.2 | 152.8 / 287.4 |
+| setup D (data fall) | 412.7 / 1020.7 | 1032.9 / 1853.6 | 769.0 / 1420.2 | 252.4 / 781.4 |
+| hold SCD (data rise) | -106.2 / -64.0 | -164.6 / 116.6 | -217.2 / -47.9 | -68.7 / -65.2 |
+| hold SCD (data fall) | -158.3 / -114.3 | -192.7 / 44.7 | -230.6 / -98.3 | -123.9 / -121.5 |
+| setup SCD (data rise) | 229.9 / 516.5 | 397.4 / 972.6 | 425.8 / 903.9 | 152.4 / 287.4 |
+| setup SCD (data fall) | 418.7 / 1025.6 | 1049.0 / 1871.2 | 780.2 / 1430.9 | 255.5 / 785.1 |
+| hold SCE (data rise) | -110.9 / -65.2 | -171.3 / 115.2 | -223.7 / -50.1 | -70.3 / -65.0 |
+| hold SCE (data fall) | -193.9 / -168.2 | -236.2 / -15.9 | -282.3 / -173.8 | -151.4 / -151.4 |
+| setup SCE (data rise) | 234.5 / 485.8 | 404.5 / 950.2 | 428.1 / 860.8 | 154.8 / 267.1 |
+| setup SCE (data fall) | 458.0 / 988.3 | 1104.1 / 1905.5 | 831.5 / 1417.1 | 287.1 / 738.3 |
+| min pulse width CLK high (at 0.01 ns slew) | 164.6 | 358.4 | 298.1 | 105.8 |
+| min pulse width CLK low (at 0.01 ns slew) | 336.2 | 643.7 | 560.3 | 235.8 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__sdff_2.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.

@@ -12,52 +12,50 @@
 
 ![layout of sdffr_1](sdffr_1.png)
 
-**Not characterised at: ss_n40C_1v60, ff_n40C_1v95** (`make corners`).
-
 ## Per corner
 
 Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over `when` conditions.
 
-| | tt_025C_1v80 | ss_125C_1v60 |
-|---|---|---|
-| leakage (nW, mean over states) | 0.0425 | 0.212 |
-| C(CLK) fF | 1.79 | 1.75 |
-| C(D) fF | 1.84 | 1.80 |
-| C(RESET_B) fF | 3.78 | 3.71 |
-| C(SCD) fF | 1.47 | 1.45 |
-| C(SCE) fF | 3.85 | 3.79 |
-| CLK (rising_edge) -> Q delay rise (ps) | 464.8 | 786.3 |
-| CLK (rising_edge) -> Q delay fall (ps) | 453.4 | 759.0 |
-| CLK (rising_edge) -> Q transition rise (ps) | 174.6 | 267.5 |
-| CLK (rising_edge) -> Q transition fall (ps) | 65.6 | 108.6 |
-| CLK (rising_edge) -> Q energy rise (fJ) | 42.48 | 33.99 |
-| CLK (rising_edge) -> Q energy fall (fJ) | 23.05 | 19.62 |
-| RESET_B (clear) -> Q delay fall (ps) | 207.7 | 328.7 |
-| RESET_B (clear) -> Q transition fall (ps) | 67.8 | 111.8 |
-| RESET_B (clear) -> Q energy fall (fJ) | 14.27 | 11.48 |
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| leakage (nW, mean over states) | 0.0425 | 0.0136 | 0.212 | 0.07 |
+| C(CLK) fF | 1.79 | 1.69 | 1.75 | 1.82 |
+| C(D) fF | 1.84 | 1.74 | 1.80 | 1.88 |
+| C(RESET_B) fF | 3.78 | 3.59 | 3.71 | 3.84 |
+| C(SCD) fF | 1.47 | 1.41 | 1.45 | 1.48 |
+| C(SCE) fF | 3.85 | 3.67 | 3.79 | 3.92 |
+| CLK (rising_edge) -> Q delay rise (ps) | 464.7 | 873.5 | 786.2 | 320.5 |
+| CLK (rising_edge) -> Q delay fall (ps) | 453.4 | 825.5 | 758.9 | 314.0 |
+| CLK (rising_edge) -> Q transition rise (ps) | 174.8 | 308.8 | 267.6 | 131.4 |
+| CLK (rising_edge) -> Q transition fall (ps) | 65.6 | 93.1 | 108.8 | 47.1 |
+| CLK (rising_edge) -> Q energy rise (fJ) | 42.44 | 33.09 | 33.96 | 49.42 |
+| CLK (rising_edge) -> Q energy fall (fJ) | 23.05 | 16.92 | 19.61 | 30.45 |
+| RESET_B (clear) -> Q delay fall (ps) | 207.7 | 361.1 | 328.7 | 149.6 |
+| RESET_B (clear) -> Q transition fall (ps) | 67.6 | 96.2 | 111.7 | 48.9 |
+| RESET_B (clear) -> Q energy fall (fJ) | 14.37 | 10.27 | 11.59 | 16.7 |
 
 ## Constraints (ps): at the fastest slews / worst over the table
 
 Criterion: clock-to-Q pushed out by more than 10 % of its settled value, or a wrong Q (bisection, 2.3 ps at tt).
 
-| | tt_025C_1v80 | ss_125C_1v60 |
-|---|---|---|
-| hold D (data rise) | -120.3 / -71.1 | -235.9 / -57.8 |
-| hold D (data fall) | -129.7 / -96.9 | -198.4 / -57.8 |
-| setup D (data rise) | 250.0 / 543.0 | 457.8 / 945.3 |
-| setup D (data fall) | 437.5 / 1049.2 | 818.8 / 1465.6 |
-| recovery RESET_B (data rise) | -125.0 / 125.8 | -189.1 / 78.1 |
-| removal RESET_B (data rise) | 203.1 / 735.2 | 340.6 / 1132.8 |
-| hold SCD (data rise) | -118.0 / -71.1 | -235.9 / -57.8 |
-| hold SCD (data fall) | -127.3 / -92.2 | -198.4 / -57.8 |
-| setup SCD (data rise) | 247.7 / 543.0 | 457.8 / 945.3 |
-| setup SCD (data fall) | 442.2 / 1053.9 | 828.1 / 1475.0 |
-| hold SCE (data rise) | -122.7 / -71.1 | -240.6 / -57.8 |
-| hold SCE (data fall) | -160.2 / -146.1 | -245.3 / -137.5 |
-| setup SCE (data rise) | 252.3 / 512.5 | 467.2 / 903.1 |
-| setup SCE (data fall) | 482.0 / 1016.4 | 879.7 / 1460.9 |
-| min pulse width CLK high (at 0.01 ns slew) | 174.9 | 374.0 |
-| min pulse width CLK low (at 0.01 ns slew) | 358.4 | 596.0 |
-| min pulse width RESET_B low (at 0.01 ns slew) | 154.5 | 251.4 |
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| hold D (data rise) | -115.1 / -70.2 | -175.1 / 108.8 | -231.2 / -59.1 | -74.7 / -69.9 |
+| hold D (data fall) | -133.5 / -95.0 | -153.4 / 126.3 | -203.7 / -58.7 | -105.4 / -103.3 |
+| setup D (data rise) | 249.0 / 541.4 | 434.2 / 1015.1 | 455.6 / 941.9 | 162.6 / 299.5 |
+| setup D (data fall) | 434.2 / 1045.6 | 1078.9 / 1903.0 | 813.5 / 1464.2 | 265.5 / 795.7 |
+| recovery RESET_B (data rise) | -126.1 / 108.5 | -149.8 / 43.4 | -193.1 / 44.1 | -102.9 / 118.6 |
+| removal RESET_B (data rise) | 203.4 / 734.1 | 410.8 / 1597.6 | 339.2 / 1130.9 | 139.4 / 508.6 |
+| hold SCD (data rise) | -114.1 / -69.1 | -176.0 / 110.5 | -230.2 / -59.0 | -74.4 / -69.1 |
+| hold SCD (data fall) | -131.8 / -95.7 | -149.5 / 128.8 | -201.0 / -55.8 | -103.4 / -101.4 |
+| setup SCD (data rise) | 247.7 / 541.1 | 431.6 / 1013.5 | 454.3 / 942.7 | 161.2 / 298.8 |
+| setup SCD (data fall) | 440.6 / 1051.9 | 1099.0 / 1921.8 | 825.3 / 1474.5 | 267.7 / 800.5 |
+| hold SCE (data rise) | -118.4 / -70.6 | -182.3 / 108.8 | -238.8 / -58.6 | -76.8 / -68.0 |
+| hold SCE (data fall) | -163.0 / -141.8 | -194.7 / 48.6 | -252.7 / -136.6 | -128.9 / -128.9 |
+| setup SCE (data rise) | 252.2 / 509.6 | 435.6 / 991.8 | 462.3 / 899.5 | 164.8 / 279.2 |
+| setup SCE (data fall) | 481.4 / 1012.3 | 1153.1 / 1956.8 | 878.3 / 1460.5 | 300.8 / 751.2 |
+| min pulse width CLK high (at 0.01 ns slew) | 173.0 | 383.7 | 317.3 | 109.5 |
+| min pulse width CLK low (at 0.01 ns slew) | 357.1 | 686.7 | 593.8 | 249.8 |
+| min pulse width RESET_B low (at 0.01 ns slew) | 153.5 | 287.5 | 247.8 | 109.8 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__sdffr_1.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.

@@ -12,7 +12,48 @@
 
 ![layout of sedff_1](sedff_1.png)
 
-**Not characterised at: tt_025C_1v80, ss_n40C_1v60, ss_125C_1v60, ff_n40C_1v95** (`make corners`).
+## Per corner
 
+Figures at input slew 0.0531329 ns and a 5.0 fF load (table lookup), worst over `when` conditions.
+
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| leakage (nW, mean over states) | 0.0339 | 0.0147 | 0.296 | 0.0631 |
+| C(CLK) fF | 1.79 | 1.70 | 1.76 | 1.83 |
+| C(D) fF | 1.61 | 1.53 | 1.60 | 1.63 |
+| C(DE) fF | 4.26 | 4.02 | 4.20 | 4.32 |
+| C(SCD) fF | 2.12 | 1.99 | 2.10 | 2.16 |
+| C(SCE) fF | 4.51 | 3.94 | 4.48 | 4.06 |
+| CLK (rising_edge) -> Q delay rise (ps) | 465.8 | 871.5 | 760.2 | 330.2 |
+| CLK (rising_edge) -> Q delay fall (ps) | 441.8 | 801.6 | 713.1 | 310.5 |
+| CLK (rising_edge) -> Q transition rise (ps) | 244.4 | 423.3 | 365.5 | 187.8 |
+| CLK (rising_edge) -> Q transition fall (ps) | 79.3 | 109.9 | 132.3 | 57.1 |
+| CLK (rising_edge) -> Q energy rise (fJ) | 54.91 | 42.59 | 44.07 | 63.91 |
+| CLK (rising_edge) -> Q energy fall (fJ) | 39.65 | 30.33 | 32.22 | 47.07 |
+
+## Constraints (ps): at the fastest slews / worst over the table
+
+Criterion: clock-to-Q pushed out by more than 10 % of its settled value, or a wrong Q (bisection, 2.3 ps at tt).
+
+| | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| hold D (data rise) | -187.0 / -144.8 | -293.8 / -21.3 | -376.5 / -212.4 | -122.3 / -115.3 |
+| hold D (data fall) | -250.8 / -218.0 | -265.1 / -71.9 | -377.6 / -237.9 | -176.3 / -176.3 |
+| setup D (data rise) | 460.5 / 788.9 | 817.7 / 1407.4 | 848.3 / 1350.8 | 297.5 / 475.2 |
+| setup D (data fall) | 531.2 / 1123.3 | 1384.5 / 2200.0 | 891.3 / 1496.7 | 329.7 / 847.0 |
+| hold DE (data rise) | -547.4 / -391.1 | -1381.1 / -882.7 | -901.4 / -533.7 | -346.3 / -299.4 |
+| hold DE (data fall) | -279.2 / -233.6 | -480.2 / -203.5 | -514.6 / -350.5 | -188.0 / -179.9 |
+| setup DE (data rise) | 579.1 / 698.9 | 1452.3 / 1884.2 | 975.0 / 1277.3 | 362.6 / 397.6 |
+| setup DE (data fall) | 297.4 / 727.9 | 502.9 / 1351.0 | 563.6 / 1039.4 | 196.9 / 609.1 |
+| hold SCD (data rise) | -112.5 / -61.1 | -170.8 / 129.6 | -218.9 / -32.6 | -70.3 / -61.0 |
+| hold SCD (data fall) | -185.7 / -42.8 | -220.7 / 44.9 | -264.1 / 31.1 | -131.9 / -88.6 |
+| setup SCD (data rise) | 348.8 / 591.3 | 635.6 / 1167.3 | 627.8 / 1050.1 | 227.5 / 329.9 |
+| setup SCD (data fall) | 322.1 / 816.1 | 797.9 / 1606.1 | 537.5 / 1066.3 | 207.4 / 625.8 |
+| hold SCE (data rise) | -87.8 / -41.8 | -140.6 / 148.6 | -182.4 / 1.5 | -58.3 / -49.9 |
+| hold SCE (data fall) | -189.6 / -143.7 | -346.1 / -62.7 | -329.0 / -167.7 | -127.3 / -122.7 |
+| setup SCE (data rise) | 327.5 / 432.3 | 795.8 / 1203.9 | 554.8 / 838.6 | 208.3 / 235.9 |
+| setup SCE (data fall) | 353.0 / 861.8 | 972.9 / 1770.4 | 629.7 / 1176.2 | 207.4 / 632.9 |
+| min pulse width CLK high (at 0.01 ns slew) | 152.7 | 338.1 | 275.3 | 98.4 |
+| min pulse width CLK low (at 0.01 ns slew) | 478.5 | 931.0 | 804.9 | 325.9 |
 
 Sources: `lib/sky130_tallrow__<corner>.lib` (make corners), `lib/lef/sky130_tallrow__sedff_1.lef`, `tech/cells.tcl`, `char/spec.tcl`; regenerate with `make datasheets`.
