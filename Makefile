@@ -101,6 +101,12 @@ corners: extract
 	@tclsh checks/sim/facpl_swing.tcl && tclsh char/check_swing.tcl
 datasheets: layout
 	@tclsh char/datasheet.tcl
+# liberty-check: the CI corners regenerated from today's netlists into $(BUILD)/char/regen and compared
+# with lib/ (committed = regenerated); too long for make test on 2 cores (char/README.md, run time)
+.PHONY: liberty-check
+liberty-check: extract
+	@rm -rf $(BUILD)/char/regen && tclsh char/char.tcl -corner "$(CI_CORNERS)" -jobs $(CHAR_JOBS) -outdir $(BUILD)/char/regen -work $(BUILD)/char/regen/work
+	@for c in $(CI_CORNERS); do tclsh char/libcmp.tcl lib/sky130_tallrow__$$c.lib $(BUILD)/char/regen/sky130_tallrow__$$c.lib || exit 1; done
 
 # the proof block (issue 6): block/block.mk
 include block/block.mk

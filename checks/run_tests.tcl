@@ -296,6 +296,21 @@ step -after {{layout facpl_1}} damage facpl-inverter-made "rm -rf $d && SRC=$bui
 step -after {{damage facpl-inverter-made}} damage-lvs facpl-inverter "BUILD=$d bash checks/lvs.sh facpl_1" fail
 step -after {{damage facpl-inverter-made} {func-tt facpl_1}} damage-func facpl-inverter "tclsh checks/sim/func.tcl facpl_1 tt $d/rc/$fp.rc.spice" fail
 
+# ---- Liberty (issue 5, char/README.md): the committed files of the CI corners (tt 25 C, ss 125 C;
+# the other two: make corners).  Each holds exactly the cells of the table with their LEF areas;
+# OpenSTA and Yosys read them and time a small netlist; one arc per cell, re-simulated on today's
+# netlists by an independent bench (the kit inv_1 driving the pin), lands within 10 % of its table;
+# a copy with one delay halved is caught; the facpl swing reaches the swing its datasheet states.
+# "Committed = regenerated" is make liberty-check (regenerating the two corners takes longer than
+# the CI budget on 2 cores: char/README.md, run time).
+set cic {tt_025C_1v80 ss_125C_1v60}
+foreach cn $cic { step -after {} liberty-cells $cn "tclsh char/check_cells.tcl lib/sky130_tallrow__$cn.lib" }
+step -after {} liberty-tools ci "tclsh char/check_tools.tcl [join [lmap cn $cic {set x lib/sky130_tallrow__$cn.lib}]]"
+foreach cn $cic { step -after {{extract-rc *}} -weight 2 liberty-resim $cn "tclsh char/resim.tcl -lib lib/sky130_tallrow__$cn.lib -corner $cn" }
+step -after {} damage liberty-halved-made "mkdir -p $dmg && tclsh char/damage.tcl lib/sky130_tallrow__tt_025C_1v80.lib sky130_tallrow__fa28_1 $dmg/liberty_tt.lib"
+step -after {{damage liberty-halved-made} {extract-rc fa28_1}} damage-resim liberty-halved "tclsh char/resim.tcl -lib $dmg/liberty_tt.lib -corner tt_025C_1v80 -cells sky130_tallrow__fa28_1" fail
+step -after {{extract-rc facpl_1} {extract-rc facpl_2}} swing facpl "tclsh checks/sim/facpl_swing.tcl -corners 'tt ss' -md $build/char/swing_ci.md -csv $build/char/swing_ci.csv && tclsh char/check_swing.tcl -csv $build/char/swing_ci.csv -corners '$cic'"
+
 # ---- figures: each adder beside its kit full adder (reports into build/compare; make compare
 # writes reports/).  Two compares with the same kit cell share its extraction (build/sim/rc/ref):
 # they run one after the other.  High priority: the sizing step below waits for them.

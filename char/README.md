@@ -141,6 +141,39 @@ the load gets >= 15 steps, 60..100 ps (was 20..100 ps: on a 49-point fa28_1
 deck both floors are within 0.2 % (delay) / 1.8 % (transition) of a 5 ps,
 reltol 1e-4 run; 60 ps takes 16 % less time).
 
-## Run time
+## Run time (measured 2026-12-16, machine shared with other runs, load 5-20)
 
-See the figures at the end of this file (measured, command and result).
+`BUILD=build/lib5 taskset -c 3-7 tclsh char/char.tcl -corner "tt_025C_1v80 ss_n40C_1v60 ss_125C_1v60 ff_n40C_1v95" -jobs 5`
+(= the characterisation of `make corners`): 19 cells x 4 corners, 3579 s wall on 5 cores,
+1220 ngspice decks, 17725 s CPU in ngspice (tt 3287, ss -40 3700, ss 125 3252, ff 3240).
+
+CPU seconds in ngspice per cell, the two CI corners (tt + ss 125):
+
+| cell | tt | ss 125 | | cell | tt | ss 125 |
+|---|---|---|---|---|---|---|
+| accbit_1 | 549 | 568 | | sdff_1 | 90 | 102 |
+| accbit_2 | 746 | 649 | | sdff_2 | 99 | 111 |
+| facpl_2 | 454 | 466 | | sdffr_1 | 135 | 152 |
+| facpl_1 | 385 | 412 | | sedff_1 | 169 | 192 |
+| fa28_4 | 224 | 200 | | edff_1 | 71 | 80 |
+| fa28_2 | 182 | 152 | | ha_1, ha_2 | 21, 25 | 21, 27 |
+| fa28_1 | 135 | 119 | | tie, tap, fill | < 1 | < 1 |
+
+Total for the two CI corners: 6536 CPU-s, i.e. about 55 minutes on 2 cores.
+Before this change the same two corners took ~7900 CPU-s for the 16 cells
+that existed then; the same 16 cells now take 3663 CPU-s.  Flip-flops: 4.5x
+(sdff_1 tt 402 -> 90 CPU-s: constraint decks 332 -> ~50); combinational
+tables 1.3x (fa28_1 tt 175 -> 135); facpl costs more than before: its A/B
+tables now run the inv_1 driver, whose input ramps reach ~12 ns for the
+1.5 ns pin slew (facpl_1 tt 385 CPU-s, 291 of them in the 8 driven arcs and
+their calibration).  What is left is simulation, not overhead: a fa28 table run
+is ~230 time points, half of them on the edges under the LTE control the
+table accuracy needs (chgtol 1e-15 / trtol 2 / reltol 2e-3 each save 15-20 %
+but double the transition error against a 5 ps reference: not taken).
+
+So the check "committed = regenerated" for both CI corners does NOT fit the
+CI budget (12-15 min on 2 cores): it is `make liberty-check` (regenerates
+into $(BUILD)/char/regen, compares with char/libcmp.tcl) and stays out of
+`make test`.  `make test` runs the cheaper Liberty checks (checks/run_tests.tcl:
+check_cells, check_tools, resim on both CI corners, the halved-delay damage
+test, the facpl swing).
