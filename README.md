@@ -23,7 +23,9 @@ and `make lef-update` to refresh the committed LEFs in `lib/lef/` after a layout
 Liberty and datasheets (`char/README.md`): `make liberty` (tt_025C_1v80 and ss_125C_1v60 into `lib/`),
 `make corners` (all four corners, with the adders' function and the facpl swing at each),
 `make datasheets` (`docs/cells/`). A cell added to `tech/cells.tcl` needs its line in `char/spec.tcl`
-and a `make liberty` before it lands (the CI steps that regenerate and compare, `char/ci_steps.diff`, are not wired yet).
+and a `make corners` before it lands: `make test` checks the committed tt/ss 125 files (cells, tools, an
+independent re-simulation within 10 %, a halved-delay damage test); regenerate-and-compare is `make liberty-check`
+(~55 min on 2 cores, outside CI: `char/README.md`).
 
 ## Cells (so far)
 
@@ -46,8 +48,8 @@ and a `make liberty` before it lands (the CI steps that regenerate and compare, 
 Figures beside the kit on the same bench: `reports/fa28_*_vs_fa_*.md`, `reports/seq_compare.md`;
 sizing curves: `reports/sizing.md` (`make sizing`).
 
-In progress (not in `make test` yet): Liberty CI steps (`char/ci_steps.diff`) and the proof block (`make block`, `block/`;
-it routes and signs off, but its every-cell-used check waits for the Liberty with every cell).
+In progress (not in `make test` yet): the Liberty regenerate-and-compare check (`make liberty-check`, too long for CI)
+and the proof block (`make block`, `block/`; the Liberty now has every cell at all four corners).
 
 ## Layout of the repository
 
