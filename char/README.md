@@ -107,6 +107,15 @@ instead of 12.  Several DUT copies per deck (n offsets per run, log2(n+1)
 bits) were considered and not used: the cost of a run is device
 evaluations, which n copies multiply by n, for log2(n+1) bits.
 
+Against the former method (`tclsh char/tabdiff.tcl` of the c64961a files
+vs today's, sdff_1, sdff_2, sdffr_1, edff_1): setup/hold/recovery/removal
+mean |change| 0.7-1.4 %, worst 17 ps at tt (sdffr_1 RESET_B recovery) and
+17 ps at ss 125 (sdff_2 SCE hold); clock-to-Q delay <= 0.12 %, transition
+<= 1.8 %.  The high pulse width at the fastest clock slew dropped at ss 125
+(sdffr_1 0.374 -> 0.317 ns, sdff_1 0.321 -> 0.289 ns; tt within 10 ps): the
+rest state has the data settled 2 ns before the pulse where the former run
+changed it 0.5 ns before (likely cause; not isolated by a separate run).
+
 Step control of these runs: reltol 1e-3, chgtol 1e-15, trtol 1, steps up to
 100 ps (`ch::header` mode 2); clock-to-Q tables: the fine control (chgtol
 1e-16) with the largest step of the combinational tables (the Q edge at the
