@@ -111,6 +111,9 @@ proc bench::deck {work dutf dut params} {
         VGND vgnd VNB vgnd VPB vdd VPWR vdd]]
     puts $fh "Cl_sum sum 0 4f"
     puts $fh "Cl_cout cout 0 4f"
+    # keep only the vectors the measures read (the solution is the same; ngspice
+    # then stores 6 vectors per timepoint instead of every node and branch)
+    puts $fh ".save v(a) v(b) v(cin) v(sum) v(cout) i(vdut)"
     puts $fh ".end"
     close $fh
     file rename -force $deck.tmp $deck

@@ -130,3 +130,22 @@ proc ev::eval_many {wl} {
 }
 
 proc ev::eval1 {w} { lindex [ev::eval_many [list $w]] 0 }
+
+# Would evaluating w start a simulation?  1: yes (new sizing the generator
+# accepts); 0: no (result cached, or refused by the generator: the refusal is
+# cached here, counted once, exactly as ev::eval_many would).
+proc ev::is_new {w} {
+    variable cache ; variable nrefused
+    set key [ev::key $w]
+    if {[dict exists $cache $key]} { return 0 }
+    set a $ev::adder
+    lassign [adders::cdl $a [dict get $a name]_sz $key] ok txt
+    if {!$ok} {
+        incr nrefused
+        dict set cache $key [dict create ok 0 refused 1 why "generator: $txt"]
+        return 0
+    }
+    return 1
+}
+# ngspice processes of the pool (simulations that run side by side)
+proc ev::width {} { variable ids ; expr {max(1, [llength $ids])} }

@@ -205,6 +205,9 @@ proc report::write {outdir curves stats kit opts total drives} {
     set cmdl [list -adder [dict get $opts -adder] -mode [dict get $opts -mode]]
     foreach {k d} {-step 0.03 -seed 1 -post 1 -kit 1} { if {[dict get $opts $k] != $d} { lappend cmdl $k [dict get $opts $k] } }
     if {[dict get $opts -jobs] ne ""} { lappend cmdl -jobs [dict get $opts -jobs] }
+    # runs saved before the -poll option polled 2n directions
+    set poll [expr {[dict exists $opts -poll] ? [dict get $opts -poll] : "2n"}]
+    if {$poll ne "fill"} { lappend cmdl -poll $poll }
     if {[dict exists $opts -merged]} {
         puts $fh "Written by `tclsh sizing/run.tcl -report '[join [lmap f [dict get $opts -merged] {string map [list $sim::root/ {}] [file normalize $f]}]]'` from saved runs (one per adder, see Runtime); `make sizing` (`tclsh sizing/run.tcl [join $cmdl]`) rewrites it from one run. Do not edit by hand."
     } else {
@@ -219,9 +222,9 @@ proc report::write {outdir curves stats kit opts total drives} {
     puts $fh "(`checks/extract_rc.tcl`) and simulate it on the same bench."
     puts $fh ""
     puts $fh "Optimiser: mesh-adaptive direct search (MADS) over all widths in normalised log-width space, random orthonormal poll"
-    puts $fh "bases (2n poll points per iteration, simulated in parallel), speculative extrapolation after a success, lexicographic"
+    puts $fh "bases ([expr {$poll eq "2n" ? "2n poll points per iteration" : "minimal positive spanning set: n+1 poll directions per iteration, plus opposite and further random directions only where they fill idle ngspice processes"}], simulated in parallel), speculative extrapolation after a success, lexicographic"
     puts $fh "constraint handling (feasible first, then least RMS power; points the generator refuses are never accepted), widths on the 5 nm grid,"
-    puts $fh "budget [dict get $opts -budget] simulations per run; restarts: [expr {[dict get $opts -mode] eq "full" ? "from the best point with a fresh mesh, and from the MS point" : "none (ci mode)"}];"
+    puts $fh "budget [dict get $opts -budget] simulations per run; restarts: [expr {[dict get $opts -mode] eq "full" ? "from the best point with a fresh mesh, and from the MS point; on a near miss (constraint missed by less than [format %g [expr {$opt::persist_viol * 100}]] %) up to $opt::persist more from the best point before the step is declared infeasible" : "none (ci mode)"}];"
     puts $fh "random seed [dict get $opts -seed]. See `sizing/opt.tcl`."
     puts $fh ""
     puts $fh "Bench (as `checks/sim/compare.tcl`, one DUT per deck): tt corner, 1.80 V, 25 C; each input driven by a kit sky130_fd_sc_hd__inv_1"

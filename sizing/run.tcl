@@ -14,6 +14,10 @@
 #   -step S      constraint step (default 0.03 = 3 %)
 #   -budget N    simulations per MADS run (default full 160, ci 24)
 #   -seed N      random seed of the optimiser (default 1)
+#   -poll P      MADS poll set (sizing/opt.tcl): fill (default) = minimal positive
+#                spanning set (n+1 directions) plus opposite and further random
+#                directions where they fill idle pool workers; 2n = +- every
+#                direction of one basis
 #   -post 0|1    post-layout curve (default 1)
 #   -kit 0|1     kit reference points (default 1)
 #   -out DIR     reports directory (default: full -> reports/, ci -> build/sizing/ci/reports)
@@ -37,7 +41,7 @@ foreach f {spice adders bench evaluator opt layout report} { source [file join $
 set T0 [clock milliseconds]
 
 # ---- options -----------------------------------------------------------------------
-set opts [dict create -adder fa28 -mode full -jobs "" -step 0.03 -budget "" -seed 1 -post 1 -kit 1 -out "" -drives "" -check "" -report "" -build "" -replay ""]
+set opts [dict create -adder fa28 -mode full -jobs "" -step 0.03 -budget "" -seed 1 -post 1 -kit 1 -out "" -drives "" -check "" -report "" -build "" -replay "" -poll fill]
 if {[llength $argv] % 2} { sim::die "sizing: options come in pairs (usage: tclsh sizing/run.tcl -adder fa28|facpl|all -mode full|ci)" }
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { sim::die "sizing: unknown option $k (known: [dict keys $opts])" }
@@ -47,6 +51,8 @@ set mode [dict get $opts -mode]
 if {$mode ni {full ci}} { sim::die "sizing: -mode must be full or ci, not '$mode'" }
 set step [dict get $opts -step]
 if {![string is double -strict $step] || $step <= 0 || $step >= 0.5} { sim::die "sizing: -step must be in (0, 0.5), not '$step'" }
+if {[dict get $opts -poll] ni {fill 2n}} { sim::die "sizing: -poll must be fill or 2n, not '[dict get $opts -poll]'" }
+set opt::poll [dict get $opts -poll]
 if {[dict get $opts -drives] eq ""} { dict set opts -drives [expr {$mode eq "full"}] }
 if {[dict get $opts -check] eq ""} { dict set opts -check [expr {$mode eq "ci"}] }
 foreach k {-seed -post -kit -drives -check} {
