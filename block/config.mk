@@ -34,6 +34,12 @@ export PLACE_DENSITY  ?= 0.65
 # reports the area of the flow's kit buffers separately
 # the structural RTL is kept as written (no flattening surprises: only ties are added)
 export ABC_AREA        = 1
+# the RTL's structural instances keep their cells (both flavors): block/dont_touch.tcl
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
+export PRE_PDN_TCL       = $(BLOCK_DIR)/dont_touch_pdn.tcl
+export POST_PDN_TCL      = $(BLOCK_DIR)/dont_touch.tcl
+export PRE_CTS_TCL       = $(BLOCK_DIR)/dont_touch_cts.tcl
+export POST_CTS_TCL      = $(BLOCK_DIR)/dont_touch.tcl
 
 ifeq ($(FLAVOR),tallrow)
   TALLROW_LIB ?= $(REPO)/lib/sky130_tallrow__tt_025C_1v80.lib
