@@ -13,7 +13,8 @@ across the middle, signal pins on li1 on the hd tracks.
 Both do their own setup (`tools/setup.sh`): they check that magic, netgen,
 klayout, ngspice, iverilog, yosys and the kit under `$PDK_ROOT` (default
 `/opt/pdk`) are present and install missing Debian packages by name.  CI runs
-`bash .ci/run`, which calls `make test`.
+`bash .ci/run`, which calls `make test` and then `make block` (the routed proof block) and closes
+with one line "N passed, N failed" summed over both.
 The harness runs its steps side by side on every CPU it may use (`nproc`; `TEST_JOBS=N make test`
 to choose, 1 = one at a time); the PASS/FAIL lines still come out in one fixed order.  Its compare
 steps write `build/compare/`; `make compare` rewrites the committed `reports/*_vs_fa_*.md`.
@@ -48,8 +49,8 @@ independent re-simulation within 10 %, a halved-delay damage test); regenerate-a
 Figures beside the kit on the same bench: `reports/fa28_*_vs_fa_*.md`, `reports/seq_compare.md`;
 sizing curves: `reports/sizing.md` (`make sizing`).
 
-In progress (not in `make test` yet): the Liberty regenerate-and-compare check (`make liberty-check`, too long for CI)
-and the proof block (`make block`, `block/`; the Liberty now has every cell at all four corners).
+In progress (not in CI yet): the Liberty regenerate-and-compare check (`make liberty-check`, too long for CI).
+The proof block (`make block`, `block/`) runs in CI after `make test`.
 
 ## Layout of the repository
 
