@@ -169,6 +169,12 @@ CPU seconds in ngspice per cell, the two CI corners (tt + ss 125):
 | fa28_1 | 135 | 119 | | tie, tap, fill | < 1 | < 1 |
 
 Total for the two CI corners: 6536 CPU-s, i.e. about 55 minutes on 2 cores.
+
+`taskset -c 3-7 make liberty BUILD=build/lib5 CHAR_JOBS=5` right after (same
+netlists): 41 min 11 s wall (2471 s in char.tcl, 12228 s in ngspice, 7552
+CPU-s: the machine was busier), check_cells PASS on both, and both files came
+out byte-identical to the ones written by the four-corner run (git status
+clean): regenerating gives the committed files.
 Before this change the same two corners took ~7900 CPU-s for the 16 cells
 that existed then; the same 16 cells now take 3663 CPU-s.  Flip-flops: 4.5x
 (sdff_1 tt 402 -> 90 CPU-s: constraint decks 332 -> ~50); combinational
